@@ -1,0 +1,1 @@
+"""JONRI integrator slice: measurement and support code."""

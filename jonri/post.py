@@ -1,0 +1,91 @@
+"""Figures that the hd2, state and dc testbenches leave to Python, printed as 'name = value'."""
+
+import argparse
+import os
+import pathlib
+import sys
+
+from jonri import measure
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise measure.MeasureError("SIGNOFF_DIR is not set")
+    return pathlib.Path(folder)
+
+
+def midpoint(values):
+    return (float(values.max()) + float(values.min())) / 2
+
+
+def hd2(args):
+    data = measure.read_wrdata(args.dir / "hd2.dat")
+    time, names = data[next(iter(data))], list(data)
+    dbc, amplitude = measure.harmonic_dbc(time, data[names[1]], args.frequency)
+    print(f"hd2_dbc = {dbc:.2f}")
+    print(f"hd2_fundamental_mv = {amplitude * 1e3:.2f}")
+
+
+def state(args):
+    data = measure.read_wrdata(args.dir / "state.dat")
+    time, clock, plus, minus = (data[name] for name in list(data)[:4])
+    delays = measure.edge_delays(time, clock, midpoint(clock), "fall", plus - minus, 0.0)
+    print(f"dac_delay_ns = {measure.worst(delays) * 1e9:.3f}")
+    print(f"dac_edges = {len(delays)}")
+
+
+def dc(args):
+    data = measure.read_wrdata(args.dir / "dc.dat")
+    time, clock, q = (data[name] for name in list(data)[:3])
+    bits = measure.sample_at_edges(time, clock, q, midpoint(clock), "rise")
+    if abs(len(bits) - args.clocks) > 1:
+        raise measure.MeasureError(f"{len(bits)} rising clock edges in dc.dat, expected {args.clocks}")
+    bits = bits[-args.clocks:] if len(bits) > args.clocks else bits
+    estimate = measure.dc_estimate_mv(bits, args.dac_mv)
+    print(f"u_estimate_mv = {estimate:.3f}")
+    print(f"u_error_mv = {estimate - args.input_mv:.3f}")
+    print(f"bits = {len(bits)}")
+
+
+def bits(args):
+    data = measure.read_wrdata(args.dir / "state.dat")
+    names = list(data)
+    found = [name for name in names if name.lower().endswith("q)")]
+    if not found:
+        raise measure.MeasureError("state.dat holds no v(...q) column")
+    clock = data[names[1]]
+    stream = measure.sample_at_edges(data[names[0]], clock, data[found[0]], midpoint(clock), "rise")
+    print("bitstream: " + "".join(str(bit) for bit in stream))
+    print(f"bitstream mean: {measure.bitstream_mean(stream):+.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", type=pathlib.Path, help="run folder (default: $SIGNOFF_DIR)")
+    commands = parser.add_subparsers(dest="bench", required=True)
+    command = commands.add_parser("hd2")
+    command.add_argument("--frequency", type=float, default=1e6)
+    command.set_defaults(action=hd2)
+    command = commands.add_parser("state")
+    command.set_defaults(action=state)
+    command = commands.add_parser("dc")
+    command.add_argument("--input-mv", type=float, required=True)
+    command.add_argument("--dac-mv", type=float, required=True)
+    command.add_argument("--clocks", type=int, default=400)
+    command.set_defaults(action=dc)
+    command = commands.add_parser("bits", help="print the bitstream of a state run")
+    command.set_defaults(action=bits)
+    args = parser.parse_args(argv)
+    try:
+        if args.dir is None:
+            args.dir = run_dir()
+        args.action(args)
+    except measure.MeasureError as error:
+        print(f"error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
