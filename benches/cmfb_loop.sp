@@ -1,0 +1,104 @@
+Common-mode loop of the OTA in the integrator, cut at the CMFB output
+.include ../circuits/ota.spice
+.include ../circuits/comparator.spice
+
+vsupply vdd 0 {vdd}
+vvcm vcm 0 {vdd/2}
+
+* inputs at vcm through the source resistance, DAC resistors parked at vcm
+vsource source 0 {vdd/2}
+rsourcep source inp 100
+rsourcen source inn 100
+xrinp inp vgp 0 rsil w=1u l=727u
+xrinn inn vgn 0 rsil w=1u l=727u
+xrdacp vcm vgp 0 rsil w=1u l=727u
+xrdacn vcm vgn 0 rsil w=1u l=727u
+cwire_vgp vgp 0 2f
+cwire_vgn vgn 0 2f
+
+* The OTA is rebuilt from its two halves so that the probe can sit between them.
+xcore vgp vgn outp outn cmff vdd 0 ota_core
+xcmfb outp outn vcm cmfb vdd 0 ota_cmfb
+xcfp vgp outn cap_cmim w=33.61u l=33.61u
+xcfn vgn outp cap_cmim w=33.61u l=33.61u
+
+* next stage, and the comparator held in evaluation, where its input capacitance is largest
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+xcomp outp outn vdd compq compqb vdd 0 comparator
+
+* differential operating point
+ldcp outp vgn 1g
+ldcn outn vgp 1g
+
+* Start the operating point at mid-rail, so a loop of the wrong sign shows up as a negative
+* margin and not as a latched state with no loop gain.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(cmff)={vdd/2} v(cmfb)={vdd/2}
+
+* Common-mode hold, open unless the loop latches. A loop of the wrong sign drives the operating
+* point to a rail, so the bench then holds the outputs at vcm through 1 GH, which is open at the
+* measured frequencies, and measures the loop about its intended operating point.
+rholdp outp holdp 1e15
+rholdn outn holdn 1e15
+lholdp holdp vcm 1g
+lholdn holdn vcm 1g
+
+* Tian probe: voltage injection with + at the driving node, current injected into that node
+vinject cmfb cmff dc 0 ac 1
+iinject 0 cmfb dc 0 ac 0
+
+.control
+op
+let cmff_share = v(cmff)/vdd
+if abs(cmff_share - 0.5) > 0.4
+  echo "cmff at $&cmff_share of vdd, the common-mode loop has latched: holding the outputs at vcm"
+  alter @rholdp[resistance] = 1m
+  alter @rholdn[resistance] = 1m
+  op
+  let cmff_share = v(cmff)/vdd
+  if abs(cmff_share - 0.5) > 0.4
+    echo "error: cmff at $&cmff_share of vdd with the outputs held"
+    quit 1
+  end
+end
+let vdiff = v(outp) - v(outn)
+if abs(vdiff) > 5e-3
+  echo "error: outputs $&vdiff V apart at the operating point"
+  quit 1
+end
+
+ac dec 40 1 10g
+let v1 = v(cmfb)
+let i1 = i(vinject)
+set injectplot = $curplot
+alter @vinject[acmag] = 0
+alter @iinject[acmag] = 1
+ac dec 40 1 10g
+let v2 = v(cmfb)
+let i2 = i(vinject)
+let t = -1/(1 - 1/(2*({$injectplot}.i1*v2 - {$injectplot}.v1*i2) + {$injectplot}.v1 + i2))
+
+* Phase lag counts from a negative loop at DC, so a loop that is positive at DC starts
+* at 180 degrees of lag and can never show a margin.
+let tmag = mag(t)
+let lag = -180/pi*(cph(t) - cph(t)[0])
+if real(t[0]) < 0
+  let lag = lag + 180
+end
+if tmag[0] < 1
+  echo "error: common-mode loop gain below unity at DC"
+  quit 1
+end
+if tmag[length(tmag)-1] >= 1
+  echo "error: no unity crossing of the common-mode loop"
+  quit 1
+end
+let cmfb_gain_db = db(t[0])
+print cmfb_gain_db
+meas ac cmfb_ugf_hz when tmag=1 fall=1
+let cmfb_ugf_mhz = cmfb_ugf_hz/1e6
+meas ac lag_ugf find lag at=cmfb_ugf_hz
+let pm_deg = 180 - lag_ugf
+print cmfb_ugf_mhz pm_deg
+.endc
+.end

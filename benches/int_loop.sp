@@ -1,0 +1,77 @@
+Differential integrator loop, cut at the OTA outputs
+.include ../circuits/ota.spice
+.include ../circuits/comparator.spice
+
+vsupply vdd 0 {vdd}
+vvcm vcm 0 {vdd/2}
+
+* inputs at vcm through the source resistance, DAC resistors to vcm
+vsource source 0 {vdd/2}
+rsourcep source inp 100
+rsourcen source inn 100
+xrinp inp vgp 0 rsil w=1u l=727u
+xrinn inn vgn 0 rsil w=1u l=727u
+xrdacp vcm vgp 0 rsil w=1u l=727u
+xrdacn vcm vgn 0 rsil w=1u l=727u
+cwire_vgp vgp 0 2f
+cwire_vgn vgn 0 2f
+
+* The integrator is rebuilt around the OTA so that the probe can sit at the OTA outputs.
+xota vgp vgn drivep driven vcm vdd 0 ota
+xcfp vgp outn cap_cmim w=33.61u l=33.61u
+xcfn vgn outp cap_cmim w=33.61u l=33.61u
+
+* next stage, and the comparator held in evaluation, where its input capacitance is largest
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+xcomp outp outn vdd compq compqb vdd 0 comparator
+
+* differential operating point
+ldcp outp vgn 1g
+ldcn outn vgp 1g
+
+* Tian probes, driven in antiphase so that only the differential loop is measured
+vinjectp drivep outp dc 0 ac 1
+vinjectn driven outn dc 0 ac 1 180
+iinjectp 0 drivep dc 0 ac 0
+iinjectn 0 driven dc 0 ac 0
+
+.control
+op
+let vdiff = v(outp) - v(outn)
+if abs(vdiff) > 5e-3
+  echo "error: outputs $&vdiff V apart at the operating point"
+  quit 1
+end
+
+ac dec 40 1k 20g
+let v1 = v(drivep)
+let i1 = i(vinjectp)
+set injectplot = $curplot
+alter @vinjectp[acmag] = 0
+alter @vinjectn[acmag] = 0
+alter @iinjectp[acmag] = 1
+alter @iinjectn[acmag] = 1
+alter @iinjectn[acphase] = 180
+ac dec 40 1k 20g
+let v2 = v(drivep)
+let i2 = i(vinjectp)
+let t = -1/(1 - 1/(2*({$injectplot}.i1*v2 - {$injectplot}.v1*i2) + {$injectplot}.v1 + i2))
+
+let tmag = mag(t)
+let phase = 180/pi*ph(t)
+if vecmax(tmag) < 1
+  echo "error: integrator loop gain below unity everywhere"
+  quit 1
+end
+if tmag[length(tmag)-1] >= 1
+  echo "error: no unity crossing of the integrator loop"
+  quit 1
+end
+meas ac ugf_hz when tmag=1 fall=1
+meas ac phase_ugf find phase at=ugf_hz
+let pm_deg = 180 - abs(phase_ugf)
+let loop_ugf_mhz = ugf_hz/1e6
+print loop_ugf_mhz pm_deg
+.endc
+.end

@@ -1,0 +1,37 @@
+Input-referred noise of the OTA at 1 MHz
+.include ../circuits/ota.spice
+.include ../circuits/comparator.spice
+
+vsupply vdd 0 {vdd}
+vvcm vcm 0 {vdd/2}
+
+* drive through large coupling capacitors, so no bench resistor adds noise at the inputs
+vdrive drive 0 dc 0 ac 1
+ccouplep drive inp 1u
+ccouplen 0 inn 1u
+
+xdut inp inn outp outn vcm vdd 0 ota
+
+* next stage, and the comparator held in evaluation, where its input capacitance is largest
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+xcomp outp outn vdd compq compqb vdd 0 comparator
+
+* DC feedback from each output to the opposite input, open at 1 MHz
+ldcp outp inn 1g
+ldcn outn inp 1g
+
+.control
+op
+let vdiff = v(outp) - v(outn)
+if abs(vdiff) > 5e-3
+  echo "error: outputs $&vdiff V apart at the operating point"
+  quit 1
+end
+
+noise v(outp,outn) vdrive lin 1 1meg 1meg
+setplot noise1
+let vn_1mhz_nv = inoise_spectrum*1e9
+print vn_1mhz_nv
+.endc
+.end

@@ -1,0 +1,19 @@
+.include ota.spice
+
+* active-RC integrator around the OTA
+
+.subckt integrator inp inn vgp vgn outp outn vcm vdd vss
+xota vgp vgn outp outn vcm vdd vss ota
+
+* input resistors, 5 kOhm
+xrinp inp vgp vss rsil w=1u l=727u
+xrinn inn vgn vss rsil w=1u l=727u
+
+* feedback capacitors, 1.7 pF
+xcfp vgp outn cap_cmim w=33.61u l=33.61u
+xcfn vgn outp cap_cmim w=33.61u l=33.61u
+
+* wire estimate
+cwire_vgp vgp vss 2f
+cwire_vgn vgn vss 2f
+.ends integrator

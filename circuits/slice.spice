@@ -1,0 +1,30 @@
+.include integrator.spice
+.include comparator.spice
+.include dac.spice
+
+* First integrator slice: integrator, comparator, retiming flip-flop and control DAC
+.subckt slice inp inn refp refn vcm clk rst_b q qb outp outn vdd vss
+
+Xint inp inn vgp vgn outp outn vcm vdd vss integrator
+
+* decision on the rising edge
+Xclkbuf clkc clk vdd vss sg13g2_buf_2 ; comparator tail and precharge gates, about 20 fF
+Xcmp outp outn clkc d db vdd vss comparator
+
+* Retime on the falling edge. The flip-flop inverter takes the clock port directly,
+* because the clock buffer delay would come straight out of the 0.8 ns DAC budget.
+Xclkinv clkff clk vdd vss sg13g2_inv_1 ; one clock pin
+Xff q qb clkff d rst_b vdd vss sg13g2_dfrbp_1
+
+Xdac q qb refp refn vgp vgn vdd vss dac
+
+* wire estimates
+Cwclkc clkc vss 2f
+Cwclkff clkff vss 2f
+Cwd d vss 2f
+Cwdb db vss 2f
+Cwq q vss 2f
+Cwqb qb vss 2f
+Cwvgp vgp vss 2f
+Cwvgn vgn vss 2f
+.ends slice

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading the specification, the plan and the locked
+limits and working concrete cases by hand. The table keeps each finding with the case that failed,
+what was changed and the run that now covers it. A second reading of the plan added case 9,
+which was then simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 27 20
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - 1
+     - Letting the cross pair cancel about half of g_ds,total leaves g_net at 1.6 to 4% of gm,
+       so the DC gain is 26 to 36 dB at tt against the 40 dB row.
+     - serious
+     - The cross excess is set from the gain row, for g_net between 0.45% and 1% of gm.
+     - ota_gain and ota_gnet at five corners, the g_net table in the sizing notes
+   * - 2
+     - With one fixed width ratio, g_ds/gm moves by several percent of gm from ss at -20 C to ff at
+       85 C, against a 1% window. Small load inverters add enough mismatch that one sample in ten
+       can go negative.
+     - serious
+     - L chosen from the per-corner gm/gds sweep, loads near a tenth of the input gm with at least
+       5 um2 of gate, and a per-corner g_net table. Corner-tracking cancellation (Nauta's tuning) is
+       the fallback and needs its own review.
+     - ota_gnet at five corners, ota_gnet_mismatch with 10 samples at each
+   * - 3
+     - The in-place AC bench had no DC feedback, so an offset of a millivolt or two drives the open
+       integrator into a latched point where triode devices report a healthy positive g_net.
+     - serious
+     - A 1 GH inductor from each output to the opposite virtual ground holds the DC point. The bench
+       reads gain at 10 Hz and fails itself when the outputs sit more than 5 mV apart.
+     - ota_ac self-check, and the negative-g_net case in the unit tests
+   * - 4
+     - The state budget ignored rsil's temperature coefficient. With it, tau is 9.1 ns at ss and
+       7.8 ns at ff, and the crossing of ss transistors with bcs passives at -20 C has 5.6 ns, where
+       any DAC that waits for the falling edge peaks at 400 mV or more.
+     - serious
+     - Tau is computed per corner. The crossing is a known miss, because the specification fixes R,
+       Cf, the DAC levels and the retiming. Driving the DAC from the SR latch would make the feedback
+       edge data-dependent, so it is not done.
+     - state at five corners, printing tau_ns and dac_delay_ns; the crossing runs come with the
+       corner closure and are not run yet
+   * - 5
+     - A 0.3 ns budget from the falling edge to the DAC was below the kit flip-flop's own
+       clock-to-output, and the OTA's excess delay was missing from the loop delay.
+     - moderate
+     - 0.8 ns from the falling edge to the DAC at every corner, and the OTA delay counted in the
+       state estimate.
+     - state prints dac_delay_ns and tau_ns
+   * - 6
+     - The UGF budget used the typical Cf and left out the load-inverter gates and the cross-pair
+       overlap, so 2.2 mS gave about 192 MHz at ss.
+     - moderate
+     - CL itemised to about 0.77 pF, Cf taken as 1.87 pF at wcs, and each input inverter sized for
+       2.6 mS at ss.
+     - ota_ugf at five corners on the schematic; on the extracted core once it is drawn
+   * - 7
+     - At ss, -20 C, 1.14 V the DAC gates pass 0.47 to 0.67 V with about 70 mV of overdrive, so
+       small gates have kilohms of on-resistance and the DAC level drops below the input peak.
+     - moderate
+     - Gates sized from an R_on sweep at that corner for 250 Ohm or less, and driven through kit
+       buffers whose delay is counted in the 0.8 ns.
+     - the R_on sweep in the sizing notes, state at ss
+   * - 8
+     - With 20 kOhm across each Cf, the 1 MHz closed-loop gain at ss is 16 to 23% below ideal and
+       moves with each mismatch sample, so an input sized once misses the 190 mV floor.
+     - moderate
+     - The hd2 bench measures its own gain at 1 MHz, sizes its input for 200 mV and fails itself
+       outside 195 to 205 mV.
+     - hd2_swing at five corners, hd2 with 5 samples at each
+   * - 9
+     - HD2 had no budget under mismatch. At ss the inverters have no tails and sit in weak
+       inversion, the load gates swing +-100 mV, and threshold mismatch was estimated to give about
+       -47 dBc. The first cut, run with 5 mismatch samples, did give -45 dBc at ss and -47 dBc at
+       tt, but the cause was the CMFB's transistor sense of the output common mode, which follows
+       the larger output and makes a common-mode step at twice the signal frequency.
+     - serious
+     - The CMFB senses through two 200 kOhm rppd with cap_cmim across them. The loads stay at 0.11
+       and 0.135 of the input inverter, because they must supply a cross excess of about 2.4% of gm
+       and the runs show them below the limit. The worst of 25 samples is -63.5 dBc, 3.5 dB inside
+       the limit.
+     - hd2 with 5 mismatch samples at each of the five corners

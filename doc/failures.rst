@@ -1,0 +1,120 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix. Rows that are still missed
+list every attempt with the figure it gave.
+
+Comparator
+----------
+
+Decision memory at ff
+   The 1 mV decisions alternated right and wrong over four clocks at ff (plain run of
+   benches/comparator.sp). The SR latch loads the StrongARM outputs with a gate capacitance that
+   depends on the decision it holds, which acts as about 1 mV of offset towards the opposite
+   decision. Two inverters per side now sit between the StrongARM and the latch. They are reset
+   every clock, so the load no longer depends on the stored bit, and the preset-high and
+   preset-low offsets at ff now differ by 0.03 mV.
+
+Slow decision at ss
+   The rising-edge-to-latch delay for 1 mV was 0.89 ns at ss against the 1.0 ns budget with too
+   little margin. The first buffer inverter tripped low because of its weak PMOS, and the latch
+   regenerated slowly from its 0.6 V crossing. Wp/Wn = 8 on that inverter and a wider latch, tail
+   and pair bring it to 0.69 ns.
+
+Offset with short latch devices
+   With minimum-length latch NMOS the input-referred offset had a sigma of 6.2 mV over 30 seeds at
+   tt. Lengthening them to 0.4 um gives 4.4 mV over 10 seeds, at the cost of 12 uA more at ff.
+
+OTA
+---
+
+Gain of 36 dB at ff
+   g_net came out at 1.5% of gm at ff (ota_ac, schematic). With Wp/Wn = 5.4 the ff trip point sat
+   at 0.54 of vdd, so cmff drove the helper NMOS hard and doubled its output conductance. Wp/Wn = 4
+   keeps the trip point between 0.47 and 0.52 of vdd, and the diode-load NMOS at L = 3 um makes the
+   cross excess rise where g_ds rises. g_net is now 0.51 to 0.82% of gm at the five corners.
+
+CMFB loop gain of 12 dB
+   The first CMFB loop had 12 dB of DC gain and crossed at 15 MHz (cmfb_loop, schematic). The helper
+   pair at L = 4/2 um put 1.4 pF of gate on cmff, and a small PMOS mirror squeezed the pair's
+   drain voltage so the CMFB output conductance was high. The helper went back to L = 2/1 um at
+   0.32 of an input inverter, with a wide mirror, which gave 21 dB and 52 MHz.
+
+HD2 of -45 dBc under mismatch
+   hd2 with 5 samples gave -45 to -69 dBc at ss and -47 to -65 dBc at tt. The first CMFB sensed the
+   output common mode with one weak-inversion transistor per output, and that sensor follows the
+   larger output, so the 200 mV swing made a common-mode step at 2 MHz that mismatch turned into a
+   differential second harmonic. A 5 mV offset on any single device gave -44 to -59 dBc, and an
+   ideal common-mode average in a plain run moved the worst sample from -47.1 to -61.9 dBc. The
+   CMFB now averages through two 200 kOhm rppd with cap_cmim across them into a plain two-device
+   pair. The worst of 25 samples over the five corners is -63.5 dBc.
+
+CMFF over-cancelling
+   After the helper went to 0.32, the CMFF returned 1.6 times the input common-mode current. The
+   sense inverters were resized to 0.0117 of an input inverter per input, so that
+   2 x 0.0117 x 0.32/0.0075 = 1.
+
+UGF of 204 MHz at ss
+   The 180 fF averaging capacitors loaded the outputs and took the ss UGF to 204 MHz. The loads
+   were shrunk to 0.11 (diode) and 0.135 (cross), which removed about 0.13 pF of gate per output,
+   and the ss UGF returned to 236 MHz before the final CMFB capacitors.
+
+CMFB phase margin of 44 degrees
+   With ss devices and bcs passives, the 64/2 um PMOS mirror of the CMFB put its pole close to the
+   loop crossing and the margin fell to 44 degrees (plain run of cmfb_loop). A 32/1 um mirror gives
+   65 degrees at ss and 59 degrees in that crossing.
+
+The CMFB crossing target of 50 MHz took these steps (cmfb_loop at the corners, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - loop crossing
+   * - four-transistor sense, helper at L = 4/2 um
+     - 15 MHz
+   * - helper at L = 2/1 um
+     - 39 MHz
+   * - helper at 0.32, 110 uA tail
+     - 52 MHz, with HD2 failing
+   * - resistor averaging, 38 fF
+     - 27 MHz
+   * - averaging, 180 fF
+     - 39 to 46 MHz
+   * - averaging, 300 fF
+     - 49 MHz, with too much UGF lost
+   * - 75 fF averaging
+     - 36 to 43 MHz
+   * - 32/1 um mirror
+     - 38.5 to 48 MHz
+   * - 120 fF averaging and a 168 uA tail
+     - 50.7 to 63.4 MHz
+
+DAC and retiming
+----------------
+
+Switching kick from unequal gates
+   With the refn-path gates NMOS-heavy and the refp-path gates PMOS-heavy, swp - swn overshot to
+   0.86 V at every switch (state, schematic), against 0.19 V settled. The gq and gqb edges coupled
+   unequal charge into the two resistor nodes. All four gates now have the same devices.
+
+DAC delay over budget at ss
+   Falling edge to DAC switched took 0.84 to 0.86 ns at ss with buf_8 drivers and the flip-flop
+   inverter behind the clock buffer. The sg13g2_inv_1 now takes the clock port directly, and the
+   drivers are buf_16, which gives 0.70 ns.
+
+Time running backwards in dc.dat
+   The dc post script refused dc.dat because its time column went backwards. wrdata prints too few
+   digits for the tiny timesteps at clock edges. Both slice benches now linearize onto the
+   transient grid before writing.
+
+Testbenches
+-----------
+
+CMFB fault not caught at fs
+   With the CMFB inputs swapped, cmfb_loop printed phase margins of -91 to -103 degrees at four
+   corners, but at fs the operating point latched with cmff at 0.97 of vdd, and the bench could only
+   fail itself. A run that fails itself does not show the row failing, so the fault was not caught.
+   The bench now holds the outputs at vcm through two 1 GH inductors when the loop latches, and
+   measures the loop about that point. The fault then gives -96 degrees at fs. The correct circuit
+   measured with the hold gives the same margin within 1.2 degrees (plain runs at tt and fs).

@@ -1,0 +1,259 @@
+OTA sizing
+==========
+
+The OTA is a Nauta transconductor built from sg13_lv inverters. Every inverter in the core and
+the CMFF is a scaled copy of the input inverter, with the NMOS at L = 2 um, the PMOS at L = 1 um
+and Wp/Wn = 4. Because the copies share a current density, the load, sense and helper currents
+follow the input inverters across the corners, and the cross excess stays a fixed fraction of the
+input gm. The one exception is the NMOS of the diode loads, which runs at L = 3 um to track the
+output conductance (see below). All figures in these notes are from the schematic, with the kit's
+junction areas and the wire estimates in the netlists.
+
+Device data
+-----------
+
+The device sweep is ``make devices`` (sweeps/devices.sp at each corner, schematic models). Each
+device sits at vgs = vds = vdd/2 with W = 10 um.
+
+.. list-table:: Current density (uA/um), gm/ID (1/V) and gm/gds at vdd/2
+   :header-rows: 1
+
+   * - device
+     - tt
+     - ss
+     - ff
+   * - nmos, L = 0.5 um
+     - 39.2, 5.6, 24
+     - 23.3, 7.9, 26
+     - 53.0, 4.1, 20
+   * - nmos, L = 1 um
+     - 24.5, 5.2, 28
+     - 16.5, 7.1, 31
+     - 30.4, 3.9, 24
+   * - nmos, L = 2 um
+     - 13.9, 4.9, 34
+     - 10.1, 6.6, 37
+     - 16.4, 3.9, 30
+   * - nmos, L = 3 um
+     - 9.7, 4.8, 38
+     - 7.4, 6.4, 41
+     - 11.3, 3.8, 34
+   * - pmos, L = 0.5 um
+     - 4.58, 7.7, 68
+     - 1.98, 12.1, 83
+     - 8.44, 5.4, 54
+   * - pmos, L = 1 um
+     - 2.56, 7.5, 108
+     - 1.16, 11.6, 133
+     - 4.53, 5.2, 85
+   * - pmos, L = 2 um
+     - 1.34, 7.4, 171
+     - 0.62, 11.3, 210
+     - 2.33, 5.2, 134
+
+The PMOS carries about a tenth of the NMOS current per um, and the NMOS gm/gds stays between 20
+and 41 at any length. With widths fixed at tt, an inverter with the NMOS at 2 um and the PMOS at
+1 um has g_ds/gm between 1.69% (ss) and 1.89% (ff) in this sweep. Both at 1 um give 1.93% to
+2.19%, and both at 2 um give a smaller spread but four times the PMOS gate. The 2/1 pair is the
+best trade between that spread and the input capacitance. Wp/Wn = 4 keeps the trip point of a
+diode-connected copy between 0.47 and 0.52 of vdd at every corner (plain run of one copy,
+schematic). The 5.4 that balances the currents at tt puts the ff trip point at 0.54 of vdd, which
+drives the helper pair hard enough to double its output conductance.
+
+Unity-gain frequency
+--------------------
+
+With Cf at 1.87 pF (cap_cmim at wcs plus the input overlap) and CL near 0.77 pF, the UGF row
+needs 2.36 mS per input inverter at ss (JONRI architecture, Budgets). We size for 2.6 mS. The input inverter is 23/2 um (NMOS)
+and 92/1 um (PMOS), which gives 2.75 mS at ss (ota_ac at ss, schematic, gm_in_us). Each device
+has at least 46 um2 of gate, well above the 10 um2 that the noise budget asks for. The measured
+UGF at ss is 226 MHz, which back-computes to CL = 0.82 pF. Most of the excess over the budget is
+the 120 fF of CMFB averaging capacitance on each output. Slow devices at 85 C and 1.14 V with wcs
+passives give 178 MHz (plain run of ota_ac, schematic). That crossing lies inside the
+specification's ranges but outside the locked corners, and it misses the UGF row.
+
+Output conductance
+------------------
+
+The diode loads are 0.11 and the cross loads 0.135 of an input inverter, which is the smallest
+pair that keeps 5 um2 of gate on every load NMOS. The diode NMOS at L = 3 um carries the replica
+current, so its gm falls against the input gm from ss to ff by a few percent. That raises the
+cross excess at ff, where g_ds,total is highest, and narrows the corner spread of g_net. The CMFB
+averaging resistors add a fixed 5 uS per side, which the excess also cancels.
+
+The table is read at the ota_ac operating point at each corner. g_net is the bench's own figure
+(gnet_us), and the device columns come from a plain run of the same testbench with device probes
+added, both on the schematic. The resistor column is the remainder.
+
+.. list-table:: Net output conductance per side, in percent of the input gm
+   :header-rows: 1
+
+   * - corner
+     - gm_in (mS)
+     - g_ds,total
+     - g_m,cross - g_m,diode
+     - averaging resistors
+     - g_net
+     - DC gain (dB)
+   * - tt
+     - 3.32
+     - 2.82
+     - 2.43
+     - 0.15
+     - 0.55
+     - 45.2
+   * - ss
+     - 2.75
+     - 2.71
+     - 2.23
+     - 0.17
+     - 0.66
+     - 43.7
+   * - ff
+     - 3.61
+     - 3.18
+     - 2.52
+     - 0.16
+     - 0.82
+     - 41.8
+   * - sf
+     - 3.40
+     - 2.76
+     - 2.40
+     - 0.15
+     - 0.51
+     - 45.9
+   * - fs
+     - 3.26
+     - 2.95
+     - 2.46
+     - 0.16
+     - 0.65
+     - 43.7
+
+One fixed excess holds g_net between 0.45% and 1% of gm at every corner. The stretch gain of
+46 dB is missed everywhere, by 0.1 dB at sf and 4.2 dB at ff. Over 10 mismatch samples per corner
+(signoff sim ota_ac, schematic) the lowest g_net is 14.7 uS (sf) and the sample sigma is 1.06 to 1.29 uS,
+so g_net stays positive with more than 10 sigma of margin.
+
+Common mode
+-----------
+
+The CMFF sense inverters are 0.0117 of an input inverter per input and the cmff diode is 0.0075,
+so node cmff moves about three times the input common-mode error. The helper pair at 0.32 turns
+that back into the full input current, because 2 x 0.0117 x 0.32/0.0075 = 1. The cmff diode is
+kept this small because its conductance, together with the CMFB output conductance, divides the
+CMFB loop gain. Node cmff sits between 0.37 and 0.56 of vdd across the corners.
+
+The CMFB senses the output common mode through two 200 kOhm rppd resistors with 120 fF of
+cap_cmim across each. A first cut summed the currents of two weak-inversion transistors, one per
+output, and that sensor follows the larger output rather than the mean. At 200 mV differential
+peak it produced a common-mode step at 2 MHz, which mismatch converted into HD2 of -45 dBc at ss.
+The resistors load each output with 5 uS, and the capacitors add 120 fF to CL. The pair is 40/0.5 um
+per side, with a 32/1 um PMOS mirror. A 16 uA bias set by rppd is mirrored 1:10 into a 168 uA tail
+(tt).
+
+.. list-table:: CMFB loop (cmfb_loop, schematic) and output CM error (ota_ac, schematic)
+   :header-rows: 1
+
+   * - corner
+     - DC loop gain (dB)
+     - UGF (MHz)
+     - phase margin (deg)
+     - output CM error (mV)
+   * - tt
+     - 23.8
+     - 58.7
+     - 68.7
+     - 5.9
+   * - ss
+     - 25.5
+     - 63.4
+     - 64.7
+     - 7.5
+   * - ff
+     - 22.2
+     - 50.7
+     - 70.9
+     - 0.5
+   * - sf
+     - 23.8
+     - 54.1
+     - 68.4
+     - 1.9
+   * - fs
+     - 23.2
+     - 62.6
+     - 70.0
+     - 10.0
+
+The second pole of the loop is the PMOS mirror of the CMFB. With a 64/2 um mirror the margin was
+52 degrees at ss and 44 degrees with ss devices and bcs passives, and the 32/1 um mirror brings
+these to 65 and 59 degrees. The CM error is mostly the pair's systematic offset, because its two
+drains sit about 0.07 V apart and the L = 0.5 um NMOS has a gm/gds near 20.
+
+Linearity and noise
+-------------------
+
+HD2 at 200 mV differential peak, 1 MHz, with 5 mismatch samples per corner (hd2, schematic),
+is at worst -63.5 dBc (ss and fs), -64.8 dBc (tt), -64.2 dBc (ff) and -65.7 dBc (sf). The
+remaining HD2 comes from the output offset of each sample acting on the OTA's third-order
+nonlinearity. HD3 is -49 dBc at ff and -56 to -61 dBc elsewhere, so the worst samples have about
+3.5 dB of margin.
+
+The input-referred noise at 1 MHz is 5.5 to 6.2 nV/rtHz over the corners (ota_noise, schematic).
+
+The OTA draws 1.05 mA at tt, 0.69 mA at ss and 1.45 mA at ff (ota_ac, idd_ota_ma). At tt the supply
+current splits into 0.49 mA for the input inverters, 0.12 mA for the loads, 0.25 mA for the CMFF
+and 0.18 mA for the CMFB with its bias (plain run of ota_ac with device probes, schematic). The
+CMFF is above its 0.20 mA budget (JONRI architecture, Budgets) because the helper PMOS also sources the 100 uA by which the input
+NMOS outweighs the input PMOS at tt. The CMFB is above its 0.06 mA budget to reach a 50 MHz loop
+crossing.
+
+Transmission gates
+------------------
+
+Each DAC switch is a transmission gate of a 32/0.13 um NMOS (ng = 8) and a 96/0.13 um PMOS
+(ng = 24). One gate only ever conducts between its own reference and the DAC resistor, so it is
+sized at ss, -20 C, 1.14 V for 250 Ohm or less at the reference it passes (vcm - 100 mV for the
+refn path, vcm + 100 mV for the refp path). The sweep is ``make tg`` (sweeps/tg_ron.sp, schematic
+models), with the gate fully on and 1 mV across it.
+
+.. list-table:: Transmission-gate on-resistance (Ohm), sweeps/tg_ron.sp
+   :header-rows: 1
+
+   * - corner
+     - refn path at vcm - 100 mV
+     - refp path at vcm + 100 mV
+     - highest over vcm +- 100 mV
+   * - ss
+     - 199
+     - 202
+     - 649 at 0.574 V
+   * - tt
+     - 88
+     - 80
+     - 109
+   * - ff
+     - 46
+     - 42
+     - 47
+   * - sf
+     - 94
+     - 68
+     - 105
+   * - fs
+     - 79
+     - 93
+     - 113
+
+At ss near mid-rail neither device of the gate has much overdrive, and the on-resistance peaks at
+649 Ohm. A gate sees that voltage only while its side of the resistor swings from one reference to
+the other, so the peak slows the switching edge and does not change the settled DAC level. Its
+cost is inside the falling-edge-to-DAC delay that the state bench measures (0.70 ns at ss against
+the 0.8 ns budget). Holding 250 Ohm across the whole range would take gates about 2.6 times wider,
+and twice their 0.23 pF load on each kit buffer.
+
+All four gates have the same size. A first cut made the refn-path gates NMOS-heavy and the
+refp-path gates PMOS-heavy, and the unequal charge from the gq and gqb edges kicked swp - swn to
+0.86 V at each switch. With equal gates the kicks cancel.
