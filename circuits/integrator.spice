@@ -6,12 +6,12 @@
 xota vgp vgn outp outn vcm vdd vss ota
 
 * input resistors, 5 kOhm
-xrinp inp vgp vss rsil w=1u l=727u
-xrinn inn vgn vss rsil w=1u l=727u
+xrinp inp vgp vss rsil w=1u l=727u            $ 5.0 kOhm at tt, from the state bench replica
+xrinn inn vgn vss rsil w=1u l=727u            $ as xrinp
 
 * feedback capacitors, 1.7 pF
-xcfp vgp outn cap_cmim w=33.61u l=33.61u
-xcfn vgn outp cap_cmim w=33.61u l=33.61u
+xcfp vgp outn cap_cmim w=33.61u l=33.61u      $ 1.7 pF at 1.5 fF/um2
+xcfn vgn outp cap_cmim w=33.61u l=33.61u      $ as xcfp
 
 * wire estimate
 cwire_vgp vgp vss 2f
