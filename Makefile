@@ -4,7 +4,7 @@ CONFIG := signoff/jonri.toml
 RUNS := build/runs
 CORNERS := tt ss ff sf fs
 
-.PHONY: all sim test unit signoff sweeps devices tg comparator clean
+.PHONY: all sim test unit signoff sweeps devices gnet-table tg comparator clean
 
 all: test
 
@@ -23,11 +23,16 @@ signoff:
 	signoff run $(CONFIG)
 
 # sizing sweeps, outside sign-off
-sweeps: devices tg comparator
+sweeps: devices gnet-table tg comparator
 
 devices:
 	for corner in $(CORNERS); do \
 	  $(PYTHON) -m jonri.corners sweeps/devices.sp --corner $$corner --run-dir $(RUNS)/devices || exit 1; \
+	done
+
+gnet-table:
+	for corner in $(CORNERS); do \
+	  $(PYTHON) -m jonri.corners sweeps/gnet_table.sp --corner $$corner --run-dir $(RUNS)/gnet || exit 1; \
 	done
 
 tg:

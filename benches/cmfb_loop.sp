@@ -1,5 +1,5 @@
 Common-mode loop of the OTA in the integrator, cut at the CMFB output
-.include ../circuits/ota.spice
+.include ../circuits/integrator.spice
 .include ../circuits/comparator.spice
 
 vsupply vdd 0 {vdd}
@@ -9,18 +9,13 @@ vvcm vcm 0 {vdd/2}
 vsource source 0 {vdd/2}
 rsourcep source inp 100
 rsourcen source inn 100
-xrinp inp vgp 0 rsil w=1u l=727u
-xrinn inn vgn 0 rsil w=1u l=727u
 xrdacp vcm vgp 0 rsil w=1u l=727u
 xrdacn vcm vgn 0 rsil w=1u l=727u
-cwire_vgp vgp 0 2f
-cwire_vgn vgn 0 2f
 
 * The OTA is rebuilt from its two halves so that the probe can sit between them.
 xcore vgp vgn outp outn cmff vdd 0 ota_core
 xcmfb outp outn vcm cmfb vdd 0 ota_cmfb
-xcfp vgp outn cap_cmim w=33.61u l=33.61u
-xcfn vgn outp cap_cmim w=33.61u l=33.61u
+xnetwork inp inn vgp vgn outp outn 0 integrator_rc
 
 * next stage, and the comparator held in evaluation, where its input capacitance is largest
 cloadp outp 0 0.5p

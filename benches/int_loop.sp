@@ -1,5 +1,5 @@
 Differential integrator loop, cut at the OTA outputs
-.include ../circuits/ota.spice
+.include ../circuits/integrator.spice
 .include ../circuits/comparator.spice
 
 vsupply vdd 0 {vdd}
@@ -9,17 +9,12 @@ vvcm vcm 0 {vdd/2}
 vsource source 0 {vdd/2}
 rsourcep source inp 100
 rsourcen source inn 100
-xrinp inp vgp 0 rsil w=1u l=727u
-xrinn inn vgn 0 rsil w=1u l=727u
 xrdacp vcm vgp 0 rsil w=1u l=727u
 xrdacn vcm vgn 0 rsil w=1u l=727u
-cwire_vgp vgp 0 2f
-cwire_vgn vgn 0 2f
 
 * The integrator is rebuilt around the OTA so that the probe can sit at the OTA outputs.
 xota vgp vgn drivep driven vcm vdd 0 ota
-xcfp vgp outn cap_cmim w=33.61u l=33.61u
-xcfn vgn outp cap_cmim w=33.61u l=33.61u
+xnetwork inp inn vgp vgn outp outn 0 integrator_rc
 
 * next stage, and the comparator held in evaluation, where its input capacitance is largest
 cloadp outp 0 0.5p

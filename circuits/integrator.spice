@@ -4,6 +4,11 @@
 
 .subckt integrator inp inn vgp vgn outp outn vcm vdd vss
 xota vgp vgn outp outn vcm vdd vss ota
+xnetwork inp inn vgp vgn outp outn vss integrator_rc
+.ends integrator
+
+* The loop testbenches cut the OTA outputs and place this network themselves.
+.subckt integrator_rc inp inn vgp vgn outp outn vss
 
 * input resistors, 5 kOhm
 xrinp inp vgp vss rsil w=1u l=727u            $ 5.0 kOhm at tt, from the state bench replica
@@ -16,4 +21,4 @@ xcfn vgn outp cap_cmim w=33.61u l=33.61u      $ as xcfp
 * wire estimate
 cwire_vgp vgp vss 2f
 cwire_vgn vgn vss 2f
-.ends integrator
+.ends integrator_rc

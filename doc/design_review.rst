@@ -45,8 +45,9 @@ which was then simulated.
      - Tau is computed per corner. The crossing is a known miss, because the specification fixes R,
        Cf, the DAC levels and the retiming. Driving the DAC from the SR latch would make the feedback
        edge data-dependent, so it is not done.
-     - state at five corners, printing tau_ns and dac_delay_ns; the crossing runs come with the
-       corner closure and are not run yet
+     - state at five corners, printing tau_ns and dac_delay_ns. A first plain run of state at the
+       crossing gave 294 mV with tau = 5.62 ns (schematic), so the predicted miss did not appear.
+       The recorded crossing runs come with the corner closure.
    * - 5
      - A 0.3 ns budget from the falling edge to the DAC was below the kit flip-flop's own
        clock-to-output, and the OTA's excess delay was missing from the loop delay.

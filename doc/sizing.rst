@@ -82,8 +82,8 @@ cross excess at ff, where g_ds,total is highest, and narrows the corner spread o
 averaging resistors add a fixed 5 uS per side, which the excess also cancels.
 
 The table is read at the ota_ac operating point at each corner. g_net is the bench's own figure
-(gnet_us), and the device columns come from a plain run of the same testbench with device probes
-added, both on the schematic. The resistor column is the remainder.
+(gnet_us), and the device columns come from ``make gnet-table`` (sweeps/gnet_table.sp, the same
+operating point with device probes), both on the schematic. The resistor column is the remainder.
 
 .. list-table:: Net output conductance per side, in percent of the input gm
    :header-rows: 1

@@ -92,9 +92,11 @@ pending list.
 |---|---|
 | `make sim` | runs the slice at tt, prints its state peak, DAC delay and bitstream |
 | `make test` | runs everything CI checks: the unit tests and the whole `signoff run signoff/jonri.toml` |
-| `make sweeps` | device gm/ID sweep, transmission-gate R_on sweep and comparator characterisation, outside sign-off |
+| `make sweeps` | device gm/ID sweep, g_net table, transmission-gate R_on sweep and comparator characterisation at the locked corners, outside sign-off |
 
-CI runs .ci/run, which installs its packages and runs `make test`. CI_WALL_TIME
+CI runs .ci/run, which installs its packages and runs `make test`. On 8 cores `make test` took
+590 s of wall time in a clean clone on 2026-12-24, most of it the whole sign-off run with its
+two planted faults. The dc testbench and its fault each take about five minutes on one core.
 
 | folder | contents |
 |---|---|
