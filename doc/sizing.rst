@@ -64,13 +64,15 @@ Unity-gain frequency
 --------------------
 
 With Cf at 1.87 pF (cap_cmim at wcs plus the input overlap) and CL near 0.77 pF, the UGF row
-needs 2.36 mS per input inverter at ss (JONRI architecture, Budgets). We size for 2.6 mS. The input inverter is 23/2 um (NMOS)
-and 92/1 um (PMOS), which gives 2.75 mS at ss (ota_ac at ss, schematic, gm_in_us). Each device
-has at least 46 um2 of gate, well above the 10 um2 that the noise budget asks for. The measured
-UGF at ss is 226 MHz, which back-computes to CL = 0.82 pF. Most of the excess over the budget is
-the 120 fF of CMFB averaging capacitance on each output. Slow devices at 85 C and 1.14 V with wcs
-passives give 178 MHz (plain run of ota_ac, schematic). That crossing lies inside the
-specification's ranges but outside the locked corners, and it misses the UGF row.
+needs 2.36 mS per input inverter at ss (JONRI architecture, Budgets). We size for 2.6 mS. The
+input inverter is 23/2 um (NMOS) and 92/1 um (PMOS), which gives 2.75 mS at ss (ota_ac at ss,
+schematic, gm_in_us). Each device has at least 46 um2 of gate, well above the 10 um2 that the
+noise budget asks for. The UGF at ss is 223 MHz in the sign-off run of 2026-12-24 (schematic, with
+the comparator in evaluation as the load), which back-computes to CL = 0.84 pF. Most of the excess
+over the budget is the 120 fF of CMFB averaging capacitance on each output. Slow devices at 85 C
+and 1.14 V with wcs passives give 176 MHz and 2.17 mS (plain run of ota_ac, schematic). That
+crossing lies inside the specification's ranges but outside the locked corners, and it misses
+the UGF row, because the input gm falls by a fifth from -20 C to 85 C.
 
 Output conductance
 ------------------
@@ -153,7 +155,7 @@ The resistors load each output with 5 uS, and the capacitors add 120 fF to CL. T
 per side, with a 32/1 um PMOS mirror. A 16 uA bias set by rppd is mirrored 1:10 into a 168 uA tail
 (tt).
 
-.. list-table:: CMFB loop (cmfb_loop, schematic) and output CM error (ota_ac, schematic)
+.. list-table:: CMFB loop (cmfb_loop) and output CM error (ota_ac), sign-off run of 2026-12-24, schematic
    :header-rows: 1
 
    * - corner
@@ -163,28 +165,28 @@ per side, with a 32/1 um PMOS mirror. A 16 uA bias set by rppd is mirrored 1:10 
      - output CM error (mV)
    * - tt
      - 23.8
-     - 58.7
-     - 68.7
+     - 58.6
+     - 68.6
      - 5.9
    * - ss
      - 25.5
      - 63.4
-     - 64.7
+     - 64.6
      - 7.5
    * - ff
      - 22.2
      - 50.7
-     - 70.9
+     - 70.8
      - 0.5
    * - sf
      - 23.8
-     - 54.1
-     - 68.4
+     - 54.0
+     - 68.3
      - 1.9
    * - fs
      - 23.2
-     - 62.6
-     - 70.0
+     - 62.5
+     - 69.9
      - 10.0
 
 The second pole of the loop is the PMOS mirror of the CMFB. With a 64/2 um mirror the margin was

@@ -74,7 +74,7 @@ The specification is built in three steps, and this is the first. signoff/pendin
 still open: the Python model and its agreement row, the drawn and extracted OTA core with its
 layout fault, the model fault, the crossing runs outside CI, the scripts for two kit rules and the
 datasheet. A plain run outside CI with slow devices at 85 C, 1.14 V and wcs passives, which lies
-inside the specification's ranges but outside the locked corners, gives an OTA UGF of 178 MHz
+inside the specification's ranges but outside the locked corners, gives an OTA UGF of 176 MHz
 against the 200 MHz row (doc/sizing.rst). That crossing comes with the corner closure.
 
 ## Tools
