@@ -1,7 +1,6 @@
 """Draw the datasheet plots from fresh schematic runs at tt: doc/ota_ac.png and doc/state.png."""
 
 import pathlib
-import subprocess
 import sys
 
 import matplotlib
@@ -11,16 +10,15 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from jonri import measure  # noqa: E402
+from jonri import corners, measure  # noqa: E402
 
 RUNS = ROOT / "build" / "plots"
 
 
 def simulate(bench):
-    result = subprocess.run([sys.executable, "-m", "jonri.corners", f"benches/{bench}.sp", "--corner", "tt",
-                             "--run-dir", str(RUNS / bench)], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode:
-        raise SystemExit(f"{bench} failed at tt:\n{result.stdout[-2000:]}")
+    output, failed = corners.run(ROOT / "benches" / f"{bench}.sp", "tt", RUNS / bench)
+    if failed:
+        raise SystemExit(f"{bench} failed at tt:\n{output[-2000:]}")
     return RUNS / bench
 
 

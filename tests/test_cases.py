@@ -4,9 +4,10 @@ import pathlib
 import re
 import shutil
 import subprocess
-import sys
 
 import pytest
+
+from jonri import corners
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -23,7 +24,7 @@ def listed_misses():
 
 
 def planted_copy(tmp_path, patch):
-    for folder in ("circuits", "benches", "signoff", "jonri"):
+    for folder in ("circuits", "benches"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     result = subprocess.run(["patch", "-p1", "-i", str(CASES / patch)], cwd=tmp_path,
                             capture_output=True, text=True)
@@ -32,15 +33,13 @@ def planted_copy(tmp_path, patch):
 
 
 def run_bench(copy, bench, corner):
-    result = subprocess.run([sys.executable, "-m", "jonri.corners", str(copy / "benches" / f"{bench}.sp"),
-                             "--corner", corner, "--run-dir", str(copy / "run")],
-                            cwd=copy, capture_output=True, text=True)
+    output, failed = corners.run(copy / "benches" / f"{bench}.sp", corner, copy / "run")
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         match = FIGURE.match(line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
-    return result, figures
+    return output, failed, figures
 
 
 def check_listed(name, caught, detail):
@@ -53,13 +52,13 @@ def check_listed(name, caught, detail):
 
 def test_negative_gnet_is_reported(tmp_path):
     copy = planted_copy(tmp_path, "gnet_negative.patch")
-    result, figures = run_bench(copy, "ota_ac", "tt")
-    failed_itself = result.returncode != 0 and "error: outputs" in result.stdout
+    output, failed, figures = run_bench(copy, "ota_ac", "tt")
+    failed_itself = failed and "error: outputs" in output
     if "gnet_us" in figures:
         detail = f"ota_ac printed gnet_us = {figures['gnet_us']:g}"
     elif failed_itself:
         detail = "ota_ac failed its own operating-point check"
     else:
-        detail = "ota_ac gave neither a g_net nor its own failure:\n" + result.stdout[-2000:]
-    caught = failed_itself or (result.returncode == 0 and figures.get("gnet_us", 0) < 0)
+        detail = "ota_ac gave neither a g_net nor its own failure:\n" + output[-2000:]
+    caught = failed_itself or (not failed and figures.get("gnet_us", 0) < 0)
     check_listed("gnet_negative", caught, detail)
