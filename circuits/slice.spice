@@ -14,7 +14,7 @@ Xcmp outp outn clkc d db vdd vss comparator
 * Retime on the falling edge. The flip-flop inverter takes the clock port directly,
 * because the clock buffer delay would come straight out of the 0.8 ns DAC budget.
 Xclkinv clkff clk vdd vss sg13g2_inv_1 ; one clock pin
-Xff q qb clkff d rst_b vdd vss sg13g2_dfrbp_1
+Xff q qb clkff d rst_b vdd vss sg13g2_dfrbp_1 ; smallest kit flip-flop with reset and both outputs
 
 Xdac q qb refp refn vgp vgn vdd vss dac
 
