@@ -60,9 +60,9 @@ xravgn outn sense vss rppd w=0.5u l=385u                       $ as xravgp
 xcavgp outp sense cap_cmim w=8u l=8u                           $ 96 fF, carries the sense past its RC pole
 xcavgn outn sense cap_cmim w=8u l=8u                           $ as xcavgp
 
-* tail bias, 16 uA set by rppd, mirrored 1:10
-xrbias vdd nbias vss rppd w=0.5u l=90u                         $ 16 uA at tt
-xmn_bias nbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=1       $ diode of the 1:10 tail mirror
+* tail bias, 18 uA set by rppd, mirrored 1:14
+xrbias vdd nbias vss rppd w=0.5u l=90u                         $ 18 uA at tt
+xmn_bias nbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=1       $ diode of the 1:14 tail mirror
 xmn_tail tail nbias vss vss sg13_lv_nmos w=28u l=1u ng=4       $ 1:14, 248 uA at tt, for a 50 MHz loop crossing at ff
 
 * pair

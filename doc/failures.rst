@@ -64,6 +64,39 @@ CMFB phase margin of 44 degrees
    loop crossing and the margin fell to 44 degrees (plain run of cmfb_loop). A 32/1 um mirror gives
    65 degrees at ss and 59 degrees in that crossing.
 
+UGF of 176 MHz at ss and 85 C
+   With slow devices, wcs passives, 1.14 V and 85 C the first cut drew the same current as at
+   -20 C, but its input gm fell from 2.75 to 2.17 mS and the UGF came out at 175.8 MHz against the
+   200 MHz of ota_ugf_hot. The input devices sit in strong inversion at vdd/2 (gm/ID of 5 to 7),
+   so gm only grows with W/L and current. The load inverters' gates and the averaging capacitors
+   also made up most of the 0.84 pF on each output. The steps below are plain runs of ota_ac at
+   that point (``signoff sim signoff/jonri.toml ota_ac --corner ss --at temp=85``, schematic). The
+   fix scales the input inverters by 1.2, shortens the loads, takes the helper pair down to 0.28,
+   shrinks the averaging capacitors to 96 fF and widens the CMFB tail to hold its 50 MHz crossing.
+   The slice then draws 1.35 mA at tt (plain run of dc, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - UGF at ss, 85 C
+     - what else moved
+   * - every OTA inverter 1.2 times wider
+     - 207.9 MHz
+     - 0.19 mA more at tt
+   * - the same, averaging capacitors from 120 to 61 fF
+     - 219.3 MHz
+     - CMFB crossing 36 to 47 MHz
+   * - 1.2 times wider, input NMOS at L = 1.5 um and PMOS at 0.8 um, same W/L
+     - 186.5 MHz
+     - gain 39.9 dB at ff
+   * - 1.2 times wider, diode NMOS at L = 2 um, cross NMOS at 1.5 um, load PMOS at 0.8 um
+     - 237.2 MHz
+     - gain 41.0 dB at ff and 1.14 V
+   * - the same with the helper at 0.28, 96 fF averaging and a 28/1 um CMFB tail
+     - 242.5 MHz
+     - gain 42.7 dB at ff, CMFB crossing 50.8 to 67.2 MHz
+
 The CMFB crossing target of 50 MHz took these steps (cmfb_loop at the corners, schematic):
 
 .. list-table::
