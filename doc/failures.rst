@@ -64,6 +64,32 @@ CMFB phase margin of 44 degrees
    loop crossing and the margin fell to 44 degrees (plain run of cmfb_loop). A 32/1 um mirror gives
    65 degrees at ss and 59 degrees in that crossing.
 
+The CMFB crossing target of 50 MHz took these steps (cmfb_loop at the corners, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - loop crossing
+   * - four-transistor sense, helper at L = 4/2 um
+     - 15 MHz
+   * - helper at L = 2/1 um
+     - 39 MHz
+   * - helper at 0.32, 110 uA tail
+     - 52 MHz, with HD2 failing
+   * - resistor averaging, 38 fF
+     - 27 MHz
+   * - averaging, 180 fF
+     - 39 to 46 MHz
+   * - averaging, 300 fF
+     - 49 MHz, with too much UGF lost
+   * - 75 fF averaging
+     - 36 to 43 MHz
+   * - 32/1 um mirror
+     - 38.5 to 48 MHz
+   * - 120 fF averaging and a 168 uA tail
+     - 50.7 to 63.4 MHz
+
 UGF of 176 MHz at ss and 85 C
    With slow devices, wcs passives, 1.14 V and 85 C the first cut drew the same current as at
    -20 C, but its input gm fell from 2.75 to 2.17 mS and the UGF came out at 175.8 MHz against the
@@ -96,32 +122,6 @@ UGF of 176 MHz at ss and 85 C
    * - the same with the helper at 0.28, 96 fF averaging and a 28/1 um CMFB tail
      - 242.5 MHz
      - gain 42.7 dB at ff, CMFB crossing 50.8 to 67.2 MHz
-
-The CMFB crossing target of 50 MHz took these steps (cmfb_loop at the corners, schematic):
-
-.. list-table::
-   :header-rows: 1
-
-   * - attempt
-     - loop crossing
-   * - four-transistor sense, helper at L = 4/2 um
-     - 15 MHz
-   * - helper at L = 2/1 um
-     - 39 MHz
-   * - helper at 0.32, 110 uA tail
-     - 52 MHz, with HD2 failing
-   * - resistor averaging, 38 fF
-     - 27 MHz
-   * - averaging, 180 fF
-     - 39 to 46 MHz
-   * - averaging, 300 fF
-     - 49 MHz, with too much UGF lost
-   * - 75 fF averaging
-     - 36 to 43 MHz
-   * - 32/1 um mirror
-     - 38.5 to 48 MHz
-   * - 120 fF averaging and a 168 uA tail
-     - 50.7 to 63.4 MHz
 
 DAC and retiming
 ----------------
