@@ -4,7 +4,7 @@ CONFIG := signoff/jonri.toml
 RUNS := build/runs
 CORNERS := tt ss ff sf fs
 
-.PHONY: all sim test unit signoff sweeps devices gnet-table tg comparator clean
+.PHONY: all sim test unit signoff sweeps devices gnet-table tg comparator clean layout layout-png
 
 all: test
 
@@ -45,3 +45,13 @@ comparator:
 
 clean:
 	rm -rf build
+
+# the drawn OTA (Magic, batch) into build/layout, and its picture
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ota.tcl </dev/null > magic.log 2>&1; \
+	  status=$$?; grep -E '^ota:|rror' magic.log; test $$status -eq 0 && test -f ota_magic.gds
+	$(PYTHON_EXE) layout/extblock.py build/layout/ota_magic.gds build/layout/ota.gds

@@ -43,10 +43,6 @@ xmp_helperp outp cmff vdd vdd sg13_lv_pmos w=29.44u l=1u ng=3  $ 0.32 of xmp_inp
 xmn_helpern outn cmff vss vss sg13_lv_nmos w=7.36u l=2u ng=1   $ as xmn_helperp
 xmp_helpern outn cmff vdd vdd sg13_lv_pmos w=29.44u l=1u ng=3  $ as xmp_helperp
 
-* wire estimate
-cwire_outp outp vss 5f
-cwire_outn outn vss 5f
-cwire_cmff cmff vss 2f
 .ends ota_core
 
 * CMFB amplifier, output common mode against vcm, current into cmff
@@ -73,14 +69,9 @@ xmn_ref cmfb vcm tail vss sg13_lv_nmos w=40u l=0.5u ng=4       $ as xmn_sense
 xmp_mirror mirror mirror vdd vdd sg13_lv_pmos w=32u l=1u ng=4  $ mirror pole well above the loop crossing
 xmp_out cmfb mirror vdd vdd sg13_lv_pmos w=32u l=1u ng=4       $ as xmp_mirror
 
-* wire estimate
-cwire_sense sense vss 2f
-cwire_nbias nbias vss 2f
-cwire_tail tail vss 2f
-cwire_mirror mirror vss 2f
 .ends ota_cmfb
 
-.subckt ota inp inn outp outn vcm vdd vss
+.subckt ota inp inn outp outn vcm cmfb cmff vdd vss
 xcore inp inn outp outn cmff vdd vss ota_core
-xcmfb outp outn vcm cmff vdd vss ota_cmfb
+xcmfb outp outn vcm cmfb vdd vss ota_cmfb
 .ends ota
