@@ -79,8 +79,8 @@ proc rect {layer x1 y1 x2 y2} {
 proc cbox {layer x y wx wy} { rect $layer [expr {$x-$wx/2.}] [expr {$y-$wy/2.}] [expr {$x+$wx/2.}] [expr {$y+$wy/2.}] }
 proc v1  {x y} { cbox metal2 $x $y 0.5 0.3; cbox via1 $x $y 0.2 0.2 }         ;# on a metal1 strip
 proc v1g {x y} { cbox metal1 $x $y 0.3 0.21; v1 $x $y }                       ;# on a 0.16 um gate bar
-proc v2  {x y} { cbox metal2 $x $y 0.5 0.3; cbox metal3 $x $y 0.3 0.5; cbox via2 $x $y 0.2 0.2 }
-proc v3  {x y} { cbox metal3 $x $y 0.3 0.5; cbox metal4 $x $y 0.5 0.5; cbox via3 $x $y 0.2 0.2 }
+proc v2  {x y} { cbox metal2 $x $y 0.5 0.3; cbox metal3 $x $y 0.3 0.3; cbox via2 $x $y 0.2 0.2 }
+proc v3  {x y} { cbox metal3 $x $y 0.3 0.3; cbox metal4 $x $y 0.5 0.5; cbox via3 $x $y 0.2 0.2 }
 proc v4  {x y} { cbox metal4 $x $y 0.5 0.5; cbox metal5 $x $y 0.5 0.5; cbox via4 $x $y 0.2 0.2 }
 proc m1h {x1 x2 y} { rect metal1 [expr {min($x1,$x2)-0.25}] [expr {$y-0.15}] [expr {max($x1,$x2)+0.25}] [expr {$y+0.15}] }
 proc m2h {x1 x2 y} { rect metal2 [expr {min($x1,$x2)-0.25}] [expr {$y-0.15}] [expr {max($x1,$x2)+0.25}] [expr {$y+0.15}] }
@@ -94,7 +94,8 @@ proc m3free {net x y1 y2} {
   global M3 TP
   foreach s $M3 {
     lassign $s n sx sy1 sy2
-    if {$n ne $net && abs($sx - $x) < $TP - 0.005 && $y1 < $sy2 + 0.5 && $sy1 < $y2 + 0.5} { return 0 }
+    set dx [expr {abs($sx - $x)}]
+    if {($n ne $net || $dx > 0.005) && $dx < $TP - 0.005 && $y1 < $sy2 + 0.55 && $sy1 < $y2 + 0.55} { return 0 }
   }
   return 1
 }
@@ -138,6 +139,7 @@ proc labels {inst} {
   set d [dict create]
   foreach t [setlabel text] b [setlabel box] { if {![dict exists $d $t]} { dict set d $t [lrange $b 0 1] } }
   set fb [property FIXED_BBOX]
+  if {$fb eq ""} { set fb {0 0 0 0} }
   load ota
   return [list $d $fb]
 }
@@ -145,9 +147,11 @@ proc mosgen {inst key cg} {
   global SIZE
   lassign $SIZE($key) type w l nf
   set wf [g5 [expr {double($w) / $nf}]]
-  set narrow [expr {$wf < 0.5}]
+  # Under 0.5 um the generator's gate bars sit too close to the 0.16 um strips (M1.b): such an
+  # NMOS is drawn without ring and gate contacts, and the script contacts its gate above.
+  set narrow [expr {$wf < 0.5 && $type eq "nmos"}]
   set args [list w $wf l $l nf $nf guard 1 viasrc 0 viadrn 0 viagate 0 conn_gates $cg]
-  if {$narrow} { lappend args botc 0 }
+  if {$narrow} { set args [list w $wf l $l nf $nf guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1 topc 0 botc 0] }
   gen $inst sg13_lv_$type {*}$args
   return [concat [list $type $wf $l $nf $narrow] [labels $inst]]
 }
@@ -180,7 +184,8 @@ foreach {row type bar ddir items} $ROWS {
     }
     select cell $name
     lassign [box values] x1 y1 x2 y2
-    set WH($name) [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    set PAD($name) [expr {$kind eq "mos" && [lindex $INFO($name) 4] ? 1.2 : 0}]
+    set WH($name) [list [expr {$x2 - $x1 + $PAD($name)}] [expr {$y2 - $y1 + 2 * $PAD($name)}]]
     lappend ROWCELLS($row) $name
   }
 }
@@ -195,7 +200,7 @@ foreach {row type bar ddir items} $ROWS {
     lassign $WH($c) w h
     set yy [expr {$bar eq "bot" ? $y : $y + $hmax - $h}]
     select cell $c
-    move to [g5 $x] [g5 $yy]
+    move to [g5 [expr {$x + $PAD($c) / 2.}]] [g5 [expr {$yy + $PAD($c)}]]
     set ORG($c) [list [g5 [expr {$x + $w / 2.}]] [g5 [expr {$yy + $h / 2.}]]]
     set x [expr {$x + $w}]
   }
@@ -220,6 +225,14 @@ proc side {row d net} {
 proc other {d} { return [expr {$d eq "up" ? "down" : "up"}] }
 proc sgn {d} { return [expr {$d eq "up" ? 1 : -1}] }
 
+# the middle of a row's ring bar
+proc bary {row} {
+  global ROWS ROW
+  lassign $ROW($row) x1 y1 x2 y2
+  set bar [lindex $ROWS [expr {[lsearch -exact $ROWS $row] + 2}]]
+  return [expr {$bar eq "bot" ? $y1 + 0.46 - 0.07 : $y2 - 0.46 + 0.07}]
+}
+
 # ---- MOS devices ------------------------------------------------------------------------------
 # strip k of a device at x0 + k p; straps of M2 across strips; gates on bars or pads
 proc mosgeom {name} {
@@ -233,9 +246,9 @@ proc mosgeom {name} {
     set x0 [lindex [dict get $lab D0] 0]; set p [expr {[lindex [dict get $lab S1] 0] - $x0}]
     set yc [lindex [dict get $lab D0] 1]
   }
-  set gk [expr {[dict exists $lab G] ? "G" : "G0"}]
-  set yg [lindex [dict get $lab $gk] 1]
   set hh [expr {max($wf / 2. - 0.07, 0.08)}]
+  if {$narrow} { set yg [expr {$yc + $wf / 2. + 0.5}] } else {
+    set yg [lindex [dict get $lab [expr {[dict exists $lab G] ? "G" : "G0"}]] 1] }
   return [list [expr {$ox + $x0}] $p [expr {$oy + $yc}] $hh [expr {$oy + $yg}] [expr {$oy - $yg}] \
       [expr {$ox - [lindex $fb 2]}] [expr {$ox + [lindex $fb 2]}] $narrow $nf $ox $oy [expr {$oy - [lindex $fb 3]}]]
 }
@@ -256,7 +269,8 @@ proc strips_via {xs y narrow yv} {
 }
 
 proc wire_mos {row ddir name D G S gexit} {
-  global CH
+  global CH INFO
+  lassign $INFO($name) type wf l
   set ddir [side $row $ddir $D]
   if {$gexit ne "tie"} { set gexit [side $row $gexit $G] }
   lassign [mosgeom $name] x0 p yc hh ygt ygb xl xr narrow nf ox oy yrb
@@ -267,10 +281,13 @@ proc wire_mos {row ddir name D G S gexit} {
   }
   set xfirst $x0; set xlast [expr {$x0 + $nf * $p}]
   if {$narrow} {
-    # metal1 led below the 0.16 um strip, the via clear of the ring
-    set yv [expr {$yrb + 0.08 + 0.18 + 0.105}]
+    # metal1 led below each 0.16 um strip to its via; the gate poly led up to a contact
+    set yv [expr {$yc - 0.4}]
     set yD $yv; set yS $yv
-    strips_via [concat $xD $xS] $yc 1 $yv
+    foreach x [concat $xD $xS] { rect metal1 [expr {$x - 0.15}] [expr {$yv - 0.15}] [expr {$x + 0.15}] [expr {$yc + 0.08}]; v1 $x $yv }
+    rect poly [expr {$ox - $l / 2.}] [expr {$yc + $wf / 2. + 0.1}] [expr {$ox + $l / 2.}] [expr {$ygt + 0.2}]
+    cbox polycont $ox $ygt 0.16 0.16
+    cbox metal1 $ox $ygt 0.3 0.3
   } elseif {$nf == 1} {
     set yD $yc; set yS $yc
     strips_via [concat $xD $xS] $yc 0 0
@@ -282,7 +299,10 @@ proc wire_mos {row ddir name D G S gexit} {
     m2h [lindex $xS 0] [lindex $xS end] $yS
   }
   # source: to the ring (a rail) or out
-  if {$rail} {
+  if {$rail && $narrow} {
+    set yb [bary $row]
+    cbox metal1 $xS $yb 0.3 0.3; v1 $xS $yb; m2v $xS $yb $yS
+  } elseif {$rail} {
     if {$nf == 1} {
       set s [expr {$xS > $ox ? 1 : -1}]
       set xv [toring [expr {$s > 0 ? $xr : $xl}] $s $yS]
@@ -313,6 +333,7 @@ proc wire_mos {row ddir name D G S gexit} {
 # interleaved pair: units of two fingers around a drain, A B B A ..., a dummy finger at each end
 proc wire_array {row ddir name DA DB GA GB S gexit} {
   global CH INFO
+  lassign $INFO($name) type wf l
   set ddir [side $row $ddir $DA]
   set gexit [side $row $gexit $GA]
   lassign [mosgeom $name] x0 p yc hh ygt ygb xl xr narrow nft ox oy
@@ -349,7 +370,8 @@ proc wire_array {row ddir name DA DB GA GB S gexit} {
   set yfar  [expr {$gexit eq "up" ? $ygb : $ygt}]
   for {set j 0} {$j < $nft} {incr j} {
     set x [expr {$x0 + ($j + 0.5) * $p}]
-    cbox metal1 $x $ygt 0.3 0.21; cbox metal1 $x $ygb 0.3 0.21
+    set pw [expr {max(0.3, $l - 0.04)}]
+    cbox metal1 $x $ygt $pw 0.21; cbox metal1 $x $ygb $pw 0.21
   }
   if {$GA eq $GB} {
     set gall [lsort -real [concat $gA $gB]]
@@ -472,8 +494,8 @@ foreach k [array names TRACKY] {
 foreach {row type bar ddir items} $ROWS {
   lassign $ROW($row) x1 y1 x2 y2
   set n [expr {$type eq "n" ? "vss" : "vdd"}]
-  if {$bar eq "bot"} { set yr [expr {$y1 + 0.46}]; set b1 [expr {$yr - 0.22}]; set b2 [expr {$yr + 0.08}] } else {
-    set yr [expr {$y2 - 0.46}]; set b1 [expr {$yr - 0.08}]; set b2 [expr {$yr + 0.22}] }
+  if {$bar eq "bot"} { set yr [expr {$y1 + 0.46}]; set b1 [expr {$yr - 0.2}]; set b2 [expr {$yr + 0.08}] } else {
+    set yr [expr {$y2 - 0.46}]; set b1 [expr {$yr - 0.08}]; set b2 [expr {$yr + 0.2}] }
   set ym [expr {($b1 + $b2) / 2.}]
   rect metal1 [expr {$SPX(-1,$n) - 0.3}] $b1 [expr {$SPX(1,$n) + 0.3}] $b2
   foreach side {-1 1} {
