@@ -55,3 +55,9 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ota.tcl </dev/null > magic.log 2>&1; \
 	  status=$$?; grep -E '^ota:|rror' magic.log; test $$status -eq 0 && test -f ota_magic.gds
 	$(PYTHON_EXE) layout/extblock.py build/layout/ota_magic.gds build/layout/ota.gds
+
+layout-png: build/layout/ota.gds
+	$(PYTHON_EXE) doc/ota_layout.py build/layout/ota.gds doc/ota_layout.png
+
+build/layout/ota.gds:
+	$(MAKE) layout

@@ -1,0 +1,23 @@
+"""Draw doc/ota_layout.png from the GDS that `make layout` writes (build/layout/ota.gds).
+
+Usage: $PYTHON_EXE doc/ota_layout.py [GDS] [PNG]. Needs the klayout module and $PDK_ROOT for the
+kit's layer colours.
+"""
+import os
+import sys
+import klayout.lay as lay
+
+gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/ota.gds"
+png = sys.argv[2] if len(sys.argv) > 2 else "doc/ota_layout.png"
+lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.load_layout(gds, True)
+view.load_layer_props(lyp)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 900, 1400)
+print(f"wrote {png}")
