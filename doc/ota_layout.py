@@ -19,5 +19,7 @@ view.load_layout(gds, True)
 view.load_layer_props(lyp)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 900, 1400)
+box = view.active_cellview().layout().top_cell().dbbox()
+width = 800
+view.save_image(png, width, int(width * box.height() / box.width()))
 print(f"wrote {png}")

@@ -24,8 +24,8 @@ array set SIZE {
   tail     {nmos 20.0   1   4}
   pair     {nmos 40.0   0.5 4}
   mir      {pmos 32.0   1   4}
-  ravg     {rppd 0.5    385 14}
-  rbias    {rppd 0.5    90  4}
+  ravg     {rppd 0.5    385 20}
+  rbias    {rppd 0.5    90  8}
   cavg     {cmim 9      9   1}
 }
 # xmn_inp/xmn_inn, xmp_inp/xmp_inn, xm?_diode?, xm?_cross?, xm?_sense?, xm?_cmff, xm?_helper?,
