@@ -1,8 +1,4 @@
-"""Draw doc/ota_layout.png from the GDS that `make layout` writes (build/layout/ota.gds).
-
-Usage: $PYTHON_EXE doc/ota_layout.py [GDS] [PNG]. Needs the klayout module and $PDK_ROOT for the
-kit's layer colours.
-"""
+"""Picture of the drawn OTA, from the GDS that `make layout` writes (run with $PYTHON_EXE)."""
 import os
 import sys
 import klayout.lay as lay

@@ -1,8 +1,4 @@
-"""Add the EXTBlock layer (111/0) that Magic leaves out of its GDS to the rppd cells.
-
-Magic's own cifout rule is followed: every poly piece of a resistor (GatPoly 5/0 touching
-PolyRes 128/0), grown by 0.18 um, with gaps under 0.31 um closed. Usage: extblock.py IN OUT
-"""
+"""Add the EXTBlock layer (111/0) that Magic leaves out of its GDS to the rppd cells."""
 import sys
 import klayout.db as db
 
@@ -11,6 +7,8 @@ ly = db.Layout()
 ly.read(src)
 poly, polyres = ly.layer(5, 0), ly.layer(128, 0)
 ext = ly.layer(111, 0)
+# Magic's own cifout rule: each resistor's poly (GatPoly touching PolyRes), grown by 0.18 um,
+# with gaps under 0.31 um closed.
 for cell in ly.each_cell():
     res = db.Region(cell.shapes(polyres))
     if res.is_empty():

@@ -1,9 +1,7 @@
-# Layout of the cell ota (core, CMFF and CMFB of circuits/ota.spice), drawn in batch Magic from
-# the kit's generators and wired with explicit boxes. `make layout` runs it in build/layout.
-# Units are microns. Every position follows from the generated cells' sizes, so an edit of the
-# size table below re-flows the cell.
+# The ota cell, drawn in batch Magic from the kit's generators (um). Positions follow from the
+# generated cells' sizes, so a size edit re-flows the cell.
 
-# ---- device sizes: the one place to edit -----------------------------------------------------
+# device sizes: the one place to edit
 # key      type  w (total, um)  l (um)  fingers   schematic instances
 # Arrays (in_n, in_p, pair, mir) hold two devices interleaved A B B A with a dummy finger at each
 # end; their w and fingers are per device, and fingers must be a multiple of 4 (common centroid).
@@ -32,7 +30,7 @@ array set SIZE {
 # xmn_bias, xmn_tail, xmn_sense/xmn_ref, xmp_mirror/xmp_out; ravg, rbias: w, total l and series
 # segments (ravg: per resistor, even); cavg: w, l.
 
-# ---- what is placed where, and how it is wired -------------------------------------------------
+# what is placed where, and how it is wired
 # mos:   NAME SIZE  D G S  gate-exit (up, down or tie to D)
 # array: NAME SIZE  DA DB GA GB S  gate-exit;  res: NAME SIZE exit {{start end} ...};  cap: NAME SIZE top bottom
 # Each row: type (n/p), the side its ring bar is on, the direction its drains leave, its cells.
@@ -66,11 +64,11 @@ set PORTS {inp inn outp outn vcm cmfb cmff vdd vss}
 set INNER {sense tail nbias mirror}
 
 
-# ---- rules used (um) --------------------------------------------------------------------------
+# rules used (um)
 set TP 0.6   ;# pitch of M2 tracks and M3 columns
 set RW 1.0   ;# width of the supply spines
 
-# ---- drawing helpers --------------------------------------------------------------------------
+# drawing helpers
 proc g5 {v} { return [expr {round($v * 200.0) / 200.0}] }
 proc rect {layer x1 y1 x2 y2} {
   box values [g5 [expr {min($x1,$x2)}]] [g5 [expr {min($y1,$y2)}]] [g5 [expr {max($x1,$x2)}]] [g5 [expr {max($y1,$y2)}]]
@@ -86,7 +84,7 @@ proc m1h {x1 x2 y} { rect metal1 [expr {min($x1,$x2)-0.25}] [expr {$y-0.15}] [ex
 proc m2h {x1 x2 y} { rect metal2 [expr {min($x1,$x2)-0.25}] [expr {$y-0.15}] [expr {max($x1,$x2)+0.25}] [expr {$y+0.15}] }
 proc m2v {x y1 y2} { rect metal2 [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2 }
 
-# ---- M3 columns from devices to the channel tracks ---------------------------------------------
+# M3 columns from devices to the channel tracks
 # An exit leaves a device at height y, anywhere in [xa, xb], for the net's track in channel ch.
 # It takes the free column nearest to pref, so that other nets' columns stay a pitch apart.
 set M3 {}
@@ -122,7 +120,7 @@ proc exit {net ch xa xb y {pref {}} {from m2}} {
 }
 proc obstacle {x y} { global M3; lappend M3 [list "" $x [expr {$y-0.3}] [expr {$y+0.3}]] }
 
-# ---- generating cells -------------------------------------------------------------------------
+# generating cells
 set GENX 0
 proc gen {inst dev args} {
   global GENX
@@ -190,7 +188,7 @@ foreach {row type bar ddir items} $ROWS {
   }
 }
 
-# ---- placement: rows centred on x = 0, a channel of tracks above each -------------------------
+# placement: rows centred on x = 0, a channel of tracks above each
 set y 0
 foreach {row type bar ddir items} $ROWS {
   set wsum 0; set hmax 0
@@ -233,7 +231,7 @@ proc bary {row} {
   return [expr {$bar eq "bot" ? $y1 + 0.46 - 0.07 : $y2 - 0.46 + 0.07}]
 }
 
-# ---- MOS devices ------------------------------------------------------------------------------
+# MOS devices
 # strip k of a device at x0 + k p; straps of M2 across strips; gates on bars or pads
 proc mosgeom {name} {
   global INFO ORG
@@ -398,7 +396,7 @@ proc wire_array {row ddir name DA DB GA GB S gexit} {
   exit $DB $CH($row,$ddir) [lindex $xB 0] [lindex $xB end] $yB
 }
 
-# ---- resistors: segments joined in series, two chains interleaved A B B A -----------------------
+# resistors: segments joined in series, two chains interleaved A B B A
 proc wire_res {row name dir chains} {
   global CH INFO ORG
   lassign $INFO($name) lab fb
@@ -436,7 +434,7 @@ proc wire_res {row name dir chains} {
   }
 }
 
-# ---- MIM capacitors: bottom plate (Metal5) and top plate (TopMetal1) down to Metal3 -------------
+# MIM capacitors: bottom plate (Metal5) and top plate (TopMetal1) down to Metal3
 proc wire_cap {row name top bot} {
   global CH INFO ORG
   lassign $INFO($name) lab fb
@@ -457,7 +455,7 @@ proc wire_cap {row name top bot} {
   exit $top $CH($row,down) $xv $xv [expr {$oy - 1.0}] $xv m3
 }
 
-# ---- wire every row ---------------------------------------------------------------------------
+# wire every row
 foreach {row type bar ddir items} $ROWS {
   foreach it $items {
     switch [lindex $it 0] {
@@ -469,7 +467,7 @@ foreach {row type bar ddir items} $ROWS {
   }
 }
 
-# ---- spines, tracks, ring bars -----------------------------------------------------------------
+# spines, tracks, ring bars
 set xmin 0; set xmax 0
 foreach r $ROWNAMES { lassign $ROW($r) x1 y1 x2 y2; set xmin [expr {min($xmin, $x1)}]; set xmax [expr {max($xmax, $x2)}] }
 foreach {side spines} [list -1 $SPINES_L 1 $SPINES_R] {
@@ -511,7 +509,7 @@ foreach k [array names SPX] {
   rect metal3 [expr {$SPX($k) - $wd / 2.}] [expr {[lindex $ys 0] - 0.25}] [expr {$SPX($k) + $wd / 2.}] [expr {[lindex $ys end] + 0.25}]
 }
 
-# ---- labels: ports in order, then inner nets ---------------------------------------------------
+# labels: ports in order, then inner nets
 set idx 0
 foreach n [concat $PORTS $INNER] {
   if {[info exists SPX(-1,$n)] && [info exists SPY(-1,$n)]} {
