@@ -12,8 +12,9 @@ rsourcen source inn 100
 xrdacp vcm vgp 0 rsil w=1u l=727u
 xrdacn vcm vgn 0 rsil w=1u l=727u
 
-* The integrator is rebuilt around the OTA so that the probe can sit at the OTA outputs.
-xota vgp vgn drivep driven vcm vdd 0 ota
+* The integrator is rebuilt around the OTA so that the probe can sit at the OTA outputs. The
+* CMFB output drives the common-mode node as in the integrator: one net on both ports.
+xota vgp vgn drivep driven vcm cmff cmff vdd 0 ota
 xnetwork inp inn vgp vgn outp outn 0 integrator_rc
 
 * next stage, and the comparator held in evaluation, where its input capacitance is largest

@@ -1,5 +1,4 @@
 Input-referred noise of the OTA at 1 MHz
-.include ../circuits/ota.spice
 .include ../circuits/comparator.spice
 
 vsupply vdd 0 {vdd}
@@ -10,7 +9,9 @@ vdrive drive 0 dc 0 ac 1
 ccouplep drive inp 1u
 ccouplen 0 inn 1u
 
-xdut inp inn outp outn vcm vdd 0 ota
+* The cell ota comes from signoff, as its schematic or its extraction, so this deck reads in no
+* copy of it. The CMFB output drives the common-mode node as in the integrator.
+xdut inp inn outp outn vcm cmff cmff vdd 0 ota
 
 * next stage, and the comparator held in evaluation, where its input capacitance is largest
 cloadp outp 0 0.5p

@@ -80,7 +80,7 @@ cwire_tail tail vss 2f
 cwire_mirror mirror vss 2f
 .ends ota_cmfb
 
-.subckt ota inp inn outp outn vcm vdd vss
+.subckt ota inp inn outp outn vcm cmfb cmff vdd vss
 xcore inp inn outp outn cmff vdd vss ota_core
-xcmfb outp outn vcm cmff vdd vss ota_cmfb
+xcmfb outp outn vcm cmfb vdd vss ota_cmfb
 .ends ota

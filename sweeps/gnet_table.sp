@@ -29,7 +29,7 @@ let gm_cross_us = (@n.xdut.xota.xcore.xmn_crossp.nsg13_lv_nmos[gm] + @n.xdut.xot
 let gm_excess_us = gm_cross_us - gm_diode_us
 let gds_total_pct = 100*gds_total_us/gm_in_us
 let gm_excess_pct = 100*gm_excess_us/gm_in_us
-let cmff_share = v(xdut.xota.cmff)/vdd
+let cmff_share = v(xdut.cmff)/vdd
 print gm_in_us gds_total_us gm_excess_us gds_total_pct gm_excess_pct cmff_share
 .endc
 .end
