@@ -1,4 +1,4 @@
-Common-mode loop of the OTA in the integrator, cut at the CMFB output
+Common-mode loop of the OTA in the integrator, cut between its cmfb and cmff ports
 .include ../circuits/integrator.spice
 .include ../circuits/comparator.spice
 
@@ -12,9 +12,11 @@ rsourcen source inn 100
 xrdacp vcm vgp 0 rsil w=1u l=727u
 xrdacn vcm vgn 0 rsil w=1u l=727u
 
-* The OTA is rebuilt from its two halves so that the probe can sit between them.
-xcore vgp vgn outp outn cmff vdd 0 ota_core
-xcmfb outp outn vcm cmfb vdd 0 ota_cmfb
+* The OTA cell brings out the CMFB amplifier's output (cmfb) and the core's common-mode node
+* (cmff) apart, and the integrator joins them. Here the probe sits between the two ports, which
+* cuts the common-mode loop and nothing else. The cell is signoff's, its schematic or its
+* extraction; this deck reads integrator.spice for the integrator's RC network alone.
+xota vgp vgn outp outn vcm cmfb cmff vdd 0 ota
 xnetwork inp inn vgp vgn outp outn 0 integrator_rc
 
 * next stage, and the comparator held in evaluation, where its input capacitance is largest
