@@ -34,7 +34,9 @@ ldcn outn vgp 1g
 
 * Common-mode hold, open unless the loop latches. A loop of the wrong sign drives the operating
 * point to a rail, so the bench then holds the outputs at vcm through 1 GH, which is open at the
-* measured frequencies, and measures the loop about its intended operating point.
+* measured frequencies, and measures the loop about its intended operating point. A loop can
+* latch for other reasons than its sign, and its margin about a held point would then pass, so
+* the bench prints held = 1 when the hold engages, and the row cmfb_unheld fails on it.
 rholdp outp holdp 1e15
 rholdn outn holdn 1e15
 lholdp holdp vcm 1g
@@ -46,9 +48,11 @@ iinject 0 cmfb dc 0 ac 0
 
 .control
 op
+set hold = 0
 let cmff_share = v(cmff)/vdd
 if abs(cmff_share - 0.5) > 0.4
   echo "cmff at $&cmff_share of vdd, the common-mode loop has latched: holding the outputs at vcm"
+  set hold = 1
   alter @rholdp[resistance] = 1m
   alter @rholdn[resistance] = 1m
   op
@@ -58,6 +62,9 @@ if abs(cmff_share - 0.5) > 0.4
     quit 1
   end
 end
+* a shell variable, since the second op opens a plot of its own
+let held = $hold
+print held
 let vdiff = v(outp) - v(outn)
 if abs(vdiff) > 5e-3
   echo "error: outputs $&vdiff V apart at the operating point"
