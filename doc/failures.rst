@@ -118,3 +118,17 @@ CMFB fault not caught at fs
    The bench now holds the outputs at vcm through two 1 GH inductors when the loop latches, and
    measures the loop about that point. The fault then gives -96 degrees at fs. The correct circuit
    measured with the hold gives the same margin within 1.2 degrees (plain runs at tt and fs).
+
+A latched loop could pass cmfb_pm through the hold
+   The hold above measures a margin about held outputs, so a common-mode loop that latched for a
+   reason other than its sign would have passed cmfb_pm. cmfb_loop now prints held, 1 when the
+   hold engaged, and the project's row cmfb_unheld fails on it. held is 0 at all five corners;
+   with the CMFB inputs swapped it is 1 at fs, where cmfb_pm still fails at -96 degrees.
+
+Inner OTA subcircuits redefined, and simulated from the schematic once drawn
+   Every bench that read ota.spice logged 'redefinition of .subckt ota_core, ignored', since
+   signoff drops a deck's copy of the cell ota but not of ota_core and ota_cmfb. cmfb_loop built
+   its own OTA from ota_core and ota_cmfb, which would have kept simulating the schematic after
+   the layout. The cell now brings out cmfb and cmff as ports, cmfb_loop cuts the loop between
+   them on the cell itself, and the integrator reads ota.spice inside its own subcircuit, so the
+   copy stays local. The margins are unchanged to the printed digit.
