@@ -1,4 +1,4 @@
-Common-mode loop of the OTA in the integrator, cut at the CMFB output
+Common-mode loop of the OTA in the integrator, cut between its cmfb and cmff ports
 .include ../circuits/integrator.spice
 .include ../circuits/comparator.spice
 
@@ -12,9 +12,11 @@ rsourcen source inn 100
 xrdacp vcm vgp 0 rsil w=1u l=727u
 xrdacn vcm vgn 0 rsil w=1u l=727u
 
-* The OTA is rebuilt from its two halves so that the probe can sit between them.
-xcore vgp vgn outp outn cmff vdd 0 ota_core
-xcmfb outp outn vcm cmfb vdd 0 ota_cmfb
+* The OTA cell brings out the CMFB amplifier's output (cmfb) and the core's common-mode node
+* (cmff) apart, and the integrator joins them. Here the probe sits between the two ports, which
+* cuts the common-mode loop and nothing else. The cell is signoff's, its schematic or its
+* extraction; this deck reads integrator.spice for the integrator's RC network alone.
+xota vgp vgn outp outn vcm cmfb cmff vdd 0 ota
 xnetwork inp inn vgp vgn outp outn 0 integrator_rc
 
 * next stage, and the comparator held in evaluation, where its input capacitance is largest
@@ -32,7 +34,9 @@ ldcn outn vgp 1g
 
 * Common-mode hold, open unless the loop latches. A loop of the wrong sign drives the operating
 * point to a rail, so the bench then holds the outputs at vcm through 1 GH, which is open at the
-* measured frequencies, and measures the loop about its intended operating point.
+* measured frequencies, and measures the loop about its intended operating point. A loop can
+* latch for other reasons than its sign, and its margin about a held point would then pass, so
+* the bench prints held = 1 when the hold engages, and the row cmfb_unheld fails on it.
 rholdp outp holdp 1e15
 rholdn outn holdn 1e15
 lholdp holdp vcm 1g
@@ -44,9 +48,11 @@ iinject 0 cmfb dc 0 ac 0
 
 .control
 op
+set hold = 0
 let cmff_share = v(cmff)/vdd
 if abs(cmff_share - 0.5) > 0.4
   echo "cmff at $&cmff_share of vdd, the common-mode loop has latched: holding the outputs at vcm"
+  set hold = 1
   alter @rholdp[resistance] = 1m
   alter @rholdn[resistance] = 1m
   op
@@ -56,6 +62,9 @@ if abs(cmff_share - 0.5) > 0.4
     quit 1
   end
 end
+* a shell variable, since the second op opens a plot of its own
+let held = $hold
+print held
 let vdiff = v(outp) - v(outn)
 if abs(vdiff) > 5e-3
   echo "error: outputs $&vdiff V apart at the operating point"
