@@ -19,8 +19,12 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# both configurations run whole, and the first verdict does not stop the second
+signoff: layout
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/ota.toml || status=1; \
+	exit $$status
 
 # sizing sweeps, outside sign-off
 sweeps: devices gnet-table tg comparator
