@@ -12,10 +12,8 @@ rsourcen source inn 100
 xrdacp vcm vgp 0 rsil w=1u l=727u
 xrdacn vcm vgn 0 rsil w=1u l=727u
 
-* The OTA cell brings out the CMFB amplifier's output (cmfb) and the core's common-mode node
-* (cmff) apart, and the integrator joins them. Here the probe sits between the two ports, which
-* cuts the common-mode loop and nothing else. The cell is signoff's, its schematic or its
-* extraction; this deck reads integrator.spice for the integrator's RC network alone.
+* The integrator joins the cell's cmfb and cmff ports. Here the probe sits between them, which
+* cuts the common-mode loop and nothing else.
 xota vgp vgn outp outn vcm cmfb cmff vdd 0 ota
 xnetwork inp inn vgp vgn outp outn 0 integrator_rc
 
@@ -34,9 +32,8 @@ ldcn outn vgp 1g
 
 * Common-mode hold, open unless the loop latches. A loop of the wrong sign drives the operating
 * point to a rail, so the bench then holds the outputs at vcm through 1 GH, which is open at the
-* measured frequencies, and measures the loop about its intended operating point. A loop can
-* latch for other reasons than its sign, and its margin about a held point would then pass, so
-* the bench prints held = 1 when the hold engages, and the row cmfb_unheld fails on it.
+* measured frequencies, and measures the loop about its intended operating point. A loop that
+* latches for another reason would then pass, so held = 1 is printed and fails cmfb_unheld.
 rholdp outp holdp 1e15
 rholdn outn holdn 1e15
 lholdp holdp vcm 1g

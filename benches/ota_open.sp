@@ -1,7 +1,6 @@
 Open-loop gain of the OTA alone, each output loaded by 0.5 pF
 
-* The cell ota comes from signoff, as its schematic or its extraction, so this deck reads in no
-* copy of it and instantiates nothing else of the project's.
+* no copy of the OTA: signoff supplies the cell, drawn or schematic
 
 vsupply vdd 0 {vdd}
 vvcm vcm 0 {vdd/2}

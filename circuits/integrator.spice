@@ -1,15 +1,11 @@
-
 * active-RC integrator around the OTA
 
 .subckt integrator inp inn vgp vgn outp outn vcm vdd vss
-* The OTA's schematic is read in here, inside the integrator, so that its definitions are local
-* to it: a deck run alone uses them. signoff drops this copy of the cell ota and simulates its own
-* (the schematic or the extraction), and since ota_core and ota_cmfb stay local here, they do not
-* redefine the cell's subcircuits.
+* signoff replaces the cell ota with its own netlist but keeps ota_core and ota_cmfb, so the
+* schematic is read in here, where those two stay local and clash with nothing.
 .include ota.spice
 
-* The CMFB amplifier's output (cmfb port) drives the core's common-mode node (cmff port):
-* one net, cmff, on both ports.
+* CMFB output onto the core's common-mode node
 xota vgp vgn outp outn vcm cmff cmff vdd vss ota
 xnetwork inp inn vgp vgn outp outn vss integrator_rc
 .ends integrator
