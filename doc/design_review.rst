@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reading the specification, the plan and the locked
 limits and working concrete cases by hand. The table keeps each finding with the case that failed,
 what was changed and the run that now covers it. A second reading of the plan added case 9,
-which was then simulated.
+which was then simulated. Cases 10 to 12 came from reading the first transistor build and running
+its benches at the crossings of the specification's ranges.
 
 .. list-table::
    :header-rows: 1
@@ -88,3 +89,30 @@ which was then simulated.
        and the runs show them below the limit. The worst of 25 samples is -63.5 dBc, 3.5 dB inside
        the limit.
      - hd2 with 5 mismatch samples at each of the five corners
+   * - 10
+     - The plan sized the UGF at the cold end of the slow corner. With ss devices, wcs passives,
+       1.14 V and 85 C the first cut drew the same current as cold, its input gm fell from 2.75 to
+       2.17 mS, and the UGF was 176 MHz against 200 MHz before any extraction.
+     - serious
+     - A locked row, ota_ugf_hot, holds the UGF at that point. The input inverters are 1.2 times
+       wider, the loads shorter, the helper pair smaller and the averaging capacitors 96 fF, for
+       243.6 MHz on the schematic before the layout.
+     - ota_ugf_hot in every sign-off run, on the extracted OTA
+   * - 11
+     - cmfb_loop holds the outputs at vcm when the common-mode loop has latched, then measures a
+       margin about the held point. A loop that latched for a reason other than its sign would
+       then pass cmfb_pm.
+     - moderate
+     - The bench prints held, 1 when the hold engaged, and the project's row cmfb_unheld fails on
+       it. The swapped-CMFB-inputs fault still fails cmfb_pm at every corner.
+     - cmfb_unheld at five corners, and the swap_cmfb_inputs fault
+   * - 12
+     - cmfb_loop built its own OTA from ota_core and ota_cmfb to place its probe. Once the OTA is
+       drawn, signoff supplies a flat extraction, so that bench would have kept judging the
+       schematic. Every other bench also logged a redefinition of the two inner subcircuits.
+     - serious
+     - The cell brings out cmfb and cmff as two ports, joined in the integrator. cmfb_loop cuts the
+       loop between them on the cell itself, and gave the same margins as the old bench on the
+       schematic (64.6 to 70.8 degrees). The integrator reads the schematic inside its own
+       subcircuit, so no run redefines a subcircuit.
+     - cmfb_pm on the extracted OTA in every sign-off run; no 'redefinition' in any run log

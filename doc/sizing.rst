@@ -1,13 +1,12 @@
 OTA sizing
 ==========
 
-The OTA is a Nauta transconductor built from sg13_lv inverters. Every inverter in the core and
-the CMFF is a scaled copy of the input inverter, with the NMOS at L = 2 um, the PMOS at L = 1 um
-and Wp/Wn = 4. Because the copies share a current density, the load, sense and helper currents
-follow the input inverters across the corners, and the cross excess stays a fixed fraction of the
-input gm. The one exception is the NMOS of the diode loads, which runs at L = 3 um to track the
-output conductance (see below). All figures in these notes are from the schematic, with the kit's
-junction areas and the wire estimates in the netlists.
+The OTA is a Nauta transconductor built from sg13_lv inverters. The input, sense, CMFF and
+helper inverters are scaled copies of one inverter, with the NMOS at L = 2 um, the PMOS at
+L = 1 um and Wp/Wn = 4. Because the copies share a current density, the sense and helper currents
+follow the input inverters across the corners. The load inverters keep the same width ratios but
+run shorter (see below), because their gates sit on the outputs. Figures in these notes come from
+the schematic, with the kit's junction areas, unless they say extracted.
 
 Device data
 -----------
@@ -63,16 +62,27 @@ drives the helper pair hard enough to double its output conductance.
 Unity-gain frequency
 --------------------
 
-With Cf at 1.87 pF (cap_cmim at wcs plus the input overlap) and CL near 0.77 pF, the UGF row
-needs 2.36 mS per input inverter at ss (JONRI architecture, Budgets). We size for 2.6 mS. The
-input inverter is 23/2 um (NMOS) and 92/1 um (PMOS), which gives 2.75 mS at ss (ota_ac at ss,
-schematic, gm_in_us). Each device has at least 46 um2 of gate, well above the 10 um2 that the
-noise budget asks for. The UGF at ss is 223 MHz in the sign-off run of 2026-12-24 (schematic, with
-the comparator in evaluation as the load), which back-computes to CL = 0.84 pF. Most of the excess
-over the budget is the 120 fF of CMFB averaging capacitance on each output. Slow devices at 85 C
-and 1.14 V with wcs passives give 176 MHz and 2.17 mS (plain run of ota_ac, schematic). That
-crossing lies inside the specification's ranges but outside the locked corners, and it misses
-the UGF row, because the input gm falls by a fifth from -20 C to 85 C.
+Measured in place, the OTA reaches unity gain where gm = 2 pi f sqrt(CL^2 + 2 CL Cf). At ss the
+feedback capacitor is 1.87 pF (cap_cmim at wcs plus the input overlap). The input devices sit in
+strong inversion at vdd/2 (gm/ID of 5 to 7), so gm only grows with W/L and current, and the slow
+corner is slowest at its hot end. With ss devices, wcs passives, 1.14 V and 85 C the first cut drew
+the same current as at -20 C, but its input gm fell from 2.75 to 2.17 mS and the UGF was 176 MHz.
+Back-computed, each output then carried 0.84 pF, of which the load inverters' gates and the 120 fF
+averaging capacitors were most of what is not the 0.5 pF next stage.
+
+The OTA was resized at that point, with these steps (doc/failures.rst has each attempt):
+
+- Input inverters 1.2 times wider: 27.6/2 um (NMOS, 4 fingers) and 110.4/1 um (PMOS, 12
+  fingers), 2.58 mS at ss and 85 C. The even finger counts let the layout interleave the two sides.
+- Load inverters shorter at the same W/L: diode NMOS 2.88/2 um, cross NMOS 2.8/1.5 um and both
+  load PMOS at L = 0.8 um. This removes about a third of the load gate area on each output.
+- Helper pair at 0.28 of an input inverter instead of 0.32, which takes its drains off the outputs
+  and lowers g_ds,total, and 96 fF averaging capacitors instead of 120 fF.
+
+The UGF with slow devices at 85 C and 1.14 V is then 243.6 MHz on the schematic (plain run of
+ota_ac, 2026-12-24) against the 230 MHz we aim for before extraction. Each input device still has
+55 um2 (NMOS) and 110 um2 (PMOS) of gate, far above the 10 um2 of the noise budget. The resize
+costs 0.22 mA at tt, and the slice draws 1.35 mA against the 1.4 mA row.
 
 Output conductance
 ------------------
