@@ -6,7 +6,21 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CORNERS = ["tt", "ss", "ff", "sf", "fs"]
+
+
+def load_config(name):
+    """Corners and rows of a configuration: its locked limits, then its own rows."""
+    with open(ROOT / "signoff" / f"{name}.toml", "rb") as handle:
+        config = tomllib.load(handle)
+    with open(ROOT / config["include"], "rb") as handle:
+        limits = tomllib.load(handle)
+    corners = [corner["name"] for corner in limits["corner"]]
+    # signoff calls a run schematic when any block in it is, so name the drawn ones
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    source = {"layout": "extracted", "schematic": "schematic"}
+    if drawn:
+        source["schematic"] = f"{', '.join(drawn)} extracted, rest schematic"
+    return corners, limits.get("spec", []) + config.get("spec", []), source
 
 
 def limit_text(spec):
@@ -23,23 +37,22 @@ def worst(spec, values):
     return min(values) if "min" in spec and "max" not in spec else max(values)
 
 
-def main(values_csv):
-    with open(ROOT / "signoff" / "jonri.limits.toml", "rb") as handle:
-        specs = tomllib.load(handle)["spec"]
+def main(name, values_csv):
+    corners, specs, source = load_config(name)
     figures = {}
     with open(values_csv) as handle:
         for record in csv.DictReader(handle):
             corner = record["where"].split()[0]
-            figures.setdefault((record["row"], corner), []).append((float(record["value"]), record["netlist"]))
+            figures.setdefault((record["row"], corner), []).append((float(record["value"]), source[record["netlist"]]))
 
-    print("| row | limit | " + " | ".join(CORNERS) + " | from |")
-    print("|---|---|" + "---|" * len(CORNERS) + "---|")
+    print("| row | limit | " + " | ".join(corners) + " | from |")
+    print("|---|---|" + "---|" * len(corners) + "---|")
     for spec in specs:
         cells, sources = [], set()
-        for corner in CORNERS:
+        for corner in corners:
             found = figures.get((spec["name"], corner))
             if not found:
-                cells.append("not run" if corner in spec.get("corners", CORNERS) else "")
+                cells.append("not run" if corner in spec.get("corners", corners) else "")
                 continue
             cells.append(f"{worst(spec, [value for value, _ in found]):.4g}")
             sources.update(source for _, source in found)
@@ -50,4 +63,5 @@ def main(values_csv):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "jonri" / "spec" / "values.csv")
+    name = sys.argv[1] if len(sys.argv) > 1 else "jonri"
+    main(name, sys.argv[2] if len(sys.argv) > 2 else ROOT / "build" / "signoff" / name / "spec" / "values.csv")
