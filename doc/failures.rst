@@ -123,6 +123,14 @@ UGF of 176 MHz at ss and 85 C
      - 242.5 MHz
      - gain 42.7 dB at ff, CMFB crossing 50.8 to 67.2 MHz
 
+CMFB crossing of 45 MHz on the drawn OTA
+   The 28/1 um tail put the CMFB crossing at 50.8 MHz at ff on the schematic, but the extracted
+   OTA crosses at 45.3 MHz at ff and 49.9 MHz at sf (cmfb_loop, sign-off run of 2026-12-24). The
+   cmff net runs the height of the cell to both helper pairs and adds capacitance at the helper
+   gates. The 50 MHz crossing is a target of the plan, not a row, and the margin is 72 to 79
+   degrees. A wider tail would take the slice closer to its 1.4 mA, so it stays as it is, and the
+   miss is written down here.
+
 DAC and retiming
 ----------------
 

@@ -80,24 +80,27 @@ The OTA was resized at that point, with these steps (doc/failures.rst has each a
   and lowers g_ds,total, and 96 fF averaging capacitors instead of 120 fF.
 
 The UGF with slow devices at 85 C and 1.14 V is then 243.6 MHz on the schematic (plain run of
-ota_ac, 2026-12-24) against the 230 MHz we aim for before extraction. Each input device still has
+ota_ac, 2026-12-24) against the 230 MHz we aim for before extraction. The extracted OTA gives
+228.3 MHz there (ota_ugf_hot, sign-off run of 2026-12-24), so the layout took 6%. Each input device still has
 55 um2 (NMOS) and 110 um2 (PMOS) of gate, far above the 10 um2 of the noise budget. The resize
 costs 0.22 mA at tt, and the slice draws 1.35 mA against the 1.4 mA row.
 
 Output conductance
 ------------------
 
-The diode loads are 0.11 and the cross loads 0.135 of an input inverter, which is the smallest
-pair that keeps 5 um2 of gate on every load NMOS. The diode NMOS at L = 3 um carries the replica
-current, so its gm falls against the input gm from ss to ff by a few percent. That raises the
+The diode loads are 0.11 and the cross loads 0.135 of an input inverter in width. They run shorter
+than the input devices (diode NMOS 2 um, cross NMOS 1.5 um, both PMOS 0.8 um), which keeps their
+gates off the outputs, and every load device still has 4.2 um2 of gate or more. The diode NMOS is
+longer than the cross NMOS, so its gm falls against the input gm from ss to ff. That raises the
 cross excess at ff, where g_ds,total is highest, and narrows the corner spread of g_net. The CMFB
 averaging resistors add a fixed 5 uS per side, which the excess also cancels.
 
-The table is read at the ota_ac operating point at each corner. g_net is the bench's own figure
-(gnet_us), and the device columns come from ``make gnet-table`` (sweeps/gnet_table.sp, the same
-operating point with device probes), both on the schematic. The resistor column is the remainder.
+The table is read at the ota_ac operating point at each corner. g_net and the gain are the bench's
+own figures in a plain run (``signoff sim signoff/jonri.toml ota_ac --schematic``), and the device
+columns come from ``make gnet-table`` (sweeps/gnet_table.sp, the same operating point with device
+probes). The resistor column is the remainder.
 
-.. list-table:: Net output conductance per side, in percent of the input gm
+.. list-table:: Net output conductance per side, in percent of the input gm (schematic)
    :header-rows: 1
 
    * - corner
@@ -108,64 +111,63 @@ operating point with device probes), both on the schematic. The resistor column 
      - g_net
      - DC gain (dB)
    * - tt
-     - 3.32
-     - 2.82
-     - 2.43
-     - 0.15
-     - 0.55
-     - 45.2
+     - 3.96
+     - 2.80
+     - 2.44
+     - 0.13
+     - 0.48
+     - 46.4
    * - ss
-     - 2.75
-     - 2.71
-     - 2.23
-     - 0.17
-     - 0.66
-     - 43.7
+     - 3.27
+     - 2.69
+     - 2.26
+     - 0.14
+     - 0.57
+     - 44.9
    * - ff
-     - 3.61
-     - 3.18
-     - 2.52
-     - 0.16
-     - 0.82
-     - 41.8
+     - 4.31
+     - 3.14
+     - 2.54
+     - 0.13
+     - 0.73
+     - 42.7
    * - sf
-     - 3.40
-     - 2.76
-     - 2.40
-     - 0.15
-     - 0.51
-     - 45.9
+     - 4.06
+     - 2.73
+     - 2.42
+     - 0.13
+     - 0.44
+     - 47.2
    * - fs
-     - 3.26
-     - 2.95
-     - 2.46
-     - 0.16
-     - 0.65
-     - 43.7
+     - 3.88
+     - 2.94
+     - 2.47
+     - 0.13
+     - 0.60
+     - 44.5
 
-One fixed excess holds g_net between 0.45% and 1% of gm at every corner. The stretch gain of
-46 dB is missed everywhere, by 0.1 dB at sf and 4.2 dB at ff. Over 10 mismatch samples per corner
-(signoff sim ota_ac, schematic) the lowest g_net is 14.7 uS (sf) and the sample sigma is 1.06 to 1.29 uS,
-so g_net stays positive with more than 10 sigma of margin.
+g_net stays between 0.44% and 0.73% of gm. At sf it lies just under the 0.45% we aimed for, and the
+mismatch runs show that this costs nothing: over 10 samples per corner the lowest g_net is 15.6 uS
+(ss) with a sample sigma of 1.1 to 1.5 uS (sign-off run, extracted), so g_net stays positive by
+more than 10 sigma. The stretch gain of 46 dB is met at tt and sf only.
 
 Common mode
 -----------
 
-The CMFF sense inverters are 0.0117 of an input inverter per input and the cmff diode is 0.0075,
-so node cmff moves about three times the input common-mode error. The helper pair at 0.32 turns
-that back into the full input current, because 2 x 0.0117 x 0.32/0.0075 = 1. The cmff diode is
-kept this small because its conductance, together with the CMFB output conductance, divides the
-CMFB loop gain. Node cmff sits between 0.37 and 0.56 of vdd across the corners.
+The CMFF sense inverters are 0.0134 of an input inverter per input and the cmff diode is 0.0075,
+so node cmff moves about 3.6 times the input common-mode error. The helper pair at 0.28 turns that
+back into the full input current, because 2 x 0.0134 x 0.28/0.0075 = 1. The cmff diode is kept
+this small because its conductance divides the CMFB loop gain. Node cmff sits between 0.35 and
+0.56 of vdd across the corners.
 
-The CMFB senses the output common mode through two 200 kOhm rppd resistors with 120 fF of
-cap_cmim across each. A first cut summed the currents of two weak-inversion transistors, one per
-output, and that sensor follows the larger output rather than the mean. At 200 mV differential
-peak it produced a common-mode step at 2 MHz, which mismatch converted into HD2 of -45 dBc at ss.
-The resistors load each output with 5 uS, and the capacitors add 120 fF to CL. The pair is 40/0.5 um
-per side, with a 32/1 um PMOS mirror. A 16 uA bias set by rppd is mirrored 1:10 into a 168 uA tail
-(tt).
+The CMFB senses the output common mode through two 200 kOhm rppd resistors with 96 fF of cap_cmim
+across each. A first cut summed the currents of two weak-inversion transistors, one per output,
+and that sensor follows the larger output rather than the mean. At 200 mV differential peak it
+produced a common-mode step at 2 MHz, which mismatch converted into HD2 of -45 dBc at ss. The pair
+is 40/0.5 um per side, with a 32/1 um PMOS mirror. An 18 uA bias set by rppd is mirrored 1:14 into
+a 248 uA tail (tt), sized for a 50 MHz crossing at ff on the schematic (50.8 MHz).
 
-.. list-table:: CMFB loop (cmfb_loop) and output CM error (ota_ac), sign-off run of 2026-12-24, schematic
+.. list-table:: CMFB loop (cmfb_loop) and output CM error (ota_ac), sign-off run of 2026-12-24, OTA extracted
    :header-rows: 1
 
    * - corner
@@ -174,53 +176,51 @@ per side, with a 32/1 um PMOS mirror. A 16 uA bias set by rppd is mirrored 1:10 
      - phase margin (deg)
      - output CM error (mV)
    * - tt
-     - 23.8
-     - 58.6
-     - 68.6
-     - 5.9
+     - 23.1
+     - 54.4
+     - 76.1
+     - 3.4
    * - ss
-     - 25.5
-     - 63.4
-     - 64.6
-     - 7.5
+     - 25.0
+     - 60.7
+     - 72.3
+     - 5.7
    * - ff
-     - 22.2
-     - 50.7
-     - 70.8
-     - 0.5
+     - 21.4
+     - 45.3
+     - 77.6
+     - 4.1
    * - sf
-     - 23.8
-     - 54.0
-     - 68.3
-     - 1.9
+     - 23.1
+     - 49.9
+     - 75.3
+     - 1.1
    * - fs
-     - 23.2
-     - 62.5
-     - 69.9
-     - 10.0
+     - 22.1
+     - 57.7
+     - 79.2
+     - 8.0
 
-The second pole of the loop is the PMOS mirror of the CMFB. With a 64/2 um mirror the margin was
-52 degrees at ss and 44 degrees with ss devices and bcs passives, and the 32/1 um mirror brings
-these to 65 and 59 degrees. The CM error is mostly the pair's systematic offset, because its two
-drains sit about 0.07 V apart and the L = 0.5 um NMOS has a gm/gds near 20.
+The drawn OTA crosses lower than its schematic, at 45.3 MHz at ff and 49.9 MHz at sf, because the
+cmff net runs the height of the cell to both helper pairs. The margin is 72 degrees or more at
+every corner. The second pole of the loop is the PMOS mirror, and a 64/2 um mirror had given 44
+degrees with ss devices and bcs passives. The CM error is mostly the pair's systematic offset.
 
 Linearity and noise
 -------------------
 
-HD2 at 200 mV differential peak, 1 MHz, with 5 mismatch samples per corner (hd2, schematic),
-is at worst -63.5 dBc (ss and fs), -64.8 dBc (tt), -64.2 dBc (ff) and -65.7 dBc (sf). The
-remaining HD2 comes from the output offset of each sample acting on the OTA's third-order
-nonlinearity. HD3 is -49 dBc at ff and -56 to -61 dBc elsewhere, so the worst samples have about
-3.5 dB of margin.
+HD2 at 200 mV differential peak, 1 MHz, with 5 mismatch samples per corner, is at worst -63.9 dBc
+at ff and -69.6 to -70.8 dBc at the other corners (hd2, sign-off run of 2026-12-24, OTA
+extracted). The remaining HD2 comes from the output offset of each sample acting on the OTA's
+third-order nonlinearity.
 
-The input-referred noise at 1 MHz is 5.5 to 6.2 nV/rtHz over the corners (ota_noise, schematic).
+The input-referred noise at 1 MHz is 5.1 to 5.7 nV/rtHz over the corners (ota_noise, same run).
 
-The OTA draws 1.05 mA at tt, 0.69 mA at ss and 1.45 mA at ff (ota_ac, idd_ota_ma). At tt the supply
-current splits into 0.49 mA for the input inverters, 0.12 mA for the loads, 0.25 mA for the CMFF
-and 0.18 mA for the CMFB with its bias (plain run of ota_ac with device probes, schematic). The
-CMFF is above its 0.20 mA budget (JONRI architecture, Budgets) because the helper PMOS also sources the 100 uA by which the input
-NMOS outweighs the input PMOS at tt. The CMFB is above its 0.06 mA budget to reach a 50 MHz loop
-crossing.
+The OTA draws 1.27 mA at tt (plain run with device probes, schematic). That splits into 0.71 mA
+for the input inverters, 0.15 mA for the loads, 0.15 mA for the CMFF and 0.27 mA for the CMFB with
+its bias. The CMFF is under its 0.20 mA budget (JONRI architecture, Budgets) since the helper went
+to 0.28, and the CMFB is well over its 0.06 mA, to reach a 50 MHz loop crossing. The slice draws
+1.34 mA at tt against the 1.4 mA row (dc, sign-off run of 2026-12-24).
 
 Transmission gates
 ------------------

@@ -39,50 +39,72 @@ its sizing is explained in doc/sizing.rst.
 
 ## Results
 
-Every figure below comes from the schematic (the kit's junction areas and estimated wire loads,
-no layout yet), from the whole `signoff run signoff/jonri.toml` of 2026-12-24, which ended in
-SIGNOFF OPEN. doc/results.py printed the table from that run's spec/values.csv. Rows with mismatch
-samples show the worst sample at each corner. The corners are tt (1.2 V, 27 C), ss (1.14 V, -20 C,
-wcs passives), ff (1.26 V, 85 C, bcs passives), sf and fs (1.2 V, 27 C).
+The OTA is drawn in Magic (layout/ota.tcl) and every row below is judged with its extraction. The
+comparator, DAC and kit cells are schematic, with the kit's junction areas and estimated wire
+loads. The figures come from the whole `signoff run signoff/jonri.toml` of 2026-12-24, and
+doc/results.py printed the table from that run's spec/values.csv. Rows with mismatch samples show
+the worst sample at each corner. The corners are tt (1.2 V, 27 C), ss (1.14 V, -20 C, wcs
+passives), ff (1.26 V, 85 C, bcs passives), sf and fs (1.2 V, 27 C). ota_ugf_hot is taken with
+ss devices and wcs passives at 1.14 V and 85 C, where the OTA is slowest.
 
 | row | limit | tt | ss | ff | sf | fs | from |
 |---|---|---|---|---|---|---|---|
-| ota_gain | >= 40 dB | 45.24 | 43.68 | 41.77 | 45.87 | 43.75 | schematic |
-| ota_gain_stretch (stretch) | >= 46 dB | 45.24 | 43.68 | 41.77 | 45.87 | 43.75 | schematic |
-| ota_gnet | >= 0 uS | 18.17 | 18 | 29.43 | 17.32 | 21.15 | schematic |
-| ota_gnet_mismatch, worst of 10 samples | >= 0 uS | 15.58 | 15.4 | 26.81 | 14.67 | 18.62 | schematic |
-| ota_ugf | >= 200 MHz | 281.8 | 223.3 | 319.6 | 289.4 | 275.8 | schematic |
-| ota_cm_skew (stretch) | <= 30 mV |  |  |  | 1.859 | 9.97 | schematic |
-| ota_noise | <= 15 nV/rtHz | 5.666 | 5.561 | 6.184 | 5.539 | 5.866 | schematic |
-| int_pm | >= 55 deg | 95.42 | 97.62 | 95.52 | 95.07 | 95.79 | schematic |
-| cmfb_pm | >= 45 deg | 68.56 | 64.61 | 70.79 | 68.29 | 69.91 | schematic |
-| startup | <= 1000 ns | 208.5 | 223.5 | 189 | 208.5 | 207.5 | schematic |
-| hd2, worst of 5 samples | <= -60 dBc | -64.75 | -63.5 | -64.16 | -65.7 | -63.5 | schematic |
-| hd2_swing | >= 190 and <= 210 mV | 198.8 | 199.2 | 197.2 | 198.8 | 198.7 | schematic |
-| state_swing | <= 350 mV | 215.3 | 202.8 | 254 | 227.4 | 221.1 | schematic |
-| dc_function | >= -10 and <= 10 mV | 0 |  |  |  |  | schematic |
-| supply_current | <= 1.4 mA | 1.125 |  |  |  |  | schematic |
+| ota_gain | >= 40 dB | 46.41 | 44.95 | 42.7 | 47.25 | 44.54 | ota extracted, rest schematic |
+| ota_gain_stretch (stretch) | >= 46 dB | 46.41 | 44.95 | 42.7 | 47.25 | 44.54 | ota extracted, rest schematic |
+| ota_gnet | >= 0 uS | 18.93 | 18.49 | 31.58 | 17.61 | 23.02 | ota extracted, rest schematic |
+| ota_gnet_mismatch, worst of 10 samples | >= 0 uS | 16.93 | 15.58 | 29.74 | 15.68 | 20.9 | ota extracted, rest schematic |
+| ota_ugf | >= 200 MHz | 372.1 | 291.3 | 425.5 | 382.4 | 363.5 | ota extracted, rest schematic |
+| ota_ugf_hot | >= 200 MHz |  | 228.3 |  |  |  | ota extracted, rest schematic |
+| ota_cm_skew (stretch) | <= 30 mV |  |  |  | 1.067 | 7.993 | ota extracted, rest schematic |
+| ota_noise | <= 15 nV/rtHz | 5.2 | 5.09 | 5.698 | 5.086 | 5.387 | ota extracted, rest schematic |
+| int_pm | >= 55 deg | 93.11 | 94.92 | 93.36 | 92.81 | 93.48 | ota extracted, rest schematic |
+| cmfb_pm | >= 45 deg | 76.12 | 72.28 | 77.65 | 75.34 | 79.19 | ota extracted, rest schematic |
+| startup | <= 1000 ns | 206 | 221.5 | 186.5 | 206.5 | 205 | ota extracted, rest schematic |
+| hd2, worst of 5 samples | <= -60 dBc | -70.71 | -70.63 | -63.9 | -70.8 | -69.64 | ota extracted, rest schematic |
+| hd2_swing | >= 190 and <= 210 mV | 198.7 | 199.2 | 197.2 | 198.7 | 198.6 | ota extracted, rest schematic |
+| state_swing | <= 350 mV | 219.6 | 210 | 257.9 | 233.3 | 227.6 | ota extracted, rest schematic |
+| dc_function | >= -10 and <= 10 mV | 0 |  |  |  |  | ota extracted, rest schematic |
+| supply_current | <= 1.4 mA | 1.337 |  |  |  |  | ota extracted, rest schematic |
 | model_agreement | <= 0.3 dB | not run | not run | not run | not run | not run | not built |
+| cmfb_unheld | <= 0 flag | 0 | 0 | 0 | 0 | 0 | ota extracted, rest schematic |
 
-Every binding row is met at every corner except model_agreement, whose model is not built yet. The
-46 dB stretch gain is missed at every corner. The plots doc/ota_ac.png and doc/state.png were drawn
-by doc/plots.py from plain schematic runs at tt.
+Every binding row is met at every corner except model_agreement, whose model is not built yet.
+cmfb_unheld is the project's own row: the CMFB bench must not have needed its common-mode hold.
+The 46 dB stretch gain is missed at tt, ss, ff and fs.
+
+The drawn OTA alone has its own configuration, signoff/ota.toml, with zero DRC errors in the kit's
+deck, an LVS match against circuits/ota.spice and the open-loop gain with 0.5 pF per output, from
+its whole run of 2026-12-24 (extracted):
+
+| row | limit | tt | ss | ff | from |
+|---|---|---|---|---|---|
+| ota_alone_gain | >= 40 dB | 46.24 | 44.42 | 42.47 | extracted |
+
+![OTA layout](doc/ota_layout.png)
+
+The cell is 77.6 x 93.4 um. The input inverters and the CMFB pair are each one interleaved array
+(A B B A) with a dummy finger at each end, the loads and helpers sit symmetric about the centre
+line, and the two averaging resistors are interleaved segments of one array. doc/ota_layout.png is
+drawn by doc/ota_layout.py (`make layout-png`).
+
+The crossings of the specification's ranges (each process with wcs and bcs passives, at -20 and
+85 C, at 1.14 and 1.26 V) are recorded outside CI in doc/crossings.rst, which `make crossings`
+writes. The plots doc/ota_ac.png and doc/state.png were drawn by doc/plots.py from plain schematic
+runs at tt of the resized OTA.
 
 ## What is not done yet
 
-The specification is built in three steps, and this is the first. signoff/pending lists what is
-still open: the Python model and its agreement row, the drawn and extracted OTA core with its
-layout fault, the model fault, the crossing runs outside CI, the scripts for two kit rules and the
-datasheet. A plain run outside CI with slow devices at 85 C, 1.14 V and wcs passives, which lies
-inside the specification's ranges but outside the locked corners, gives an OTA UGF of 176 MHz
-against the 200 MHz row (doc/sizing.rst). That crossing comes with the corner closure.
+signoff/pending lists what is still open: the Python model and its agreement row, the model
+fault, the scripts for two kit rules and the datasheet.
 
 ## Tools
 
-The project needs ngspice (45 is used here), the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with
-numpy, scipy, pytest and matplotlib, and `signoff`, the sign-off command installed on these
-machines. signoff runs every testbench at the locked corners and mismatch samples and holds each
-figure to the specification's limits in signoff/jonri.limits.toml. Its last line is the verdict,
+The project needs ngspice (45 is used here), Magic, Netgen, KLayout with the klayout module of
+$PYTHON_EXE, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with numpy, scipy, pytest and
+matplotlib, and `signoff`, the sign-off command installed on these machines. signoff runs every
+testbench at the locked corners and mismatch samples and holds each figure to the specification's
+limits in signoff/jonri.limits.toml and signoff/ota.limits.toml. For the drawn OTA it also runs
+the kit's DRC, extracts the layout, matches it against the schematic and simulates the extraction. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list.
 
@@ -91,7 +113,10 @@ pending list.
 | command | what it does |
 |---|---|
 | `make sim` | runs the slice at tt, prints its state peak, DAC delay and bitstream |
-| `make test` | runs everything CI checks: the unit tests and the whole `signoff run signoff/jonri.toml` |
+| `make test` | runs everything CI checks: the unit tests, the layout, and the whole `signoff run` of signoff/jonri.toml and signoff/ota.toml |
+| `make layout` | draws the OTA in batch Magic into build/layout/ota.gds |
+| `make layout-png` | draws doc/ota_layout.png from that GDS |
+| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst, outside CI |
 | `make sweeps` | device gm/ID sweep, g_net table, transmission-gate R_on sweep and comparator characterisation at the locked corners, outside sign-off |
 
 CI runs .ci/run, which installs its packages and runs `make test`. On 8 cores `make test` took
@@ -101,6 +126,7 @@ two planted faults. The dc testbench and its fault each take about five minutes 
 | folder | contents |
 |---|---|
 | circuits/ | ota, comparator, dac (the leaf blocks), integrator and slice |
+| layout/ | the Magic script of the drawn OTA, and the GDS fix-up that adds the resistors' EXTBlock |
 | benches/ | one ngspice testbench per sign-off bench, and the comparator characterisation deck |
 | sweeps/ | sizing sweep decks, run by `python3 -m jonri.corners` at a locked corner |
 | jonri/ | measurement code for the testbenches (HD2, bitstream, edge delays) and the corner runner |
