@@ -84,7 +84,7 @@ its whole run of 2026-12-24 (extracted):
 
 The cell is 77.6 x 93.4 um. The input inverters and the CMFB pair are each one interleaved array
 (A B B A) with a dummy finger at each end, the loads and helpers sit symmetric about the centre
-line, and the two averaging resistors are interleaved segments of one array. doc/ota_layout.png is
+line in one orientation, and the two averaging resistors are interleaved segments of one array. doc/ota_layout.png is
 drawn by doc/ota_layout.py (`make layout-png`).
 
 The crossings of the specification's ranges (each process with wcs and bcs passives, at -20 and
