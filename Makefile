@@ -3,8 +3,11 @@ PYTHON ?= python3
 CONFIG := signoff/jonri.toml
 RUNS := build/runs
 CORNERS := tt ss ff sf fs
+CROSSING_BENCHES := ota_ac ota_noise int_loop cmfb_loop startup comparator state hd2
+CROSSING_RUN := build/crossings
+CROSSING_JOBS ?= 3
 
-.PHONY: all sim test unit signoff sweeps devices gnet-table tg comparator clean
+.PHONY: all sim test unit signoff sweeps devices gnet-table tg comparator crossings crossings-table clean
 
 all: test
 
@@ -42,6 +45,21 @@ comparator:
 	for corner in $(CORNERS); do \
 	  $(PYTHON) -m jonri.corners benches/comparator.sp --corner $$corner --run-dir $(RUNS)/comparator || exit 1; \
 	done
+
+# crossings of the specification's ranges, outside CI
+# signoff sim exits non-zero on any missed row, so its status is kept and the table is still
+# written. The table step fails the target when a run gave no figures.
+crossings:
+	mkdir -p $(CROSSING_RUN)
+	start=$$(date +%s); \
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $$($(PYTHON) -m jonri.crossings corners) \
+	  -j $(CROSSING_JOBS) --out $(CROSSING_RUN)/signoff > $(CROSSING_RUN)/sim.log 2>&1; \
+	echo $$? > $(CROSSING_RUN)/status; \
+	echo $$(( $$(date +%s) - start )) > $(CROSSING_RUN)/wall_s
+	$(MAKE) crossings-table
+
+crossings-table:
+	$(PYTHON) -m jonri.crossings table --run $(CROSSING_RUN) --jobs $(CROSSING_JOBS) $(CROSSING_BENCHES)
 
 clean:
 	rm -rf build
