@@ -51,6 +51,7 @@ comparator:
 # written. The table step fails the target when a run gave no figures.
 crossings:
 	mkdir -p $(CROSSING_RUN)
+	{ git rev-parse --short HEAD; git status --porcelain -- circuits benches signoff sweeps jonri; } > $(CROSSING_RUN)/commit
 	start=$$(date +%s); \
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $$($(PYTHON) -m jonri.crossings corners) \
 	  -j $(CROSSING_JOBS) --out $(CROSSING_RUN)/signoff > $(CROSSING_RUN)/sim.log 2>&1; \
