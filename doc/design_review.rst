@@ -47,7 +47,9 @@ which was then simulated.
        edge data-dependent, so it is not done.
      - state at five corners, printing tau_ns and dac_delay_ns. A first plain run of state at the
        crossing gave 294 mV with tau = 5.62 ns (schematic), so the predicted miss did not appear.
-       The recorded crossing runs come with the corner closure.
+       In the crossing runs (doc/crossings.rst, schematic) the state peaks at 282 mV there at
+       1.14 V and 327 mV at 1.26 V, and at most at 348 mV with ff devices, bcs passives, -20 C
+       and 1.26 V.
    * - 5
      - A 0.3 ns budget from the falling edge to the DAC was below the kit flip-flop's own
        clock-to-output, and the OTA's excess delay was missing from the loop delay.

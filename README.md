@@ -72,10 +72,14 @@ by doc/plots.py from plain schematic runs at tt.
 
 The specification is built in three steps, and this is the first. signoff/pending lists what is
 still open: the Python model and its agreement row, the drawn and extracted OTA core with its
-layout fault, the model fault, the crossing runs outside CI, the scripts for two kit rules and the
-datasheet. A plain run outside CI with slow devices at 85 C, 1.14 V and wcs passives, which lies
-inside the specification's ranges but outside the locked corners, gives an OTA UGF of 176 MHz
-against the 200 MHz row (doc/sizing.rst). That crossing comes with the corner closure.
+layout fault, the model fault, the scripts for two kit rules and the datasheet.
+
+The crossing runs hold the slice to the same rows outside CI, at every process with wcs and with
+bcs passives, at -20 and 85 C and at 1.14 and 1.26 V. Their table is doc/crossings.rst. On the
+schematic every binding row is met at all 40 crossings except the OTA UGF with slow devices at
+85 C and 1.14 V, which gives 176 MHz with wcs passives and 192 MHz with bcs passives against the
+200 MHz row (ota_ugf and ota_ugf_hot). The state swing comes closest to its row with fast devices,
+bcs passives, -20 C and 1.26 V, at 348 mV against 350 mV.
 
 ## Tools
 
@@ -93,6 +97,8 @@ pending list.
 | `make sim` | runs the slice at tt, prints its state peak, DAC delay and bitstream |
 | `make test` | runs everything CI checks: the unit tests and the whole `signoff run signoff/jonri.toml` |
 | `make sweeps` | device gm/ID sweep, g_net table, transmission-gate R_on sweep and comparator characterisation at the locked corners, outside sign-off |
+| `make crossings` | runs every block's shortest bench and the comparator characterisation at the 40 crossings of the specification's ranges, outside CI, and writes doc/crossings.rst (40 minutes with the default `CROSSING_JOBS=3`) |
+| `make crossings-table` | writes doc/crossings.rst again from the last crossing run, without simulating |
 
 CI runs .ci/run, which installs its packages and runs `make test`. On 8 cores `make test` took
 590 s of wall time in a clean clone on 2026-12-24, most of it the whole sign-off run with its
@@ -102,7 +108,7 @@ two planted faults. The dc testbench and its fault each take about five minutes 
 |---|---|
 | circuits/ | ota, comparator, dac (the leaf blocks), integrator and slice |
 | benches/ | one ngspice testbench per sign-off bench, and the comparator characterisation deck |
-| sweeps/ | sizing sweep decks, run by `python3 -m jonri.corners` at a locked corner |
-| jonri/ | measurement code for the testbenches (HD2, bitstream, edge delays) and the corner runner |
+| sweeps/ | sizing sweep decks, run by `python3 -m jonri.corners` at a locked corner, and the crossing configuration |
+| jonri/ | measurement code for the testbenches (HD2, bitstream, edge delays), the corner runner and the crossing table |
 | tests/ | unit tests, planted cases (tests/cases) and sign-off faults (tests/faults) |
-| doc/ | sizing notes, design review, design failures, plots |
+| doc/ | sizing notes, design review, design failures, crossing table, plots |
