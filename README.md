@@ -116,8 +116,9 @@ pending list.
 | `make test` | runs everything CI checks: the unit tests, the layout, and the whole `signoff run` of signoff/jonri.toml and signoff/ota.toml |
 | `make layout` | draws the OTA in batch Magic into build/layout/ota.gds |
 | `make layout-png` | draws doc/ota_layout.png from that GDS |
-| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst, outside CI |
 | `make sweeps` | device gm/ID sweep, g_net table, transmission-gate R_on sweep and comparator characterisation at the locked corners, outside sign-off |
+| `make crossings` | runs every block's shortest bench and the comparator characterisation at the 40 crossings of the specification's ranges, outside CI, and writes doc/crossings.rst (40 minutes with the default `CROSSING_JOBS=3`) |
+| `make crossings-table` | writes doc/crossings.rst again from the last crossing run, without simulating |
 
 CI runs .ci/run, which installs its packages and runs `make test`. On 8 cores `make test` took
 590 s of wall time in a clean clone on 2026-12-24, most of it the whole sign-off run with its
@@ -128,7 +129,7 @@ two planted faults. The dc testbench and its fault each take about five minutes 
 | circuits/ | ota, comparator, dac (the leaf blocks), integrator and slice |
 | layout/ | the Magic script of the drawn OTA, and the GDS fix-up that adds the resistors' EXTBlock |
 | benches/ | one ngspice testbench per sign-off bench, and the comparator characterisation deck |
-| sweeps/ | sizing sweep decks, run by `python3 -m jonri.corners` at a locked corner |
-| jonri/ | measurement code for the testbenches (HD2, bitstream, edge delays) and the corner runner |
+| sweeps/ | sizing sweep decks, run by `python3 -m jonri.corners` at a locked corner, and the crossing configuration |
+| jonri/ | measurement code for the testbenches (HD2, bitstream, edge delays), the corner runner and the crossing table |
 | tests/ | unit tests, planted cases (tests/cases) and sign-off faults (tests/faults) |
-| doc/ | sizing notes, design review, design failures, plots |
+| doc/ | sizing notes, design review, design failures, crossing table, plots |
