@@ -48,9 +48,9 @@ its benches at the crossings of the specification's ranges.
        edge data-dependent, so it is not done.
      - state at five corners, printing tau_ns and dac_delay_ns. A first plain run of state at the
        crossing gave 294 mV with tau = 5.62 ns (schematic), so the predicted miss did not appear.
-       In the crossing runs (doc/crossings.rst, schematic) the state peaks at 282 mV there at
-       1.14 V and 327 mV at 1.26 V, and at most at 348 mV with ff devices, bcs passives, -20 C
-       and 1.26 V.
+       In the crossing runs with the drawn OTA (doc/crossings.rst, extracted) the state peaks at
+       289 mV there at 1.14 V and 338 mV at 1.26 V. With bcs passives, -20 C and 1.26 V it misses
+       at tt, ff and sf, by 3.0 to 3.4 mV, and that miss is listed in signoff/pending.
    * - 5
      - A 0.3 ns budget from the falling edge to the DAC was below the kit flip-flop's own
        clock-to-output, and the OTA's excess delay was missing from the loop delay.

@@ -131,6 +131,19 @@ CMFB crossing of 45 MHz on the drawn OTA
    degrees. A wider tail would take the slice closer to its 1.4 mA, so it stays as it is, and the
    miss is written down here.
 
+State swing of 353 mV at bcs passives and -20 C
+   With bcs passives at -20 C the time constant R Cf is 5.62 ns, and at 1.26 V the state peaks at
+   353.4 mV (tt and ff) and 353.0 mV (sf) against 350 mV, with the OTA extracted (make crossings,
+   2026-12-24). The DAC switches 0.35 ns after the falling edge, and the state then rises for about
+   0.8 ns more while the integrator answers the DAC step. A peak over 100 clocks also depends on
+   the loop's trajectory. Plain runs of state at ff, bcs, -20 C, 1.26 V on the schematic give
+   349.3 mV with the first-cut OTA sizes, 353.1 mV with the first-cut input inverters and the new
+   loads, helper and averaging capacitors, and 357.7 mV with the whole resize, while the extracted
+   OTA gives 353.4 mV. The specification fixes R, Cf, the DAC levels and the retiming on the
+   falling edge, and the first-cut sizes miss ota_ugf_hot, so the miss is listed in
+   signoff/pending with these figures. The model's long state records will bound it over many
+   trajectories.
+
 DAC and retiming
 ----------------
 

@@ -95,7 +95,11 @@ runs at tt of the resized OTA.
 ## What is not done yet
 
 signoff/pending lists what is still open: the Python model and its agreement row, the model
-fault, the scripts for two kit rules and the datasheet.
+fault, the scripts for two kit rules and the datasheet. It also lists the one crossing that
+misses a binding row. With bcs passives, -20 C and 1.26 V, R Cf is 5.62 ns and the state peaks at
+353.4 mV (tt and ff) and 353.0 mV (sf) against the 350 mV row, with the OTA extracted. The
+specification fixes R, Cf, the DAC levels and the retiming, and doc/failures.rst has the runs.
+Every other binding row is met at all 40 crossings (doc/crossings.rst), ota_ugf_hot included.
 
 ## Tools
 
