@@ -162,6 +162,25 @@ Time running backwards in dc.dat
    digits for the tiny timesteps at clock edges. Both slice benches now linearize onto the
    transient grid before writing.
 
+Layout
+------
+
+Gate contacts on thin NMOS
+   The CMFF sense and diode NMOS are 0.37 and 0.21 um wide. Below 0.5 um per finger the
+   generator's gate bars sit 0.145 um from the diffusion strips, which failed M1.b in the kit's
+   DRC deck, and pSD.j without the bottom contact row. These two devices are now drawn without
+   their own ring or gate contacts, layout/ota.tcl contacts their gates above the device, and the
+   rings of the next row, about 3 um away, tie the substrate.
+
+Metal1 rules at the array gate pads and ring bars
+   The first drawn cell failed M1.d (Metal1 area) at the gate pads of the interleaved arrays and
+   M1.e at ring bars wider than 0.3 um. The pads now carry enough Metal1, and the ring bars stay
+   under 0.3 um.
+
+Resistors without EXTBlock
+   Magic writes rppd without its EXTBlock layer (111/0). ``make layout`` adds the layer with
+   layout/extblock.py, by Magic's own rule, and signoff reads build/layout/ota.gds.
+
 Testbenches
 -----------
 
