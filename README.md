@@ -78,7 +78,7 @@ its whole run of 2026-12-24 (extracted):
 
 | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
-| ota_alone_gain | >= 40 dB | 46.24 | 44.42 | 42.47 | extracted |
+| ota_alone_gain | >= 40 dB | 46.4 | 45.05 | 42.95 | extracted |
 
 ![OTA layout](doc/ota_layout.png)
 
@@ -125,8 +125,9 @@ pending list.
 | `make crossings-table` | writes doc/crossings.rst again from the last crossing run, without simulating |
 
 CI runs .ci/run, which installs its packages and runs `make test`. On 8 cores `make test` took
-590 s of wall time in a clean clone on 2026-12-24, most of it the whole sign-off run with its
-two planted faults. The dc testbench and its fault each take about five minutes on one core.
+1145 s of wall time in a clean clone with an empty HOME on 2026-12-24, most of it the whole
+sign-off run of signoff/jonri.toml with its two planted faults. The drawn OTA's configuration
+takes under a minute. The dc testbench and its fault each take about five minutes on one core.
 
 | folder | contents |
 |---|---|
