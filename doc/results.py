@@ -6,6 +6,8 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from jonri.crossings import limit_text  # noqa: E402
 
 
 def load_config(name):
@@ -21,15 +23,6 @@ def load_config(name):
     if drawn:
         source["schematic"] = f"{', '.join(drawn)} extracted, rest schematic"
     return corners, limits.get("spec", []) + config.get("spec", []), source
-
-
-def limit_text(spec):
-    parts = []
-    if "min" in spec:
-        parts.append(f">= {spec['min']:g}")
-    if "max" in spec:
-        parts.append(f"<= {spec['max']:g}")
-    return " and ".join(parts) + f" {spec.get('unit', '')}".rstrip()
 
 
 def worst(spec, values):
