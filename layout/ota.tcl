@@ -118,7 +118,6 @@ proc exit {net ch xa xb y {pref {}} {from m2}} {
   }
   error "no free column for $net in \[$xa, $xb\]"
 }
-proc obstacle {x y} { global M3; lappend M3 [list "" $x [expr {$y-0.3}] [expr {$y+0.3}]] }
 
 # generating cells
 set GENX 0
