@@ -7,7 +7,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from jonri.crossings import limit_text  # noqa: E402
+from jonri.crossings import limit_text, margin  # noqa: E402
 
 
 def load_config(name):
@@ -23,11 +23,6 @@ def load_config(name):
     if drawn:
         source["schematic"] = f"{', '.join(drawn)} extracted, rest schematic"
     return corners, limits.get("spec", []) + config.get("spec", []), source
-
-
-def worst(spec, values):
-    # a row with only a lower bound is worst at its lowest value, otherwise at its highest
-    return min(values) if "min" in spec and "max" not in spec else max(values)
 
 
 def main(name, values_csv):
@@ -47,7 +42,7 @@ def main(name, values_csv):
             if not found:
                 cells.append("not run" if corner in spec.get("corners", corners) else "")
                 continue
-            cells.append(f"{worst(spec, [value for value, _ in found]):.4g}")
+            cells.append(f"{min((value for value, _ in found), key=lambda value: margin(spec, value)):.4g}")
             sources.update(source for _, source in found)
         name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
         if spec.get("samples"):
