@@ -7,7 +7,7 @@ CROSSING_BENCHES := ota_ac ota_noise int_loop cmfb_loop startup comparator state
 CROSSING_RUN := build/crossings
 CROSSING_JOBS ?= 3
 
-.PHONY: all sim test unit signoff sweeps devices gnet-table tg comparator crossings crossings-table clean layout layout-png
+.PHONY: all sim test unit kit-rules signoff sweeps devices gnet-table tg comparator crossings crossings-table clean layout layout-png
 
 all: test
 
@@ -17,7 +17,7 @@ sim:
 	$(PYTHON) -m jonri.post --dir build/signoff/jonri.sim.state/spec/state/tt bits
 
 # everything CI checks
-test: unit signoff
+test: unit kit-rules signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -68,6 +68,16 @@ crossings-table:
 
 clean:
 	rm -rf build
+
+# the kit's LU.b and wide-line spacing rules, measured by jonri/kit_rules.py on the flattened GDS
+# that signoff extract writes from the drawn OTA. The old extraction goes first, so that a GDS
+# that is not written again fails instead of being measured a second time.
+KIT_RULES_GDS := build/signoff/ota.extract.ota/cells/ota/flat.gds
+
+kit-rules: layout
+	rm -rf build/signoff/ota.extract.ota
+	signoff extract signoff/ota.toml ota
+	$(PYTHON_EXE) -m jonri.kit_rules $(KIT_RULES_GDS)
 
 # the drawn OTA (Magic, batch) into build/layout, and its picture
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -95,7 +95,7 @@ runs at tt of the resized OTA.
 ## What is not done yet
 
 signoff/pending lists what is still open: the Python model and its agreement row, the model
-fault, the scripts for two kit rules and the datasheet. It also lists the one crossing that
+fault and the datasheet. It also lists the one crossing that
 misses a binding row. With bcs passives, -20 C and 1.26 V, R Cf is 5.62 ns and the state peaks at
 353.4 mV (tt and ff) and 353.0 mV (sf) against the 350 mV row, with the OTA extracted. The
 specification fixes R, Cf, the DAC levels and the retiming, and doc/failures.rst has the runs.
@@ -104,8 +104,8 @@ Every other binding row is met at all 40 crossings (doc/crossings.rst), ota_ugf_
 ## Tools
 
 The project needs ngspice (45 is used here), Magic, Netgen, KLayout with the klayout module of
-$PYTHON_EXE, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with numpy, scipy, pytest and
-matplotlib, and `signoff`, the sign-off command installed on these machines. signoff runs every
+$PYTHON_EXE, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with numpy, scipy, pytest, matplotlib
+and klayout, and `signoff`, the sign-off command installed on these machines. signoff runs every
 testbench at the locked corners and mismatch samples and holds each figure to the specification's
 limits in signoff/jonri.limits.toml and signoff/ota.limits.toml. For the drawn OTA it also runs
 the kit's DRC, extracts the layout, matches it against the schematic and simulates the extraction. Its last line is the verdict,
@@ -117,17 +117,22 @@ pending list.
 | command | what it does |
 |---|---|
 | `make sim` | runs the slice at tt, prints its state peak, DAC delay and bitstream |
-| `make test` | runs everything CI checks: the unit tests, the layout, and the whole `signoff run` of signoff/jonri.toml and signoff/ota.toml |
+| `make test` | runs everything CI checks: the unit tests, the layout, `make kit-rules`, and the whole `signoff run` of signoff/jonri.toml and signoff/ota.toml |
+| `make kit-rules` | draws the OTA, runs `signoff extract signoff/ota.toml ota` and measures the kit's LU.b and wide-line spacing rules on the flattened GDS with jonri/kit_rules.py, which fails on any violation |
 | `make layout` | draws the OTA in batch Magic into build/layout/ota.gds |
 | `make layout-png` | draws doc/ota_layout.png from that GDS |
 | `make sweeps` | device gm/ID sweep, g_net table, transmission-gate R_on sweep and comparator characterisation at the locked corners, outside sign-off |
 | `make crossings` | runs every block's shortest bench and the comparator characterisation at the 40 crossings of the specification's ranges, outside CI, and writes doc/crossings.rst (40 minutes with the default `CROSSING_JOBS=3`) |
 | `make crossings-table` | writes doc/crossings.rst again from the last crossing run, without simulating |
 
-CI runs .ci/run, which installs its packages and runs `make test`. On 8 cores `make test` took
-1145 s of wall time in a clean clone with an empty HOME on 2026-12-24, most of it the whole
-sign-off run of signoff/jonri.toml with its two planted faults. The drawn OTA's configuration
-takes under a minute. The dc testbench and its fault each take about five minutes on one core.
+CI runs .ci/run, which installs its packages and runs `make test`. Besides the kit's DRC in the
+sign-off run, `make test` measures two of the kit's rules with the project's own script: every N+
+area outside an n-well within 20 um of a substrate tie (LU.b), and the wider spaces beside wide
+Metal1 to Metal5 and TopMetal2 lines. The script takes its layer numbers from the kit's sg13g2.lyp
+and prints its counts per rule and layer. On 8 cores `make test` took 1145 s of wall time in a clean
+clone with an empty HOME on 2026-12-24, most of it the whole sign-off run of signoff/jonri.toml with
+its two planted faults. The drawn OTA's configuration takes under a minute. The dc testbench and its
+fault each take about five minutes on one core.
 
 | folder | contents |
 |---|---|
