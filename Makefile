@@ -69,9 +69,8 @@ crossings-table:
 clean:
 	rm -rf build
 
-# the kit's LU.b and wide-line spacing rules, measured by jonri/kit_rules.py on the flattened GDS
-# that signoff extract writes from the drawn OTA. The old extraction goes first, so that a GDS
-# that is not written again fails instead of being measured a second time.
+# two kit rules on the GDS that signoff extract writes
+# The old extraction is removed first, so that a stale GDS is never measured.
 KIT_RULES_GDS := build/signoff/ota.extract.ota/cells/ota/flat.gds
 
 kit-rules: layout

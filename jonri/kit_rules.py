@@ -1,29 +1,4 @@
-"""Two of the IHP SG13G2 kit's layout rules, measured by the project's own code.
-
-    python3 -m jonri.kit_rules GDS [--layers LYP] [--top CELL]
-
-LU.b: every part of an N+ area outside an n-well lies within 20 um of a substrate tie.
-  N+ area    Activ.drawing not (pSD.drawing or nSD.block), outside NWell.drawing and PWell.block
-  tie        Activ.drawing and pSD.drawing, outside NWell.drawing and PWell.block
-  Each tie is grown by a disk of 20 um (a 720-gon with its corners on the circle, rounded to the
-  1 nm grid, so the reach is round to within about 1 nm in every direction), and whatever N+ lies
-  outside all the grown ties is a violation. N+ at exactly 20 um from a tie passes. When none is
-  too far, the farthest N+ point's distance to a tie is printed, by bisection to 10 nm.
-
-Space beside a wide line (M1.e, M1.f, Mn.e, Mn.f for Metal2 to Metal5, TM2.bR):
-  wide part  the metal opened by a square of the width limit, so only parts wider than the limit
-             stay (on TopMetal2 outside IND.drawing, as the kit does)
-  violation  an outline edge of the metal facing an outline edge of a wide part, from outside both,
-             closer than the space limit, where the two edges run side by side for more than the
-             run limit (their projections overlap by more than it). A notch within one shape
-             counts too, which a polygon-to-polygon separation check such as the kit deck's
-             does not see. When none is too close, the closest such space is printed.
-
-The layer numbers come from the kit's layer properties file (sg13g2.lyp by default), which lists
-every layer as NAME.PURPOSE with its GDS layer/datatype. The script stops with exit status 2 when
-that file is missing, garbled or lacks a layer it needs, when the GDS is missing or unreadable, or
-when the GDS holds no shape on any layer it checks. It exits 1 on any violation and 0 otherwise.
-"""
+"""The kit's LU.b and wide-line spacing rules, measured on a GDS with the klayout module."""
 
 import argparse
 import math
@@ -216,6 +191,9 @@ def check_lu_b(design):
     substrate_out = nwell + pwell_block  # not p-well substrate
     nplus = (activ - (psd + nsd_block)) - substrate_out
     ties = (activ & psd) - substrate_out
+
+    # Ties grow by a round disk rather than the kit deck's octagon, and every part of an N+ area
+    # must be covered, not only some part of it. N+ at exactly 20 um passes.
     reach = design.dbu_of(LU_B_REACH)
     if ties.is_empty():
         uncovered, bad = nplus, nplus
@@ -255,9 +233,8 @@ def check_wide(design, rule, layer, wide_um, space_um, run_um):
     wide_sides = wide.edges() & outline
     run = design.dbu_of(run_um) + 1  # more than the run limit
 
+    # Edge pairs rather than polygon pairs, so that a notch within one shape counts too.
     def pairs(distance):
-        # edges facing each other from outside, closer than distance, side by side over the run.
-        # Edge pairs rather than polygon pairs, so that a notch within one shape counts too.
         return outline.separation_check(wide_sides, design.dbu_of(distance), False,
                                         db.Edges.Euclidian, None, run, None)
 
@@ -321,7 +298,7 @@ def report(design, layers_path, results, out=sys.stdout):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", help="the GDS to check, e.g. signoff extract's flat.gds")
     parser.add_argument("--layers", help="KLayout layer properties file of the kit "
                         "(default: $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp)")

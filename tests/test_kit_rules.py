@@ -1,8 +1,4 @@
-"""jonri.kit_rules on small layouts drawn here: each limit passed and missed, and inputs that must fail.
-
-The layer numbers are the kit's, read from its layer properties file the way the script reads them.
-klayout must be importable: these tests fail, not skip, where it is not.
-"""
+"""Small layouts drawn in the test, each limit passed and missed, and inputs that must fail."""
 
 import math
 import pathlib

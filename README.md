@@ -126,10 +126,8 @@ pending list.
 | `make crossings-table` | writes doc/crossings.rst again from the last crossing run, without simulating |
 
 CI runs .ci/run, which installs its packages and runs `make test`. Besides the kit's DRC in the
-sign-off run, `make test` measures two of the kit's rules with the project's own script: every N+
-area outside an n-well within 20 um of a substrate tie (LU.b), and the wider spaces beside wide
-Metal1 to Metal5 and TopMetal2 lines. The script takes its layer numbers from the kit's sg13g2.lyp
-and prints its counts per rule and layer. On 8 cores `make test` took 1145 s of wall time in a clean
+sign-off run, `make test` measures two of the kit's rules with our own script, jonri/kit_rules.py
+(LU.b and the spaces beside wide metal lines), on the GDS that `signoff extract` writes. On 8 cores `make test` took 1145 s of wall time in a clean
 clone with an empty HOME on 2026-12-24, most of it the whole sign-off run of signoff/jonri.toml with
 its two planted faults. The drawn OTA's configuration takes under a minute. The dc testbench and its
 fault each take about five minutes on one core.
