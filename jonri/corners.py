@@ -41,7 +41,7 @@ def header(corner, seed=None):
 
 
 def spiceinit():
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     lines += [f"osdi {OSDI / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
     return "\n".join(lines) + "\n"
 

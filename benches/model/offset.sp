@@ -1,0 +1,39 @@
+Comparator offset from a slow differential ramp
+.include ../../circuits/comparator.spice
+
+* The differential input ramps from -span/2 to span/2 over ramp clocks and back, so that the
+* decision flips once each way. It moves by span/ramp a clock (0.2 mV).
+.param span=30m ramp=150 tclk=5n tstart=20n
+.csparam tclk={tclk}
+.csparam tstart={tstart}
+.csparam ramp={ramp}
+
+vsupply vdd 0 {vdd}
+
+* differential ramp through the source resistance, loaded as the integrator outputs are
+vmid mid 0 {vdd/2}
+vramp sourcep mid pwl(0 {-span/4} {tstart} {-span/4} {tstart+ramp*tclk} {span/4} {tstart+2*ramp*tclk} {-span/4})
+eramp sourcen mid sourcep mid -1
+rsourcep sourcep outp 100
+rsourcen sourcen outn 100
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+
+* clock through the slice's clock buffer
+vclk sclk 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
+rclk sclk clk 50
+xclkbuf clkc clk vdd 0 sg13g2_buf_2
+xcmp outp outn clkc d db vdd 0 comparator
+cloadd d 0 5f
+cloaddb db 0 5f
+
+.control
+save v(clk) v(d) v(outp) v(outn)
+let tstop = tstart + 2*ramp*tclk + tclk
+tran 20p $&tstop
+linearize v(clk) v(d) v(outp) v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata offset.dat v(clk) v(d) v(outp) v(outn)
+.endc
+.end
