@@ -6,8 +6,10 @@ CORNERS := tt ss ff sf fs
 CROSSING_BENCHES := ota_ac ota_noise int_loop cmfb_loop startup comparator state hd2
 CROSSING_RUN := build/crossings
 CROSSING_JOBS ?= 3
+MISMATCH_RUN := build/mismatch
+MISMATCH_JOBS := 4
 
-.PHONY: all sim test unit signoff sweeps devices gnet-table tg comparator crossings crossings-table clean layout layout-png
+.PHONY: all sim test unit signoff sweeps devices gnet-table tg comparator crossings crossings-table mismatch mismatch-table clean layout layout-png
 
 all: test
 
@@ -65,6 +67,26 @@ crossings:
 
 crossings-table:
 	$(PYTHON) -m jonri.crossings table --run $(CROSSING_RUN) --jobs $(CROSSING_JOBS) $(CROSSING_BENCHES)
+
+# more mismatch samples than sign-off draws, outside CI
+# The OTA is simulated as its extraction, so the layout comes first. As with the crossings, the
+# status of each signoff sim is kept and the table step fails the target when a run gave no figures.
+mismatch: layout
+	rm -rf $(MISMATCH_RUN) && mkdir -p $(MISMATCH_RUN)
+	{ git rev-parse --short HEAD; git status --porcelain -- circuits benches layout signoff jonri; } > $(MISMATCH_RUN)/commit
+	$(PYTHON) -m jonri.mismatch plan > $(MISMATCH_RUN)/plan
+	start=$$(date +%s); \
+	while read bench corners samples; do \
+	  mkdir -p $(MISMATCH_RUN)/$$bench; \
+	  signoff sim $(CONFIG) $$bench --corner $$corners --samples $$samples -j $(MISMATCH_JOBS) \
+	    --out $(MISMATCH_RUN)/$$bench/signoff < /dev/null > $(MISMATCH_RUN)/$$bench/sim.log 2>&1; \
+	  echo $$? > $(MISMATCH_RUN)/$$bench/status; \
+	done < $(MISMATCH_RUN)/plan; \
+	echo $$(( $$(date +%s) - start )) > $(MISMATCH_RUN)/wall_s
+	$(MAKE) mismatch-table
+
+mismatch-table:
+	$(PYTHON) -m jonri.mismatch table --run $(MISMATCH_RUN) --jobs $(MISMATCH_JOBS)
 
 clean:
 	rm -rf build

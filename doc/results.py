@@ -7,7 +7,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from jonri.crossings import limit_text, margin  # noqa: E402
+from jonri.runs import limit_text, margin  # noqa: E402
 
 
 def load_config(name):

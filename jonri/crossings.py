@@ -1,17 +1,15 @@
 """Crossing runs outside CI: the corner list for signoff sim, and doc/crossings.rst from its run."""
 
 import argparse
-import csv
-import datetime
 import pathlib
-import re
 import sys
-import textwrap
 import tomllib
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+from jonri.runs import (LIMITS, ROOT, RunError, bench_of, commit, label, limit_text, load_rows, log_lines,
+                        margin, number, paragraph, parse_where, printed, read_values, simulated, table,
+                        wall_time)
+
 CONFIG = ROOT / "sweeps" / "crossings.toml"
-LIMITS = ROOT / "signoff" / "jonri.limits.toml"
 RUN = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.rst"
 PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
@@ -55,8 +53,7 @@ class Run:
         self.corners = {corner["name"]: corner for corner in crossings()}
         self.by_point = {point(c["process"], c["res"], c["temp"], c["vdd"]): name
                          for name, c in self.corners.items()}
-        with open(LIMITS, "rb") as handle:
-            self.rows = tomllib.load(handle)["spec"]
+        self.rows = load_rows(LIMITS)
         self.failures = []
         self.values = {}
         self.netlists = {}
@@ -68,42 +65,26 @@ class Run:
 
     def crossing(self, where):
         """Name the crossing that a signoff 'where' was simulated at, and its sample if any."""
-        fields = where.split()
-        corner = self.corners.get(fields[0])
+        corner_name, settings, sample = parse_where(where)
+        corner = self.corners.get(corner_name)
         if corner is None:
             raise ValueError(f"unknown corner in {where!r}")
-        temp, vdd, sample = corner["temp"], corner["vdd"], None
-        rest = iter(fields[1:])
-        for field in rest:
-            if field.startswith("temp="):
-                temp = field[5:]
-            elif field.startswith("vdd="):
-                vdd = field[4:]
-            elif field == "sample":
-                sample = int(next(rest))
-            else:
-                raise ValueError(f"unexpected field {field!r} in {where!r}")
+        temp, vdd = settings.get("temp", corner["temp"]), settings.get("vdd", corner["vdd"])
         name = self.by_point.get(point(corner["process"], corner["res"], temp, vdd))
         if name is None:
             raise ValueError(f"{where!r} is at no crossing of the configuration")
         return name, sample
 
     def read_log(self):
-        # One line per bench and where: figures on success, the reason otherwise.
-        pattern = re.compile(r"^(\S+) (.+?)( mismatch)?: (.*)$")
         seen = set()
-        for line in (self.folder / "sim.log").read_text().splitlines():
-            match = pattern.match(line)
-            if not match or match.group(1) not in self.benches:
-                continue
-            bench, where, mismatch, text = match.groups()
+        for bench, where, mismatch, text, failed in log_lines(self.folder / "sim.log", self.benches):
             name, _ = self.crossing(where)
-            seen.add((bench, name, bool(mismatch)))
-            if not re.match(r"\w+=", text) or " failed" in text:
+            seen.add((bench, name, mismatch))
+            if failed:
                 self.failures.append((bench, where + (" mismatch" if mismatch else ""), text))
 
         for bench in self.benches:
-            sampled = any(row.get("samples") for row in self.rows if self.bench_of(row) == bench)
+            sampled = any(row.get("samples") for row in self.rows if bench_of(row) == bench)
             for name in self.corners:
                 for mismatch in ([False, True] if sampled else [False]):
                     if (bench, name, mismatch) not in seen:
@@ -112,22 +93,18 @@ class Run:
 
     def read_values(self):
         path = self.folder / "signoff" / "spec" / "values.csv"
-        if not path.exists():
-            self.failures.append(("all", "all", f"{path.relative_to(ROOT)} was not written"))
+        try:
+            records = read_values(path)
+        except RunError as error:
+            self.failures.append(("all", "all", str(error)))
             return
-        with open(path) as handle:
-            for record in csv.DictReader(handle):
-                name, sample = self.crossing(record["where"])
-                found = self.values.setdefault((record["row"], name), {})
-                found[sample] = float(record["value"])
-                self.netlists.setdefault(record["row"], set()).add(record["netlist"])
-
-    @staticmethod
-    def bench_of(row):
-        return row["figure"].split(".")[0]
+        for row, where, value, netlist in records:
+            name, sample = self.crossing(where)
+            self.values.setdefault((row, name), {})[sample] = value
+            self.netlists.setdefault(row, set()).add(netlist)
 
     def judged(self):
-        return [row for row in self.rows if self.bench_of(row) in self.benches]
+        return [row for row in self.rows if bench_of(row) in self.benches]
 
     def cell(self, row, name):
         """Worst figure of a row at a crossing, and met, missed, failed or not judged."""
@@ -144,28 +121,13 @@ class Run:
 
     def extra(self, bench, name, figure):
         """A figure that the bench printed without a row, from the run folder's logs."""
-        folder = self.folder / "signoff" / "spec" / bench / name
-        for log in ("run.log", "post.log"):
-            path = folder / log
-            if path.exists():
-                for line in path.read_text().splitlines():
-                    match = re.match(rf"^{figure}\s*=\s*(\S+)", line)
-                    if match:
-                        return float(match.group(1))
-        return None
+        try:
+            return printed(self.folder / "signoff" / "spec" / bench / name, figure)
+        except RunError:
+            return None
 
     def simulated(self):
-        folder = self.folder / "signoff" / "netlists"
-        found = {}
-        for path in sorted(folder.glob("*.spice")):
-            parts = path.name.split(".")
-            if len(parts) == 3:
-                found[parts[0]] = parts[1]
-            else:
-                # a drawn cell's netlist carries no kind in its name, only in its title line
-                title = path.read_text().split("\n", 1)[0]
-                found[parts[0]] = "extracted" if "extracted" in title else "unknown"
-        return found
+        return simulated(self.folder / "signoff" / "netlists")
 
 
 def applies(row, corner):
@@ -177,65 +139,17 @@ def applies(row, corner):
     return True
 
 
-def margin(row, value):
-    margins = []
-    if "min" in row:
-        margins.append(value - row["min"])
-    if "max" in row:
-        margins.append(row["max"] - value)
-    return min(margins)
-
-
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f">= {row['min']:g}")
-    if "max" in row:
-        parts.append(f"<= {row['max']:g}")
-    return " and ".join(parts) + f" {row.get('unit', '')}".rstrip()
-
-
-def label(row):
-    return row["name"] + (" (stretch)" if row.get("stretch") else "")
-
-
-def number(value):
-    return "" if value is None else f"{value:.4g}"
-
 
 def describe(corner):
     return f"{corner['process']}, {corner['res']} passives, {corner['temp']:g} C, {corner['vdd']:g} V"
 
-
-def table(headers, lines, widths=None):
-    out = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        out.append("   :widths: " + " ".join(str(width) for width in widths))
-    out.append("")
-    for line in [headers] + lines:
-        items = [str(item) for item in line]
-        out.append(f"   * - {items[0]}".rstrip())
-        out += [f"     - {item}".rstrip() for item in items[1:]]
-    return out + [""]
-
-
-def paragraph(*sentences):
-    return textwrap.wrap(" ".join(sentences), 100) + [""]
-
-
-def commit(run):
-    # make crossings records the commit before it simulates, with any changed files below it
-    lines = (run.folder / "commit").read_text().split("\n")
-    changed = [line.split()[-1] for line in lines[1:] if line.strip()]
-    return lines[0].strip() + (" with uncommitted changes to " + ", ".join(changed) if changed else "")
 
 
 def write(run, jobs, output):
     corners = run.corners
     rows = run.judged()
     count = len(corners)
-    wall = float((run.folder / "wall_s").read_text())
-    finished = datetime.datetime.fromtimestamp((run.folder / "wall_s").stat().st_mtime, datetime.timezone.utc)
+    wall, finished = wall_time(run.folder)
     drawn = [cell for cell, kind in run.simulated().items() if kind == "extracted"]
 
     # signoff calls a run schematic when any block in it is
@@ -256,7 +170,7 @@ def write(run, jobs, output):
         "limit, read from the locked rows of signoff/jonri.limits.toml. The runs are recorded outside CI.")
     text += paragraph(
         "This page is generated. jonri/crossings.py wrote it from the run of ``make crossings``",
-        f"(``signoff sim`` on sweeps/crossings.toml) at commit {commit(run)}, which finished on",
+        f"(``signoff sim`` on sweeps/crossings.toml) at commit {commit(run.folder)}, which finished on",
         f"{finished:%Y-%m-%d %H:%M} UTC after {wall / 60:.0f} minutes of wall time with {jobs} simulations",
         "at a time.")
     text += paragraph(
@@ -287,8 +201,8 @@ def write(run, jobs, output):
             text += paragraph(f"{row['name']} is held only at the crossings at {' and '.join(held)}.")
     left_out = {}
     for row in run.rows:
-        if run.bench_of(row) not in run.benches:
-            left_out.setdefault(run.bench_of(row), []).append(row["name"])
+        if bench_of(row) not in run.benches:
+            left_out.setdefault(bench_of(row), []).append(row["name"])
     for bench, names in left_out.items():
         reason = LEFT_OUT.get(bench, "its bench is not in the crossing runs")
         verb = "is" if len(names) == 1 else "are"
