@@ -89,7 +89,9 @@ drawn by doc/ota_layout.py (`make layout-png`).
 
 The crossings of the specification's ranges (each process with wcs and bcs passives, at -20 and
 85 C, at 1.14 and 1.26 V) are recorded outside CI in doc/crossings.rst, which `make crossings`
-writes. The plots doc/ota_ac.png and doc/state.png were drawn by doc/plots.py from plain schematic
+writes. Longer mismatch records of the OTA's net conductance and gain (50 samples at each locked
+corner) and of HD2 (25 samples at ss and ff) are in doc/mismatch.rst, which `make mismatch` writes.
+The plots doc/ota_ac.png and doc/state.png were drawn by doc/plots.py from plain schematic
 runs at tt of the resized OTA.
 
 ## What is not done yet
@@ -123,6 +125,8 @@ pending list.
 | `make sweeps` | device gm/ID sweep, g_net table, transmission-gate R_on sweep and comparator characterisation at the locked corners, outside sign-off |
 | `make crossings` | runs every block's shortest bench and the comparator characterisation at the 40 crossings of the specification's ranges, outside CI, and writes doc/crossings.rst (40 minutes with the default `CROSSING_JOBS=3`) |
 | `make crossings-table` | writes doc/crossings.rst again from the last crossing run, without simulating |
+| `make mismatch` | draws the OTA, then runs ota_ac with 50 mismatch samples at each locked corner and hd2 with 25 at ss and ff, outside CI, and writes doc/mismatch.rst (7 minutes) |
+| `make mismatch-table` | writes doc/mismatch.rst again from the last mismatch run, without simulating |
 
 CI runs .ci/run, which installs its packages and runs `make test`. On 8 cores `make test` took
 1145 s of wall time in a clean clone with an empty HOME on 2026-12-24, most of it the whole
