@@ -9,7 +9,7 @@ CROSSING_JOBS ?= 3
 MISMATCH_RUN := build/mismatch
 MISMATCH_JOBS := 4
 
-.PHONY: all sim test unit signoff sweeps devices gnet-table tg comparator crossings crossings-table mismatch mismatch-table clean layout layout-png
+.PHONY: all sim test unit signoff sweeps devices gnet-table tg comparator crossings crossings-table mismatch mismatch-table plots clean layout layout-png
 
 all: test
 
@@ -87,6 +87,10 @@ mismatch: layout
 
 mismatch-table:
 	$(PYTHON) -m jonri.mismatch table --run $(MISMATCH_RUN) --jobs $(MISMATCH_JOBS)
+
+# datasheet plots in doc/, from their own runs of the extracted OTA and its schematic
+plots: layout
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

@@ -101,5 +101,11 @@ let cmfb_ugf_mhz = cmfb_ugf_hz/1e6
 meas ac lag_ugf find lag at=cmfb_ugf_hz
 let pm_deg = 180 - lag_ugf
 print cmfb_ugf_mhz pm_deg
+
+* loop gain and lag for doc/plots.py
+let loop_db = db(t)
+set wr_singlescale
+set wr_vecnames
+wrdata cmfb_loop.dat loop_db lag
 .endc
 .end

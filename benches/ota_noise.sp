@@ -1,4 +1,4 @@
-Input-referred noise of the OTA at 1 MHz
+Input-referred noise of the OTA at 1 MHz, and its spectrum from 1 kHz to 1 GHz
 .include ../circuits/comparator.spice
 
 vsupply vdd 0 {vdd}
@@ -34,5 +34,14 @@ noise v(outp,outn) vdrive lin 1 1meg 1meg
 setplot noise1
 let vn_1mhz_nv = inoise_spectrum*1e9
 print vn_1mhz_nv
+
+* Spectrum for doc/plots.py, taken after the 1 MHz figure so that its analysis stays as it was.
+* noise leaves the integrated noise as the current plot, and the spectrum is the one before it.
+noise v(outp,outn) vdrive dec 20 1k 1g
+setplot previous
+let vn_nv = inoise_spectrum*1e9
+set wr_singlescale
+set wr_vecnames
+wrdata ota_noise.dat vn_nv
 .endc
 .end

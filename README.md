@@ -91,8 +91,11 @@ The crossings of the specification's ranges (each process with wcs and bcs passi
 85 C, at 1.14 and 1.26 V) are recorded outside CI in doc/crossings.rst, which `make crossings`
 writes. Longer mismatch records of the OTA's net conductance and gain (50 samples at each locked
 corner) and of HD2 (25 samples at ss and ff) are in doc/mismatch.rst, which `make mismatch` writes.
-The plots doc/ota_ac.png and doc/state.png were drawn by doc/plots.py from plain schematic
-runs at tt of the resized OTA.
+The datasheet plots in doc/ are drawn by doc/plots.py (`make plots`) from its own signoff sim runs, and
+each names its run. doc/ota_ac.png shows the OTA's gain and phase in the integrator at the five
+corners, extracted and schematic. doc/state.png (state and bitstream over 100 clocks),
+doc/hd2.png (output spectrum), doc/ota_noise.png (input-referred noise from 1 kHz to 1 GHz) and
+doc/cmfb_loop.png (common-mode loop gain) are taken at tt with the OTA extracted.
 
 ## What is not done yet
 
@@ -127,6 +130,7 @@ pending list.
 | `make crossings-table` | writes doc/crossings.rst again from the last crossing run, without simulating |
 | `make mismatch` | draws the OTA, then runs ota_ac with 50 mismatch samples at each locked corner and hd2 with 25 at ss and ff, outside CI, and writes doc/mismatch.rst (7 minutes) |
 | `make mismatch-table` | writes doc/mismatch.rst again from the last mismatch run, without simulating |
+| `make plots` | draws the OTA, then runs its own benches and draws the datasheet plots in doc/ (5 minutes) |
 
 CI runs .ci/run, which installs its packages and runs `make test`. On 8 cores `make test` took
 1145 s of wall time in a clean clone with an empty HOME on 2026-12-24, most of it the whole
@@ -141,4 +145,4 @@ takes under a minute. The dc testbench and its fault each take about five minute
 | sweeps/ | sizing sweep decks, run by `python3 -m jonri.corners` at a locked corner, and the crossing configuration |
 | jonri/ | measurement code for the testbenches (HD2, bitstream, edge delays), the corner runner and the crossing table |
 | tests/ | unit tests, planted cases (tests/cases) and sign-off faults (tests/faults) |
-| doc/ | sizing notes, design review, design failures, crossing table, plots |
+| doc/ | sizing notes, design review, design failures, crossing table, mismatch records, plots |
