@@ -6,8 +6,8 @@ import pathlib
 import re
 import sys
 
-from jonri.runs import (ROOT, RunError, commit, limit_text, load_rows, log_lines, margin, number, paragraph,
-                        parse_where, printed, read_values, run_errors, simulated, table, wall_time)
+from jonri.runs import (ROOT, RunError, bench_of, commit, limit_text, load_rows, log_lines, margin, number,
+                        paragraph, parse_where, printed, read_values, run_errors, simulated, table, wall_time)
 
 RUN = ROOT / "build" / "mismatch"
 DOC = ROOT / "doc" / "mismatch.rst"
@@ -71,7 +71,7 @@ class Record:
         self.samples = samples
         self.rows = {row["name"]: row for row in rows}
         self.figures = [(figure, self.rows[name]) for name_bench, figure, name in FIGURES if name_bench == bench]
-        sampled = [row for row in rows if row["figure"].split(".")[0] == bench and row.get("samples")]
+        sampled = [row for row in rows if bench_of(row) == bench and row.get("samples")]
         if len(sampled) != 1:
             raise RunError(f"{bench} has {len(sampled)} rows with samples, expected one")
         self.sampled = sampled[0]

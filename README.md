@@ -130,7 +130,7 @@ pending list.
 | `make crossings-table` | writes doc/crossings.rst again from the last crossing run, without simulating |
 | `make mismatch` | draws the OTA, then runs ota_ac with 50 mismatch samples at each locked corner and hd2 with 25 at ss and ff, outside CI, and writes doc/mismatch.rst (7 minutes) |
 | `make mismatch-table` | writes doc/mismatch.rst again from the last mismatch run, without simulating |
-| `make plots` | draws the OTA, then runs its own benches and draws the datasheet plots in doc/ (5 minutes) |
+| `make plots` | draws the OTA, then runs its own benches and draws the datasheet plots in doc/ (4 minutes) |
 
 CI runs .ci/run, which installs its packages and runs `make test`. On 8 cores `make test` took
 1145 s of wall time in a clean clone with an empty HOME on 2026-12-24, most of it the whole
