@@ -89,8 +89,13 @@ drawn by doc/ota_layout.py (`make layout-png`).
 
 The crossings of the specification's ranges (each process with wcs and bcs passives, at -20 and
 85 C, at 1.14 and 1.26 V) are recorded outside CI in doc/crossings.rst, which `make crossings`
-writes. The plots doc/ota_ac.png and doc/state.png were drawn by doc/plots.py from plain schematic
-runs at tt of the resized OTA.
+writes. Longer mismatch records of the OTA's net conductance and gain (50 samples at each locked
+corner) and of HD2 (25 samples at ss and ff) are in doc/mismatch.rst, which `make mismatch` writes.
+The datasheet plots in doc/ are drawn by doc/plots.py (`make plots`) from its own signoff sim runs, and
+each names its run. doc/ota_ac.png shows the OTA's gain and phase in the integrator at the five
+corners, extracted and schematic. doc/state.png (state and bitstream over 100 clocks),
+doc/hd2.png (output spectrum), doc/ota_noise.png (input-referred noise from 1 kHz to 1 GHz) and
+doc/cmfb_loop.png (common-mode loop gain) are taken at tt with the OTA extracted.
 
 ## What is not done yet
 
@@ -124,6 +129,9 @@ pending list.
 | `make sweeps` | device gm/ID sweep, g_net table, transmission-gate R_on sweep and comparator characterisation at the locked corners, outside sign-off |
 | `make crossings` | runs every block's shortest bench and the comparator characterisation at the 40 crossings of the specification's ranges, outside CI, and writes doc/crossings.rst (40 minutes with the default `CROSSING_JOBS=3`) |
 | `make crossings-table` | writes doc/crossings.rst again from the last crossing run, without simulating |
+| `make mismatch` | draws the OTA, then runs ota_ac with 50 mismatch samples at each locked corner and hd2 with 25 at ss and ff, outside CI, and writes doc/mismatch.rst (7 minutes) |
+| `make mismatch-table` | writes doc/mismatch.rst again from the last mismatch run, without simulating |
+| `make plots` | draws the OTA, then runs its own benches and draws the datasheet plots in doc/ (4 minutes) |
 
 CI runs .ci/run, which installs its packages and runs `make test`. Besides the kit's DRC in the
 sign-off run, `make test` measures two of the kit's rules with our own script, jonri/kit_rules.py
@@ -140,4 +148,4 @@ fault each take about five minutes on one core.
 | sweeps/ | sizing sweep decks, run by `python3 -m jonri.corners` at a locked corner, and the crossing configuration |
 | jonri/ | measurement code for the testbenches (HD2, bitstream, edge delays), the corner runner and the crossing table |
 | tests/ | unit tests, planted cases (tests/cases) and sign-off faults (tests/faults) |
-| doc/ | sizing notes, design review, design failures, crossing table, plots |
+| doc/ | sizing notes, design review, design failures, crossing table, mismatch records, plots |
