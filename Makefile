@@ -8,6 +8,8 @@ CROSSING_RUN := build/crossings
 CROSSING_JOBS ?= 3
 MISMATCH_RUN := build/mismatch
 MISMATCH_JOBS := 4
+RECORD_RUN := build/records
+RECORD_JOBS ?= 6
 
 .PHONY: all sim test unit kit-rules signoff sweeps devices gnet-table tg comparator crossings crossings-table mismatch mismatch-table records records-table plots clean layout layout-png
 
@@ -87,6 +89,24 @@ mismatch: layout
 
 mismatch-table:
 	$(PYTHON) -m jonri.mismatch table --run $(MISMATCH_RUN) --jobs $(MISMATCH_JOBS)
+
+# the model's long records, outside CI, with the transistor runs they are compared with
+records: layout
+	rm -rf $(RECORD_RUN) && mkdir -p $(RECORD_RUN)
+	{ git rev-parse --short HEAD; git status --porcelain -- circuits benches layout signoff sweeps jonri; } > $(RECORD_RUN)/commit
+	$(PYTHON) -m jonri.records plan > $(RECORD_RUN)/plan
+	start=$$(date +%s); \
+	while read bench corners samples; do \
+	  mkdir -p $(RECORD_RUN)/$$bench; \
+	  signoff sim sweeps/crossings.toml $$bench --corner $$corners --samples $$samples -j $(RECORD_JOBS) \
+	    --out $(RECORD_RUN)/$$bench/signoff < /dev/null > $(RECORD_RUN)/$$bench/sim.log 2>&1; \
+	  echo $$? > $(RECORD_RUN)/$$bench/status; \
+	done < $(RECORD_RUN)/plan; \
+	echo $$(( $$(date +%s) - start )) > $(RECORD_RUN)/wall_s
+	$(MAKE) records-table
+
+records-table:
+	$(PYTHON) -m jonri.records table --run $(RECORD_RUN)
 
 # datasheet plots in doc/, from their own runs of the extracted OTA and its schematic
 plots: layout

@@ -124,8 +124,11 @@ class StateRecord:
 
 
 def run_slice(p, clocks, u_peak=0.1, frequency=2e6, clock_period=5e-9, substeps=10,
-              noise=False, seed=1, settle=30):
-    """The closed loop for SETTLE + CLOCKS periods. The input starts at zero phase after SETTLE."""
+              noise=False, seed=1, settle=30, reset=3):
+    """The closed loop for SETTLE + CLOCKS periods, the flip-flop held low for the first RESET.
+
+    The input starts at zero phase after SETTLE, as in the state testbench.
+    """
     rng = np.random.default_rng(seed)
     half = clock_period / 2
     f = system_matrix(p, u_peak, frequency, p.r_source)
@@ -149,16 +152,18 @@ def run_slice(p, clocks, u_peak=0.1, frequency=2e6, clock_period=5e-9, substeps=
     if noise:
         flicker = flicker_sequence(rng, 2 * total, half, p.noise_flicker)
 
+    # A sine starts at zero phase after the settling clocks, and a DC input (frequency 0) at once.
     x = np.zeros(7)
-    omega = 2 * math.pi * frequency
-    start_phase = -omega * settle * clock_period
-    x[C], x[Q] = math.cos(start_phase), math.sin(start_phase)
+    if frequency == 0:
+        x[C] = 1.0
     q = False
     x[S] = p.dac_level
     times, states, bits = [], [], np.zeros(total, dtype=int)
 
     for clock in range(total):
-        decision = x[Y] > p.comparator_offset
+        if clock == settle and frequency > 0:
+            x[C], x[Q] = 0.0, -1.0
+        decision = x[Y] > p.comparator_offset and clock >= reset
         bits[clock] = int(decision)
         t0 = clock * clock_period
         if decision != q:

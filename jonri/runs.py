@@ -106,11 +106,11 @@ def log_lines(path, benches):
 
 
 def printed(folder, figure):
-    """A figure that a run printed as 'name = number', from its run.log or post.log."""
+    """A figure that a run printed as 'name = number', from its run.log, post.log or command.log."""
     folder = pathlib.Path(folder)
-    logs = [folder / name for name in ("run.log", "post.log") if (folder / name).exists()]
+    logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).exists()]
     if not logs:
-        raise RunError(f"{folder} holds no run.log")
+        raise RunError(f"{folder} holds no run.log or command.log")
     for path in logs:
         for line in path.read_text().splitlines():
             match = re.match(rf"^{figure}\s*=\s*(\S+)", line)
