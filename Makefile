@@ -54,6 +54,20 @@ comparator:
 	  $(PYTHON) -m jonri.corners benches/comparator.sp --corner $$corner --run-dir $(RUNS)/comparator || exit 1; \
 	done
 
+# one signoff sim per line of FOLDER/plan (bench, corners, samples) into FOLDER/BENCH, with its
+# exit status kept, since signoff sim exits non-zero on any missed row
+# $(call run-plan,FOLDER,CONFIG,JOBS)
+define run-plan
+start=$$(date +%s); \
+while read bench corners samples; do \
+  mkdir -p $(1)/$$bench; \
+  signoff sim $(2) $$bench --corner $$corners --samples $$samples -j $(3) \
+    --out $(1)/$$bench/signoff < /dev/null > $(1)/$$bench/sim.log 2>&1; \
+  echo $$? > $(1)/$$bench/status; \
+done < $(1)/plan; \
+echo $$(( $$(date +%s) - start )) > $(1)/wall_s
+endef
+
 # crossings of the specification's ranges, outside CI
 # signoff sim exits non-zero on any missed row, so its status is kept and the table is still
 # written. The table step fails the target when a run gave no figures.
@@ -77,14 +91,7 @@ mismatch: layout
 	rm -rf $(MISMATCH_RUN) && mkdir -p $(MISMATCH_RUN)
 	{ git rev-parse --short HEAD; git status --porcelain -- circuits benches layout signoff jonri; } > $(MISMATCH_RUN)/commit
 	$(PYTHON) -m jonri.mismatch plan > $(MISMATCH_RUN)/plan
-	start=$$(date +%s); \
-	while read bench corners samples; do \
-	  mkdir -p $(MISMATCH_RUN)/$$bench; \
-	  signoff sim $(CONFIG) $$bench --corner $$corners --samples $$samples -j $(MISMATCH_JOBS) \
-	    --out $(MISMATCH_RUN)/$$bench/signoff < /dev/null > $(MISMATCH_RUN)/$$bench/sim.log 2>&1; \
-	  echo $$? > $(MISMATCH_RUN)/$$bench/status; \
-	done < $(MISMATCH_RUN)/plan; \
-	echo $$(( $$(date +%s) - start )) > $(MISMATCH_RUN)/wall_s
+	$(call run-plan,$(MISMATCH_RUN),$(CONFIG),$(MISMATCH_JOBS))
 	$(MAKE) mismatch-table
 
 mismatch-table:
@@ -95,14 +102,7 @@ records: layout
 	rm -rf $(RECORD_RUN) && mkdir -p $(RECORD_RUN)
 	{ git rev-parse --short HEAD; git status --porcelain -- circuits benches layout signoff sweeps jonri; } > $(RECORD_RUN)/commit
 	$(PYTHON) -m jonri.records plan > $(RECORD_RUN)/plan
-	start=$$(date +%s); \
-	while read bench corners samples; do \
-	  mkdir -p $(RECORD_RUN)/$$bench; \
-	  signoff sim sweeps/crossings.toml $$bench --corner $$corners --samples $$samples -j $(RECORD_JOBS) \
-	    --out $(RECORD_RUN)/$$bench/signoff < /dev/null > $(RECORD_RUN)/$$bench/sim.log 2>&1; \
-	  echo $$? > $(RECORD_RUN)/$$bench/status; \
-	done < $(RECORD_RUN)/plan; \
-	echo $$(( $$(date +%s) - start )) > $(RECORD_RUN)/wall_s
+	$(call run-plan,$(RECORD_RUN),sweeps/crossings.toml,$(RECORD_JOBS))
 	$(MAKE) records-table
 
 records-table:

@@ -205,3 +205,39 @@ Inner OTA subcircuits redefined, and simulated from the schematic once drawn
    the layout. The cell now brings out cmfb and cmff as ports, cmfb_loop cuts the loop between
    them on the cell itself, and the integrator reads ota.spice inside its own subcircuit, so the
    copy stays local. The margins are unchanged to the printed digit.
+
+Model
+-----
+
+Single-pole fit from the in-place unity-gain crossing
+   The first model took f_u as the frequency where |A| = |v(out)/v(vg)| crosses 1 in the
+   integrator, 373 MHz at tt, and had only Cf between the output and the virtual ground. Its
+   closed-loop gain at 20 MHz was 0.80 dB off the transistors' (computed from the AC data of
+   benches/model/loop.sp at tt, OTA extracted). Near the crossing, |A| is held up by feedforward
+   through the capacitors, while the dominant pole sits at 1.08 MHz, so A0 times that pole is only
+   226 MHz and the gain at 20 MHz follows it (11.3 against 18.6 for the 373 MHz fit). With f_u
+   taken as A0 times the -3 dB frequency the error fell to 0.29 dB. Adding the input inverters'
+   57 fF of gate-drain capacitance to Cf and their 1.41 pF to ground, both fitted from the OTA's
+   input current, brought it to 0.04 dB. The model bench gives 0.064 dB at tt and 0.099 dB at ss,
+   the worst corner (signoff sim of the model bench at the five corners).
+
+Comparator and DAC transient too slow for CI
+   The first parameter deck ramped the comparator input over 300 clocks with the flip-flop and
+   the DAC attached, and took 145 s of the bench's 170 s at tt. The offset now comes from the
+   comparator and its clock buffer alone over 80 clocks (0.4 mV a clock), and the DAC delay from
+   a 14-clock run of the decision path, which brings the whole bench to 24 s.
+
+Static-term sweep failing at ss
+   The DC sweep of the hd2 setup first ran with reltol = 1e-7 and vntol = 1e-10, to resolve the
+   OTA's static terms some 60 dB below the signal. At ss under mismatch it stopped with 'timestep
+   too small' at -24 mV, in all 25 samples of the first ``make records``. The same sweep at
+   reltol = 1e-4, 1e-5 and 1e-6 gives the same offset, k2 and k3 to seven digits (ss, sample 1),
+   because Newton converges far past the tolerance, so the sweep now runs with the bench's options.
+
+A doubled DAC resistor does not fail a row
+   The model fault was first planned as DAC resistors drawn at twice their length. The model read
+   10.07 kOhm, but the state peaked at 145 mV at tt and 172 mV at ff, below the unfaulted slice,
+   because the smaller DAC steps shrink the ripple while 100 clocks are too few for the input to
+   outrun the DAC (signoff sim of state with the patch applied to a copy). The planted fault is
+   now the input resistors' length with a dropped digit (72.7 um), which the model reads as
+   0.51 kOhm and which takes the state to 782 mV at tt and 801 mV at ss.

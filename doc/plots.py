@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from jonri import measure, runs  # noqa: E402
+from jonri import measure, model, runs  # noqa: E402
 
 CONFIG = "signoff/jonri.toml"
 RUNS = ROOT / "build" / "plots"
@@ -209,6 +209,44 @@ def cmfb_loop(run):
     save(figure, "cmfb_loop.png", run)
 
 
+# model against transistors
+def model_parameters(run, corner):
+    printed = {name: run.figure("model", corner, name) for name in
+               ("a0_db", "fu_mhz", "r_in_kohm", "r_dac_kohm", "c_f_pf", "c_in_pf")}
+    return model.Parameters(corner=corner, temp_c=0, a0=10 ** (printed["a0_db"] / 20),
+                            fu_hz=printed["fu_mhz"] * 1e6, r_in=printed["r_in_kohm"] * 1e3,
+                            r_dac=printed["r_dac_kohm"] * 1e3, c_f=printed["c_f_pf"] * 1e-12,
+                            c_in=printed["c_in_pf"] * 1e-12)
+
+
+def model_agreement(run):
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 5))
+    for corner in CORNERS:
+        data = run.data("model", corner, "loop/loop")
+        frequency = data["frequency"]
+        band = (frequency >= 1e5) & (frequency <= 1e9)
+        transistors = 20 * np.log10(np.abs(data["h_re"] + 1j * data["h_im"]))[band]
+        predicted = 20 * np.log10(np.abs(model.closed_loop_gain(model_parameters(run, corner), frequency[band])))
+        if corner == "tt":
+            top.semilogx(frequency[band], transistors, color="black", label="transistors")
+            top.semilogx(frequency[band], predicted, color="tab:red", linestyle="--", label="model")
+        bottom.semilogx(frequency[band], predicted - transistors, color=COLOURS[corner],
+                        label=f"{corner}: {run.figure('model', corner, 'gain20_error_db'):.3f} dB at 20 MHz")
+    for axis in (top, bottom):
+        axis.axvline(20e6, color="grey", linewidth=0.6, linestyle=":")
+    for limit in (-0.3, 0.3):
+        bottom.axhline(limit, color="red", linewidth=0.6, linestyle="--")
+    top.set_ylabel("|y/u| (dB)")
+    top.set_title("Closed-loop gain with the DAC held, tt, OTA extracted")
+    top.legend(fontsize=7)
+    bottom.set_ylabel("model - transistors (dB)")
+    bottom.set_xlabel("frequency (Hz)")
+    bottom.set_ylim(-1.5, 1.5)
+    bottom.legend(fontsize=6.5, loc="lower left")
+    grid(top, bottom)
+    save(figure, "model.png", run)
+
+
 def main():
     extracted = Run("ota_ac_extracted", ["ota_ac"], CORNERS)
     schematic = Run("ota_ac_schematic", ["ota_ac"], CORNERS, schematic=True)
@@ -218,6 +256,7 @@ def main():
     hd2(typical)
     noise(typical)
     cmfb_loop(typical)
+    model_agreement(Run("model", ["model"], CORNERS))
 
 
 if __name__ == "__main__":

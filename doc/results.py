@@ -1,5 +1,6 @@
-"""Print the README's results table from a sign-off run's spec/values.csv."""
+"""Print the results table of the README (Markdown) or the datasheet (reStructuredText) from sign-off runs."""
 
+import argparse
 import csv
 import pathlib
 import sys
@@ -7,7 +8,12 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from jonri.runs import limit_text, margin  # noqa: E402
+from jonri.runs import limit_text, margin, printed, table  # noqa: E402
+
+CORNERS = ["tt", "ss", "ff", "sf", "fs"]
+
+# benches whose figures compare the Python model with the transistors
+MODEL_BENCHES = {"model"}
 
 
 def load_config(name):
@@ -25,7 +31,8 @@ def load_config(name):
     return corners, limits.get("spec", []) + config.get("spec", []), source
 
 
-def main(name, values_csv):
+def rows(name, values_csv):
+    """(row, limit, figure per corner of CORNERS, source) for every row of a configuration."""
     corners, specs, source = load_config(name)
     figures = {}
     with open(values_csv) as handle:
@@ -33,23 +40,79 @@ def main(name, values_csv):
             corner = record["where"].split()[0]
             figures.setdefault((record["row"], corner), []).append((float(record["value"]), source[record["netlist"]]))
 
-    print("| row | limit | " + " | ".join(corners) + " | from |")
-    print("|---|---|" + "---|" * len(corners) + "---|")
+    out = []
     for spec in specs:
         cells, sources = [], set()
-        for corner in corners:
+        for corner in CORNERS:
             found = figures.get((spec["name"], corner))
             if not found:
-                cells.append("not run" if corner in spec.get("corners", corners) else "")
+                held = corner in corners and corner in spec.get("corners", corners)
+                cells.append("not run" if held else "")
                 continue
             cells.append(f"{min((value for value, _ in found), key=lambda value: margin(spec, value)):.4g}")
             sources.update(source for _, source in found)
-        name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
+        label = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
         if spec.get("samples"):
-            name += f", worst of {spec['samples']} samples"
-        print(f"| {name} | {limit_text(spec)} | " + " | ".join(cells) + f" | {', '.join(sorted(sources)) or 'not built'} |")
+            label += f", worst of {spec['samples']} samples"
+        kind = ", ".join(sorted(sources)) or "not built"
+        if spec["figure"].split(".")[0] in MODEL_BENCHES and sources:
+            kind = f"model against transistors ({kind})"
+        out.append((label, limit_text(spec), cells, kind))
+    return out
+
+
+def markdown(lines):
+    print("| row | limit | " + " | ".join(CORNERS) + " | from |")
+    print("|---|---|" + "---|" * len(CORNERS) + "---|")
+    for label, limit, cells, kind in lines:
+        print(f"| {label} | {limit} | " + " | ".join(cells) + f" | {kind} |")
+
+
+def restructured(lines):
+    text = table(["row", "limit"] + CORNERS + ["from", "run"],
+                 [[label, limit] + cells + [kind, run] for label, limit, cells, kind, run in lines])
+    print("\n".join(text))
+
+
+# the model's parameters as its bench printed them: (figure, heading)
+MODEL_FIGURES = [
+    ("a0_db", "A0 (dB)"), ("fu_mhz", "f_u (MHz)"), ("r_in_kohm", "Rin (kOhm)"), ("r_dac_kohm", "Rdac (kOhm)"),
+    ("c_f_pf", "Cf with Cgd (pF)"), ("c_in_pf", "Cin (pF)"), ("tau_ns", "Rin Cf (ns)"),
+    ("noise_white_nv", "white noise (nV/rtHz)"), ("noise_1mhz_nv", "noise at 1 MHz (nV/rtHz)"),
+    ("comparator_offset_mv", "comparator offset (mV)"), ("dac_delay_rise_ns", "DAC delay, q rising (ns)"),
+    ("dac_delay_fall_ns", "DAC delay, q falling (ns)"), ("gain20_transistor_db", "transistors at 20 MHz (dB)"),
+    ("gain20_model_db", "model at 20 MHz (dB)"), ("gain20_error_db", "error (dB)"),
+]
+
+
+def model_parameters(run):
+    lines = []
+    for figure, heading in MODEL_FIGURES:
+        lines.append([heading] + [f"{printed(pathlib.Path(run) / 'spec' / 'model' / corner, figure):.4g}"
+                                  for corner in CORNERS])
+    print("\n".join(table(["parameter"] + CORNERS, lines)))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--rst", action="store_true", help="one reStructuredText table of every configuration")
+    parser.add_argument("--model", type=pathlib.Path, help="print the model's parameters from this run folder")
+    parser.add_argument("configs", nargs="*", default=["jonri"],
+                        help="NAME or NAME=VALUES_CSV (default: build/signoff/NAME/spec/values.csv)")
+    args = parser.parse_args(argv)
+    if args.model:
+        model_parameters(args.model)
+        return
+    lines = []
+    for config in args.configs:
+        name, _, path = config.partition("=")
+        path = path or ROOT / "build" / "signoff" / name / "spec" / "values.csv"
+        lines += [line + (f"signoff/{name}.toml",) for line in rows(name, path)]
+    if args.rst:
+        restructured(lines)
+    else:
+        markdown([line[:4] for line in lines])
 
 
 if __name__ == "__main__":
-    name = sys.argv[1] if len(sys.argv) > 1 else "jonri"
-    main(name, sys.argv[2] if len(sys.argv) > 2 else ROOT / "build" / "signoff" / name / "spec" / "values.csv")
+    main()

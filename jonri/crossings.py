@@ -18,7 +18,8 @@ PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 LEFT_OUT = {
     "dc": "the dc bench takes about five minutes a run and the specification states its rows at "
           "typical, while state_swing shows the slice working at every crossing",
-    "model": "the Python model and its bench are not built yet",
+    "model": "the model's own runs at the crossings, with its agreement at 20 MHz, are recorded in "
+             "doc/records.rst (make records)",
 }
 
 # Figures printed by the benches that no row judges: (bench, name, heading)

@@ -330,26 +330,21 @@ def report(p, extra):
 
 
 def agreement(args):
+    """Parameters at the corner, and the closed-loop gain at 20 MHz against the transistors'."""
     corner = args.corner()
     p, transistors, extra = parameters(corner)
     report(p, extra)
-    agreement_figures(p, transistors)
-
-
-def agreement_figures(p, transistors):
     transistor_db = 20 * math.log10(abs(transistors))
     model_db = 20 * math.log10(abs(model.closed_loop_gain(p, TEST_FREQUENCY)))
     print(f"gain20_transistor_db = {transistor_db:.4f}")
     print(f"gain20_model_db = {model_db:.4f}")
     print(f"gain20_error_db = {abs(model_db - transistor_db):.4f}")
+    return p
 
 
 def state(args):
     """The slice over a long record, with the model's noise off and on."""
-    corner = args.corner()
-    p, transistors, extra = parameters(corner)
-    report(p, extra)
-    agreement_figures(p, transistors)
+    p = agreement(args)
     quiet = model.run_slice(p, args.clocks, u_peak=INPUT_PEAK, frequency=INPUT_FREQUENCY)
     noisy = model.run_slice(p, args.clocks, u_peak=INPUT_PEAK, frequency=INPUT_FREQUENCY, noise=True,
                             seed=args.seed)

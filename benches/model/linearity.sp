@@ -64,8 +64,6 @@ let h_re = real(y/u)
 let h_im = imag(y/u)
 wrdata linearity_ac.dat a_re a_im h_re h_im e_re e_im y_re y_im u_re u_im iin_re iin_im iota_re iota_im idac_re idac_im ifb_re ifb_im rdac_re rdac_im rfb_re rfb_im
 
-* The static terms sit some 60 dB below the signal at the OTA input, so the sweep is solved tighter.
-option reltol=1e-7 vntol=1e-10 abstol=1e-16
 dc vdrive -40m 40m 2m
 let e_dc = v(vgp) - v(vgn)
 let y_dc = v(outp) - v(outn)
