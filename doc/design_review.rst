@@ -5,7 +5,7 @@ The plan was reviewed before design work by reading the specification, the plan 
 limits and working concrete cases by hand. The table keeps each finding with the case that failed,
 what was changed and the run that now covers it. A second reading of the plan added case 9,
 which was then simulated. Cases 10 to 12 came from reading the first transistor build and running
-its benches at the crossings of the specification's ranges.
+its benches at the crossings of the specification's ranges, and case 13 from building the model.
 
 .. list-table::
    :header-rows: 1
@@ -118,3 +118,11 @@ its benches at the crossings of the specification's ranges.
        schematic (64.6 to 70.8 degrees). The integrator reads the schematic inside its own
        subcircuit, so no run redefines a subcircuit.
      - cmfb_pm on the extracted OTA in every sign-off run; no 'redefinition' in any run log
+   * - 13
+     - The model's single pole, with f_u read where the in-place gain crosses 1, put the
+       integrator's closed-loop gain at 20 MHz 0.8 dB off the transistors. Feedforward through the
+       capacitors holds |A| up near that crossing, far above the dominant pole's gain-bandwidth.
+     - moderate
+     - f_u is A0 times the -3 dB frequency, and the OTA's input capacitance and gate-drain
+       capacitance are fitted from its input current, which brings the error under 0.1 dB.
+     - model_agreement at five corners, and at the 45 points of the model's state records

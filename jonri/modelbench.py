@@ -348,12 +348,12 @@ def state(args):
     quiet = model.run_slice(p, args.clocks, u_peak=INPUT_PEAK, frequency=INPUT_FREQUENCY)
     noisy = model.run_slice(p, args.clocks, u_peak=INPUT_PEAK, frequency=INPUT_FREQUENCY, noise=True,
                             seed=args.seed)
-    print(f"state_clocks = {args.clocks}")
-    print(f"state_pk_100_mv = {model.peak(quiet, 100) * 1e3:.2f}")
-    print(f"state_pk_mv = {model.peak(quiet) * 1e3:.2f}")
-    print(f"state_pk_noise_100_mv = {model.peak(noisy, 100) * 1e3:.2f}")
-    print(f"state_pk_noise_mv = {model.peak(noisy) * 1e3:.2f}")
-    print(f"bits_mean = {np.mean(2 * quiet.bits - 1):.5f}")
+    print(f"model_clocks = {args.clocks}")
+    print(f"model_state_pk_100_mv = {model.peak(quiet, 100) * 1e3:.2f}")
+    print(f"model_state_pk_mv = {model.peak(quiet) * 1e3:.2f}")
+    print(f"model_state_pk_noise_100_mv = {model.peak(noisy, 100) * 1e3:.2f}")
+    print(f"model_state_pk_noise_mv = {model.peak(noisy) * 1e3:.2f}")
+    print(f"model_bits_mean = {np.mean(2 * quiet.bits - 1):.5f}")
 
 
 def hd2_transistors(corner):

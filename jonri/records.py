@@ -88,9 +88,9 @@ def state_section(run):
     for where in points():
         locked = where in LOCKED
         transistor = transistors.figure(where, "state_pk_mv") if locked else at_crossings.get(where)
-        short = records.figure(where, "state_pk_100_mv")
-        quiet = records.figure(where, "state_pk_mv")
-        noisy = records.figure(where, "state_pk_noise_mv")
+        short = records.figure(where, "model_state_pk_100_mv")
+        quiet = records.figure(where, "model_state_pk_mv")
+        noisy = records.figure(where, "model_state_pk_noise_mv")
         error_db = records.figure(where, "gain20_error_db")
         rise, fall = records.figure(where, "dac_delay_rise_ns"), records.figure(where, "dac_delay_fall_ns")
         delay = None if rise is None or fall is None else max(rise, fall)
