@@ -121,7 +121,7 @@ its benches at the crossings of the specification's ranges, and case 13 from bui
    * - 13
      - The model's single pole, with f_u read where the in-place gain crosses 1, put the
        integrator's closed-loop gain at 20 MHz 0.8 dB off the transistors. Feedforward through the
-       capacitors holds |A| up near that crossing, far above the dominant pole's gain-bandwidth.
+       capacitors holds ``|A|`` up near that crossing, far above the dominant pole's gain-bandwidth.
      - moderate
      - f_u is A0 times the -3 dB frequency, and the OTA's input capacitance and gate-drain
        capacitance are fitted from its input current, which brings the error under 0.1 dB.

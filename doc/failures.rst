@@ -210,16 +210,16 @@ Model
 -----
 
 Single-pole fit from the in-place unity-gain crossing
-   The first model took f_u as the frequency where |A| = |v(out)/v(vg)| crosses 1 in the
-   integrator, 373 MHz at tt, and had only Cf between the output and the virtual ground. Its
+   The first model took f_u as the frequency where the magnitude of A = v(out)/v(vg) crosses 1 in
+   the integrator, 373 MHz at tt, and had only Cf between the output and the virtual ground. Its
    closed-loop gain at 20 MHz was 0.80 dB off the transistors' (computed from the AC data of
-   benches/model/loop.sp at tt, OTA extracted). Near the crossing, |A| is held up by feedforward
-   through the capacitors, while the dominant pole sits at 1.08 MHz, so A0 times that pole is only
-   226 MHz and the gain at 20 MHz follows it (11.3 against 18.6 for the 373 MHz fit). With f_u
-   taken as A0 times the -3 dB frequency the error fell to 0.29 dB. Adding the input inverters'
-   57 fF of gate-drain capacitance to Cf and their 1.41 pF to ground, both fitted from the OTA's
-   input current, brought it to 0.04 dB. The model bench gives 0.064 dB at tt and 0.099 dB at ss,
-   the worst corner (signoff sim of the model bench at the five corners).
+   benches/model/loop.sp at tt, OTA extracted). Near the crossing, ``|A|`` is held up by
+   feedforward through the capacitors, while the dominant pole sits at 1.08 MHz, so A0 times that
+   pole is only 226 MHz and the gain at 20 MHz follows it (11.3 against 18.6 for the 373 MHz
+   fit). With f_u taken as A0 times the -3 dB frequency the error fell to 0.29 dB. Adding the
+   input inverters' 57 fF of gate-drain capacitance to Cf and their 1.41 pF to ground, both
+   fitted from the OTA's input current, brought it to 0.04 dB. The model bench gives 0.064 dB at
+   tt and 0.099 dB at ss, the worst corner (signoff sim of the model bench at the five corners).
 
 Comparator and DAC transient too slow for CI
    The first parameter deck ramped the comparator input over 300 clocks with the flip-flop and

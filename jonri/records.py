@@ -18,6 +18,10 @@ LINEARITY_CORNERS = ["ss", "ff"]
 LINEARITY_SAMPLES = 25
 WORST_SHOWN = 3
 
+# HD2 gaps are compared where the transistors' HD2 stands within 20 dB of the -60 dBc row, because
+# below that the second harmonic of 200 mV is under 20 uV.
+HD2_COMPARED_DBC = -80
+
 
 def points():
     return LOCKED + [corner["name"] for corner in crossings.crossings()]
@@ -153,13 +157,15 @@ def linearity_section(run):
             if all(value is not None for value in values.values()):
                 samples.append((sample, values))
         if not samples:
-            summary.append([corner, "0", "", "", "", ""])
+            summary.append([corner, "0", "", "", "", "", ""])
             continue
-        hd2_gap = [abs(v["model_hd2_dbc"] - v["transistor_hd2_dbc"]) for _, v in samples]
+        compared = [abs(v["model_hd2_dbc"] - v["transistor_hd2_dbc"]) for _, v in samples
+                    if v["transistor_hd2_dbc"] > HD2_COMPARED_DBC]
         hd3_gap = [abs(v["model_hd3_dbc"] - v["transistor_hd3_dbc"]) for _, v in samples]
-        worst_hd2 = max(v["transistor_hd2_dbc"] for _, v in samples)
-        summary.append([corner, str(len(samples)), number(worst_hd2), number(max(hd2_gap)), number(max(hd3_gap)),
-                        number(max(v["gain1_error_db"] for _, v in samples))])
+        worst = max(samples, key=lambda item: item[1]["transistor_hd2_dbc"])[1]
+        summary.append([corner, str(len(samples)), number(worst["transistor_hd2_dbc"]), number(worst["model_hd2_dbc"]),
+                        f"{number(max(compared))} ({len(compared)} samples)" if compared else "none above",
+                        number(max(hd3_gap)), number(max(v["gain1_error_db"] for _, v in samples))])
 
         worst = sorted(samples, key=lambda item: item[1]["transistor_hd2_dbc"], reverse=True)[:WORST_SHOWN]
         lines = []
@@ -174,8 +180,12 @@ def linearity_section(run):
                       + [f"model HD3 at {mv} mV" for mv in AMPLITUDES], lines)
 
     text += [".. rubric:: Model against transistors at 200 mV, every sample", ""]
-    text += table(["corner", "samples", "worst transistor HD2 (dBc)", "largest HD2 gap (dB)",
-                   "largest HD3 gap (dB)", "largest gain error at 1 MHz (dB)"], summary)
+    text += paragraph(
+        f"HD2 is compared where the transistors give more than {HD2_COMPARED_DBC} dBc. Below that the second",
+        "harmonic of 200 mV is under 20 uV, and the two can differ by tens of dB.")
+    text += table(["corner", "samples", "worst transistor HD2 (dBc)", "model at that sample (dBc)",
+                   f"largest HD2 gap above {HD2_COMPARED_DBC} dBc (dB)", "largest HD3 gap (dB)",
+                   "largest gain error at 1 MHz (dB)"], summary)
     return text, bench.failures
 
 

@@ -24,6 +24,10 @@ stage removes the input common mode, and a differential-pair CMFB with resistive
 output common mode at vcm. Every circuit is hand-written SPICE in circuits/, one block a file, and
 its sizing is explained in doc/sizing.rst.
 
+The datasheet, doc/datasheet.rst, describes the slice for a designer who will use it: ports,
+operating conditions, every figure at every corner with its source, the curves, the Python model
+and the layout.
+
 ## Ports
 
 | port | kind | level |
@@ -41,8 +45,9 @@ its sizing is explained in doc/sizing.rst.
 
 The OTA is drawn in Magic (layout/ota.tcl) and every row below is judged with its extraction. The
 comparator, DAC and kit cells are schematic, with the kit's junction areas and estimated wire
-loads. The figures come from the whole `signoff run signoff/jonri.toml` of 2026-12-24, and
-doc/results.py printed the table from that run's spec/values.csv. Rows with mismatch samples show
+loads. The figures come from the whole `signoff run signoff/jonri.toml` at commit c23be86 (`make
+test` in a clone of main, 2026-12-24), which ended in SIGNOFF PASS, and doc/results.py printed the
+table from that run's spec/values.csv. Rows with mismatch samples show
 the worst sample at each corner. The corners are tt (1.2 V, 27 C), ss (1.14 V, -20 C, wcs
 passives), ff (1.26 V, 85 C, bcs passives), sf and fs (1.2 V, 27 C). ota_ugf_hot is taken with
 ss devices and wcs passives at 1.14 V and 85 C, where the OTA is slowest.
@@ -65,12 +70,13 @@ ss devices and wcs passives at 1.14 V and 85 C, where the OTA is slowest.
 | state_swing | <= 350 mV | 219.6 | 210 | 257.9 | 233.3 | 227.6 | ota extracted, rest schematic |
 | dc_function | >= -10 and <= 10 mV | 0 |  |  |  |  | ota extracted, rest schematic |
 | supply_current | <= 1.4 mA | 1.337 |  |  |  |  | ota extracted, rest schematic |
-| model_agreement | <= 0.3 dB | not run | not run | not run | not run | not run | not built |
+| model_agreement | <= 0.3 dB | 0.0643 | 0.0988 | 0.0472 | 0.0604 | 0.0655 | model against transistors (ota extracted, rest schematic) |
 | cmfb_unheld | <= 0 flag | 0 | 0 | 0 | 0 | 0 | ota extracted, rest schematic |
 
-Every binding row is met at every corner except model_agreement, whose model is not built yet.
-cmfb_unheld is the project's own row: the CMFB bench must not have needed its common-mode hold.
-The 46 dB stretch gain is missed at tt, ss, ff and fs.
+Every binding row is met at every corner. model_agreement compares the Python model with the
+transistors on the integrator's closed-loop gain at 20 MHz, with parameters from block simulations
+at the same corner. cmfb_unheld is the project's own row: the CMFB bench must not have needed its
+common-mode hold. The 46 dB stretch gain is missed at ss, ff and fs.
 
 The drawn OTA alone has its own configuration, signoff/ota.toml, with zero DRC errors in the kit's
 deck, an LVS match against circuits/ota.spice and the open-loop gain with 0.5 pF per output, from
@@ -84,27 +90,28 @@ its whole run of 2026-12-24 (extracted):
 
 The cell is 77.6 x 93.4 um. The input inverters and the CMFB pair are each one interleaved array
 (A B B A) with a dummy finger at each end, the loads and helpers sit symmetric about the centre
-line in one orientation, and the two averaging resistors are interleaved segments of one array. doc/ota_layout.png is
-drawn by doc/ota_layout.py (`make layout-png`).
+line in one orientation, and the two averaging resistors are interleaved segments of one array.
+doc/ota_layout.png is drawn by doc/ota_layout.py (`make layout-png`). Our own script,
+jonri/kit_rules.py, also measures two of the kit's rules on the cell in CI (LU.b and the spaces
+beside wide metal lines), and finds no violation.
 
 The crossings of the specification's ranges (each process with wcs and bcs passives, at -20 and
 85 C, at 1.14 and 1.26 V) are recorded outside CI in doc/crossings.rst, which `make crossings`
 writes. Longer mismatch records of the OTA's net conductance and gain (50 samples at each locked
 corner) and of HD2 (25 samples at ss and ff) are in doc/mismatch.rst, which `make mismatch` writes.
-The datasheet plots in doc/ are drawn by doc/plots.py (`make plots`) from its own signoff sim runs, and
-each names its run. doc/ota_ac.png shows the OTA's gain and phase in the integrator at the five
-corners, extracted and schematic. doc/state.png (state and bitstream over 100 clocks),
-doc/hd2.png (output spectrum), doc/ota_noise.png (input-referred noise from 1 kHz to 1 GHz) and
-doc/cmfb_loop.png (common-mode loop gain) are taken at tt with the OTA extracted.
+The Python model's long records (state swing over 100,000 clocks at the corners and crossings, with
+its noise off and on, and HD2 and HD3 against amplitude for the mismatch samples) are in
+doc/records.rst, which `make records` writes, each beside the transistor run it is compared with.
+The datasheet's plots are drawn by doc/plots.py (`make plots`) from its own signoff sim runs, and
+each names its run.
 
-## What is not done yet
+## Open items
 
-signoff/pending lists what is still open: the Python model and its agreement row, the model
-fault and the datasheet. It also lists the one crossing that
-misses a binding row. With bcs passives, -20 C and 1.26 V, R Cf is 5.62 ns and the state peaks at
-353.4 mV (tt and ff) and 353.0 mV (sf) against the 350 mV row, with the OTA extracted. The
-specification fixes R, Cf, the DAC levels and the retiming, and doc/failures.rst has the runs.
-Every other binding row is met at all 40 crossings (doc/crossings.rst), ota_ugf_hot included.
+signoff/pending holds one item, a crossing that misses a binding row. With bcs passives, -20 C
+and 1.26 V, Rin Cf is 5.62 ns and the state peaks at 353.4 mV (tt and ff) and 353.0 mV (sf)
+against the 350 mV row, with the OTA extracted. The specification fixes Rin, Cf, the DAC levels
+and the retiming, and doc/failures.rst has the runs. Every other binding row is met at all 40
+crossings (doc/crossings.rst), ota_ugf_hot included.
 
 ## Tools
 
@@ -131,21 +138,22 @@ pending list.
 | `make crossings-table` | writes doc/crossings.rst again from the last crossing run, without simulating |
 | `make mismatch` | draws the OTA, then runs ota_ac with 50 mismatch samples at each locked corner and hd2 with 25 at ss and ff, outside CI, and writes doc/mismatch.rst (7 minutes) |
 | `make mismatch-table` | writes doc/mismatch.rst again from the last mismatch run, without simulating |
-| `make plots` | draws the OTA, then runs its own benches and draws the datasheet plots in doc/ (4 minutes) |
+| `make records` | draws the OTA, then runs the Python model's long records (state over 100,000 clocks at the locked corners and the 40 crossings, noise off and on, and HD2 and HD3 against amplitude for 25 mismatch samples at ss and ff) with the transistor runs they are compared with, outside CI, and writes doc/records.rst |
+| `make records-table` | writes doc/records.rst again from the last records run, without simulating |
+| `make plots` | draws the OTA, then runs its own benches and draws the datasheet plots in doc/ (5 minutes) |
 
-CI runs .ci/run, which installs its packages and runs `make test`. Besides the kit's DRC in the
-sign-off run, `make test` measures two of the kit's rules with our own script, jonri/kit_rules.py
-(LU.b and the spaces beside wide metal lines), on the GDS that `signoff extract` writes. On 8 cores `make test` took 1145 s of wall time in a clean
-clone with an empty HOME on 2026-12-24, most of it the whole sign-off run of signoff/jonri.toml with
-its two planted faults. The drawn OTA's configuration takes under a minute. The dc testbench and its
-fault each take about five minutes on one core.
+CI runs .ci/run, which installs its packages and runs `make test`. On 8 cores `make test` took
+CI_SECONDS s of wall time in a clean clone with an empty HOME on 2026-12-24, most of it the whole
+sign-off run of signoff/jonri.toml with its three planted faults. The drawn OTA's configuration
+and the kit-rule script take about a minute together. The dc testbench and its fault each take
+about eight minutes on one core, and the state testbench under the input-resistor fault about six.
 
 | folder | contents |
 |---|---|
 | circuits/ | ota, comparator, dac (the leaf blocks), integrator and slice |
 | layout/ | the Magic script of the drawn OTA, and the GDS fix-up that adds the resistors' EXTBlock |
-| benches/ | one ngspice testbench per sign-off bench, and the comparator characterisation deck |
+| benches/ | one ngspice testbench per sign-off bench, the model bench's block decks (benches/model/) and the comparator characterisation deck |
 | sweeps/ | sizing sweep decks, run by `python3 -m jonri.corners` at a locked corner, and the crossing configuration |
-| jonri/ | measurement code for the testbenches (HD2, bitstream, edge delays), the corner runner and the crossing table |
+| jonri/ | the Python model (model.py) and its command bench (modelbench.py), measurement code for the testbenches, the kit-rule script, the corner runner and the generators of the crossing, mismatch and model records |
 | tests/ | unit tests, planted cases (tests/cases) and sign-off faults (tests/faults) |
-| doc/ | sizing notes, design review, design failures, crossing table, mismatch records, plots |
+| doc/ | datasheet, sizing notes, design review, design failures, crossing table, mismatch and model records, plots |
