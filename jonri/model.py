@@ -1,10 +1,4 @@
-"""Behavioural model of the slice: integrator, comparator, retiming and DAC, stepped exactly between clock edges.
-
-Every voltage is differential: u at the input resistors, e at the OTA input (vgp - vgn), y at the
-OTA output (outp - outn, the state) and s at the DAC resistors. The OTA is a single pole,
-A(s) = A0 / (1 + s A0 / (2 pi f_u)), with a static second- and third-order term referred to its
-input. Its noise is an estimate from .noise, because ngspice has no periodic noise analysis.
-"""
+"""Behavioural model of the slice, stepped exactly between clock edges."""
 
 import dataclasses
 import math
@@ -56,6 +50,10 @@ def closed_loop_gain(p, frequency):
     return (1 / p.r_in) / (feedback + node / a)
 
 
+# Every voltage is differential: u at the input resistors, e at the OTA input (vgp - vgn), y at
+# the OTA output (outp - outn, the state) and s at the DAC resistors. The OTA noise is an
+# estimate from .noise, because ngspice has no periodic noise analysis.
+#
 # State and inputs of the linear system between events
 #   x = [y, e, c, q, s, d, i]
 #   y, e: OTA output and input

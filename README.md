@@ -143,10 +143,11 @@ pending list.
 | `make plots` | draws the OTA, then runs its own benches and draws the datasheet plots in doc/ (5 minutes) |
 
 CI runs .ci/run, which installs its packages and runs `make test`. On 8 cores `make test` took
-CI_SECONDS s of wall time in a clean clone with an empty HOME on 2026-12-24, most of it the whole
+1371 s of wall time in a clean clone with an empty HOME on 2026-12-24, most of it the whole
 sign-off run of signoff/jonri.toml with its three planted faults. The drawn OTA's configuration
 and the kit-rule script take about a minute together. The dc testbench and its fault each take
-about eight minutes on one core, and the state testbench under the input-resistor fault about six.
+about nine minutes on one core, and the state testbench under the input-resistor fault about
+eight, while the model bench takes 24 s a corner.
 
 | folder | contents |
 |---|---|
