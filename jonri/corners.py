@@ -46,6 +46,12 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
+def error_lines(log):
+    """Lines of an ngspice log that void its run."""
+    return [line.strip() for line in log.splitlines()
+            if line.lstrip().lower().startswith(("error", "fatal")) or "interrupted due to error" in line.lower()]
+
+
 def absolute_includes(lines, folder):
     """Point relative .include paths at the deck's own folder, since the deck runs elsewhere."""
     out = []
@@ -79,9 +85,7 @@ def run(deck, corner_name, run_dir, seed=None):
     result = subprocess.run(["ngspice", "-b", run_deck.name], cwd=run_dir, env=env,
                             capture_output=True, text=True)
     (run_dir / f"{deck.stem}.{corner_name}.log").write_text(result.stdout + result.stderr)
-    lines = (result.stdout + result.stderr).lower().splitlines()
-    failed = result.returncode != 0 or any(
-        line.lstrip().startswith(("error", "fatal")) or "interrupted due to error" in line for line in lines)
+    failed = result.returncode != 0 or bool(error_lines(result.stdout + result.stderr))
     return result.stdout, failed
 
 

@@ -67,12 +67,21 @@ def harmonic(values, periods, order):
     return abs(spectrum[periods]), abs(spectrum[order * periods])
 
 
+def harmonic_levels(values, periods, orders=(2, 3)):
+    """Fundamental amplitude and each harmonic in dBc, from a record of whole periods."""
+    levels = {}
+    for order in orders:
+        fundamental, distortion = harmonic(values, periods, order)
+        if fundamental <= 0:
+            raise MeasureError("the record has no fundamental")
+        levels[order] = 20 * math.log10(max(distortion, 1e-30) / fundamental)
+    return fundamental, levels
+
+
 def harmonic_dbc(time, values, frequency, order=2):
     samples, periods = whole_periods(time, frequency)
-    fundamental, distortion = harmonic(values[:samples], periods, order)
-    if fundamental <= 0:
-        raise MeasureError("the record has no fundamental")
-    return 20 * math.log10(max(distortion, 1e-30) / fundamental), fundamental
+    fundamental, levels = harmonic_levels(values[:samples], periods, (order,))
+    return levels[order], fundamental
 
 
 def crossings(time, values, threshold, edge):

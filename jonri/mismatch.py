@@ -7,7 +7,8 @@ import re
 import sys
 
 from jonri.runs import (ROOT, RunError, bench_of, commit, limit_text, load_rows, log_lines, margin, number,
-                        paragraph, parse_where, printed, read_values, run_errors, simulated, table, wall_time)
+                        paragraph, parse_where, printed, read_values, run_errors, run_folder, sim_status, simulated,
+                        table, wall_time)
 
 RUN = ROOT / "build" / "mismatch"
 DOC = ROOT / "doc" / "mismatch.rst"
@@ -91,10 +92,9 @@ class Record:
                 self.read_sample(corner, sample, judged)
 
     def read_status(self):
-        path = self.folder / "status"
-        status = path.read_text().strip() if path.exists() else "missing"
-        if status not in ("0", "1"):
-            self.failures.append((self.bench, "all", "", f"signoff sim ended with exit status {status}"))
+        problem = sim_status(self.folder)
+        if problem:
+            self.failures.append((self.bench, "all", "", problem))
 
     def read_log(self):
         path = self.folder / "sim.log"
@@ -130,8 +130,7 @@ class Record:
         return judged
 
     def run_folder(self, corner, sample=None):
-        name = corner if sample is None else f"{corner}_sample_{sample}"
-        return self.folder / "signoff" / "spec" / self.bench / name
+        return run_folder(self.folder, self.bench, corner, sample)
 
     def read_figures(self, folder):
         errors = run_errors(folder)

@@ -140,7 +140,7 @@ def run_slice(p, clocks, u_peak=0.1, frequency=2e6, clock_period=5e-9, substeps=
             raise ValueError(f"DAC delay {delay:g} s does not fit in half a clock")
         splits[going_high] = (propagators(f, first / substeps, substeps),
                               propagators(f, second / substeps, substeps), first)
-    still = (propagators(f, half / substeps, 2 * substeps), None, None)
+    still = propagators(f, half / substeps, 2 * substeps)
 
     # White noise held over a piece of length T has a variance of density / (2 T).
     total = settle + clocks
@@ -168,7 +168,7 @@ def run_slice(p, clocks, u_peak=0.1, frequency=2e6, clock_period=5e-9, substeps=
             first, second, switch = splits[decision]
             pieces = [(first, t0, switch), (second, t0 + switch, clock_period - switch)]
         else:
-            pieces = [(still[0], t0, clock_period)]
+            pieces = [(still, t0, clock_period)]
         for index, (stack, start, length) in enumerate(pieces):
             if index == 1:
                 q = decision
@@ -215,10 +215,3 @@ def run_open_loop(p, u_peak, frequency=1e6, points=256, periods=64, settle_perio
             out.append(x[Y])
     return np.array(out)
 
-
-def harmonics_dbc(record, periods, orders=(2, 3)):
-    spectrum = np.fft.rfft(record - np.mean(record)) * 2 / len(record)
-    fundamental = abs(spectrum[periods])
-    levels = {order: 20 * math.log10(max(abs(spectrum[order * periods]), 1e-30) / fundamental)
-              for order in orders}
-    return fundamental, levels

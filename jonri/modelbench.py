@@ -98,10 +98,7 @@ class Corner:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
         log = result.stdout + result.stderr
         (folder / "run.log").write_text(log)
-        lowered = log.lower().splitlines()
-        if result.returncode != 0 or any(
-                line.lstrip().startswith(("error", "fatal")) or "interrupted due to error" in line
-                for line in lowered):
+        if result.returncode != 0 or corners.error_lines(log):
             tail = "\n".join(log.splitlines()[-15:])
             raise BenchError(f"{deck.name} failed at {self.name}, see {folder / 'run.log'}:\n{tail}")
         return folder, log
@@ -194,7 +191,7 @@ def linearity(corner):
     folder, _ = corner.simulate(DECKS / "linearity.sp")
     data = measure.read_wrdata(folder / "linearity_ac.dat")
     frequency = data["frequency"]
-    values, c_gd = network(data, ["idac", "ifb"])
+    values, _ = network(data, ["idac", "ifb"])
     values["a0"], values["fu_hz"] = single_pole(frequency, complex_columns(data, "a"))
     values["r_dac"] = float(np.real(at(frequency, complex_columns(data, "rdac"), 10e6)))
     values["r_feedback"] = float(np.real(at(frequency, complex_columns(data, "rfb"), 10e6)))
@@ -202,7 +199,7 @@ def linearity(corner):
     sweep = measure.read_wrdata(folder / "linearity_dc.dat")
     names = list(sweep)
     values["offset"], values["k2"], values["k3"] = static_terms(sweep[names[1]], sweep[names[2]], values["a0"])
-    return values, closed, c_gd
+    return values, closed
 
 
 def static_terms(e, y, a0):
@@ -288,8 +285,8 @@ def switch_delays(time, clock, q, dac, least=2):
     falls = measure.crossings(time, clock, half, "fall")
     delays = {True: [], False: []}
     for start, stop in zip(falls, np.append(falls[1:], time[-1])):
-        after = measure.crossings(time[(time > start) & (time < stop)], dac[(time > start) & (time < stop)],
-                                  0.0, "either")
+        window = (time > start) & (time < stop)
+        after = measure.crossings(time[window], dac[window], 0.0, "either")
         if after.size:
             going_high = bool(np.interp(stop - 1e-12, time, q) > half)
             delays[going_high].append(after[0] - start)
@@ -303,25 +300,23 @@ def switch_delays(time, clock, q, dac, least=2):
 # the bench's commands
 
 def parameters(corner):
-    loop_values, transistors, c_gd = loop(corner)
-    values = dict(loop_values)
+    values, transistors, c_gd = loop(corner)
     values.update(noise(corner))
     values["comparator_offset"], _ = offset(corner, OFFSET_SPAN, OFFSET_RAMP)
     values["dac_delay_rise"], values["dac_delay_fall"] = dac_delays(corner)
     p = model.Parameters(corner=corner.name, temp_c=corner.temp_c, dac_level=DAC_LEVEL, **values)
-    extra = dict(c_gd=c_gd)
-    return p, transistors, extra
+    return p, transistors, c_gd
 
 
-def report(p, extra):
+def report(p, c_gd):
     print(f"a0_db = {20 * math.log10(p.a0):.3f}")
     print(f"fu_mhz = {p.fu_hz / 1e6:.2f}")
     print(f"r_in_kohm = {p.r_in / 1e3:.4f}")
     print(f"r_dac_kohm = {p.r_dac / 1e3:.4f}")
     print(f"c_f_pf = {p.c_f * 1e12:.4f}")
-    print(f"c_gd_pf = {extra['c_gd'] * 1e12:.4f}")
+    print(f"c_gd_pf = {c_gd * 1e12:.4f}")
     print(f"c_in_pf = {p.c_in * 1e12:.4f}")
-    print(f"tau_ns = {p.r_in * (p.c_f - extra['c_gd']) * 1e9:.3f}")
+    print(f"tau_ns = {p.r_in * (p.c_f - c_gd) * 1e9:.3f}")
     print(f"noise_white_nv = {math.sqrt(p.noise_white) * 1e9:.3f}")
     print(f"noise_1mhz_nv = {math.sqrt(p.noise_white + p.noise_flicker / 1e6) * 1e9:.3f}")
     print(f"comparator_offset_mv = {p.comparator_offset * 1e3:.3f}")
@@ -332,8 +327,8 @@ def report(p, extra):
 def agreement(args):
     """Parameters at the corner, and the closed-loop gain at 20 MHz against the transistors'."""
     corner = args.corner()
-    p, transistors, extra = parameters(corner)
-    report(p, extra)
+    p, transistors, c_gd = parameters(corner)
+    report(p, c_gd)
     transistor_db = 20 * math.log10(abs(transistors))
     model_db = 20 * math.log10(abs(model.closed_loop_gain(p, TEST_FREQUENCY)))
     print(f"gain20_transistor_db = {transistor_db:.4f}")
@@ -360,16 +355,16 @@ def hd2_transistors(corner):
     """The hd2 testbench itself, as CI runs it: HD2 and HD3 at its 200 mV output."""
     folder, log = corner.simulate(ROOT / "benches" / "hd2.sp")
     data = measure.read_wrdata(folder / "hd2.dat")
-    names = list(data)
-    hd2, fundamental = measure.harmonic_dbc(data[names[0]], data[names[1]], HD2_FREQUENCY, 2)
-    hd3, _ = measure.harmonic_dbc(data[names[0]], data[names[1]], HD2_FREQUENCY, 3)
-    return hd2, hd3, fundamental, printed(log, "gain_1mhz")
+    time, values = (data[name] for name in list(data)[:2])
+    samples, periods = measure.whole_periods(time, HD2_FREQUENCY)
+    fundamental, levels = measure.harmonic_levels(values[:samples], periods)
+    return levels[2], levels[3], fundamental, printed(log, "gain_1mhz")
 
 
 def linearity_record(args):
     """HD2 and HD3 against output amplitude in the hd2 setup, and the transistors at 200 mV."""
     corner = args.corner()
-    values, closed, c_gd = linearity(corner)
+    values, closed = linearity(corner)
     p = model.Parameters(corner=corner.name, temp_c=corner.temp_c, **values)
     print(f"a0_db = {20 * math.log10(p.a0):.3f}")
     print(f"fu_mhz = {p.fu_hz / 1e6:.2f}")
@@ -381,13 +376,13 @@ def linearity_record(args):
     print(f"gain1_error_db = {abs(20 * math.log10(gain / abs(closed))):.4f}")
     for millivolts in args.amplitudes:
         record = model.run_open_loop(p, millivolts * 1e-3 / gain, HD2_FREQUENCY, periods=args.periods)
-        _, levels = model.harmonics_dbc(record, args.periods)
+        _, levels = measure.harmonic_levels(record, args.periods)
         print(f"model_hd2_{millivolts}mv_dbc = {levels[2]:.2f}")
         print(f"model_hd3_{millivolts}mv_dbc = {levels[3]:.2f}")
     if args.transistors:
         hd2, hd3, fundamental, gain_1mhz = hd2_transistors(corner)
         record = model.run_open_loop(p, fundamental / gain, HD2_FREQUENCY, periods=args.periods)
-        _, levels = model.harmonics_dbc(record, args.periods)
+        _, levels = measure.harmonic_levels(record, args.periods)
         print(f"transistor_vout_pk_mv = {fundamental * 1e3:.2f}")
         print(f"transistor_hd2_dbc = {hd2:.2f}")
         print(f"transistor_hd3_dbc = {hd3:.2f}")

@@ -5,8 +5,8 @@ import pathlib
 import sys
 
 from jonri import corners, crossings
-from jonri.runs import (ROOT, RunError, commit, log_lines, number, paragraph, printed, read_values, table,
-                        wall_time)
+from jonri.runs import (ROOT, RunError, commit, log_lines, number, paragraph, printed, read_values, run_folder,
+                        sim_status, table, wall_time)
 
 RUN = ROOT / "build" / "records"
 CROSSING_RUN = ROOT / "build" / "crossings"
@@ -43,9 +43,9 @@ class Bench:
         self.bench = bench
         self.folder = pathlib.Path(run) / bench
         self.failures = []
-        status = (self.folder / "status").read_text().strip() if (self.folder / "status").exists() else "missing"
-        if status not in ("0", "1"):
-            self.failures.append(("all", f"signoff sim ended with status {status}"))
+        problem = sim_status(self.folder)
+        if problem:
+            self.failures.append(("all", problem))
         if (self.folder / "sim.log").exists():
             for _, where, mismatch, text, failed in log_lines(self.folder / "sim.log", [bench]):
                 if failed:
@@ -55,7 +55,7 @@ class Bench:
 
     def figure(self, where, name, sample=None):
         """A printed figure, or None with the failure noted."""
-        folder = self.folder / "signoff" / "spec" / self.bench / (where if sample is None else f"{where}_sample_{sample}")
+        folder = run_folder(self.folder, self.bench, where, sample)
         try:
             return printed(folder, name)
         except (RunError, OSError) as error:

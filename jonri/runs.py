@@ -8,6 +8,8 @@ import re
 import textwrap
 import tomllib
 
+from jonri import corners
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "jonri.limits.toml"
 
@@ -125,13 +127,26 @@ def printed(folder, figure):
     raise RunError(f"{figure} is not printed in {', '.join(path.name for path in logs)}")
 
 
+def sim_status(folder):
+    """Why a signoff sim run as a whole failed, from the exit status that the make target kept, or None."""
+    path = pathlib.Path(folder) / "status"
+    status = path.read_text().strip() if path.exists() else "missing"
+    # 1 is a missed row, which still leaves every run's figures
+    return None if status in ("0", "1") else f"signoff sim ended with exit status {status}"
+
+
+def run_folder(folder, bench, corner, sample=None):
+    """A run's folder in the output of signoff sim under FOLDER/signoff."""
+    name = corner if sample is None else f"{corner}_sample_{sample}"
+    return pathlib.Path(folder) / "signoff" / "spec" / bench / name
+
+
 def run_errors(folder):
     """Error lines of a run's ngspice log, which void the run."""
     path = pathlib.Path(folder) / "run.log"
     if not path.exists():
         return [f"{path.name} is missing"]
-    return [line.strip() for line in path.read_text().splitlines()
-            if line.lstrip().lower().startswith(("error", "fatal")) or "interrupted due to error" in line.lower()]
+    return corners.error_lines(path.read_text())
 
 
 def simulated(folder):

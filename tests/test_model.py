@@ -61,7 +61,7 @@ def test_hd2_of_a_second_order_term():
     # at 1 kHz Cf is open: y = Rfb (u/Rin - e G), e = k2 y^2, so HD2 = Rfb G k2 Y / 2
     p = parameters(a0=1e6, fu_hz=1e12, r_feedback=20e3, k2=0.002)
     record = model.run_open_loop(p, 0.05, frequency=1e3, periods=16)
-    fundamental, levels = model.harmonics_dbc(record, 16)
+    fundamental, levels = measure.harmonic_levels(record, 16)
     conductance = 2 / 5e3 + 1 / 20e3
     assert fundamental == pytest.approx(0.2, rel=1e-3)
     assert 10 ** (levels[2] / 20) == pytest.approx(20e3 * conductance * 0.002 * 0.2 / 2, rel=0.02)
