@@ -88,21 +88,23 @@ Operating conditions
    * - load
      - 0.5 pF on each of outp and outn, 5 fF on q and qb
    * - supply current
-     - 1.337 mA at tt, clock and references excluded
+     - 1.337 mA at tt, clock and references excluded (dc testbench, sign-off run at c23be86, OTA
+       extracted, rest schematic)
 
 Operation
 ---------
 
 The state is x = v(outp) - v(outn). It integrates the input plus the DAC level with the time
-constant Rin Cf, which is 8.5 ns at tt, 9.1 ns at ss and 7.8 ns at ff, because rsil has a
-temperature coefficient of 3100 ppm/K and the passives move with their corners. The StrongARM
+constant Rin Cf, which is 8.5 ns at tt, 9.1 ns at ss and 7.8 ns at ff (the state testbench's
+replica in the sign-off run at c23be86, schematic passives), because rsil has a temperature
+coefficient of 3100 ppm/K and the passives move with their corners. The StrongARM
 evaluates while clk is high, and its SR latch holds the decision while it resets. The kit
 flip-flop sg13g2_dfrbp_1 captures the decision on the falling edge. q high connects refn to the
 positive DAC resistor and refp to the negative one, so a positive state is pulled back.
 
 For example, a 50 mV DC input at tt gives a bitstream whose mean is 0.25, since the mean times
-the 200 mV DAC level balances the input. The dc testbench recovers the input from 400 clocks of q
-with no error at the printed digit.
+the 200 mV DAC level balances the input. In the sign-off run at c23be86 the dc testbench recovered
+the input from 400 clocks of q with no error at the printed digit (OTA extracted, rest schematic).
 
 .. list-table:: Timing
    :header-rows: 1
