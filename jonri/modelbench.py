@@ -2,22 +2,13 @@
 
 import argparse
 import math
-import os
-import pathlib
-import re
-import subprocess
 import sys
 
 import numpy as np
 
-from jonri import corners, measure, model
+from jonri import measure, model
+from jonri.decks import DECKS, ROOT, BenchError, Corner, at, complex_columns, printed
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-DECKS = ROOT / "benches" / "model"
-CIRCUITS = ROOT / "circuits"
-
-# cells that signoff supplies in $SIGNOFF_NETLIST, so their files are not read in again
-SUPPLIED = {"ota.spice", "comparator.spice", "dac.spice"}
 
 TEST_FREQUENCY = 20e6
 DAC_LEVEL = 0.2
@@ -28,98 +19,6 @@ HD2_FREQUENCY = 1e6
 # comparator ramp: 0.4 mV a clock, offsets up to 6.4 mV
 OFFSET_SPAN = 16e-3
 OFFSET_RAMP = 40
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def integrator_text():
-    """circuits/integrator.spice without its read-in of the OTA schematic, which would hide the drawn cell."""
-    lines = (CIRCUITS / "integrator.spice").read_text().splitlines()
-    kept = [line for line in lines if not re.match(r"\s*\.include\s+ota\.spice\s*$", line, re.I)]
-    if len(kept) != len(lines) - 1:
-        raise BenchError("circuits/integrator.spice no longer reads in ota.spice exactly once")
-    return "\n".join(kept) + "\n"
-
-
-def assemble(deck, header, netlist):
-    """A runnable deck: title, corner header, signoff's cells, then the deck with its includes resolved."""
-    lines = pathlib.Path(deck).read_text().splitlines()
-    out = [lines[0], f".include {header}", f".include {netlist}"]
-    for line in lines[1:]:
-        fields = line.split()
-        if len(fields) == 2 and fields[0].lower() == ".include":
-            path = (pathlib.Path(deck).parent / fields[1].strip("'\"")).resolve()
-            if path.name in SUPPLIED:
-                continue
-            if path.name == "integrator.spice":
-                out.append(integrator_text())
-                continue
-            line = f".include {path}"
-        out.append(line)
-    return "\n".join(out) + "\n"
-
-
-class Corner:
-    """Where and how the block simulations run: signoff's header and cells, and a run folder."""
-
-    def __init__(self, header, netlist, folder, temp_c, name):
-        self.header = pathlib.Path(header).resolve()
-        self.netlist = pathlib.Path(netlist).resolve()
-        self.folder = pathlib.Path(folder).resolve()
-        self.temp_c = temp_c
-        self.name = name
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise BenchError(f"{path} is missing")
-
-    @classmethod
-    def from_environment(cls):
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP")
-                   if not os.environ.get(name)]
-        if missing:
-            raise BenchError(f"{', '.join(missing)} not set: run this through signoff")
-        return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
-                   float(os.environ["SIGNOFF_TEMP"]), os.environ.get("SIGNOFF_CORNER", "?"))
-
-    def simulate(self, deck, **params):
-        """Run one deck in a folder of its own. Any ngspice error fails the bench."""
-        deck = pathlib.Path(deck)
-        folder = self.folder / deck.stem
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(corners.spiceinit())
-        text = assemble(deck, self.header, self.netlist)
-        for name, value in params.items():
-            text, count = re.subn(rf"(\.param\b.*\b{name}=)\S+", rf"\g<1>{value}", text)
-            if count != 1:
-                raise BenchError(f"{deck.name} has no .param {name}")
-        (folder / "run.sp").write_text(text)
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        (folder / "run.log").write_text(log)
-        if result.returncode != 0 or corners.error_lines(log):
-            tail = "\n".join(log.splitlines()[-15:])
-            raise BenchError(f"{deck.name} failed at {self.name}, see {folder / 'run.log'}:\n{tail}")
-        return folder, log
-
-
-def printed(log, name):
-    """A value that a deck printed as 'name = number'."""
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.M)
-    if len(found) != 1:
-        raise BenchError(f"{name} printed {len(found)} times, expected once")
-    try:
-        value = float(found[0])
-    except ValueError as error:
-        raise BenchError(f"{name} = {found[0]} is not a number") from error
-    if not math.isfinite(value):
-        raise BenchError(f"{name} = {found[0]} is not finite")
-    return value
-
-
-def complex_columns(data, name):
-    return data[f"{name}_re"] + 1j * data[f"{name}_im"]
 
 
 # single-pole fit of the OTA gain in place
@@ -151,13 +50,6 @@ def input_capacitances(frequency, e, y, current, low=1e6, high=300e6):
     target = np.concatenate([current[band].real, current[band].imag])
     (c_gs, c_gd), *_ = np.linalg.lstsq(matrix, target, rcond=None)
     return float(c_gs), float(c_gd)
-
-
-def at(frequency, values, where):
-    index = int(np.argmin(np.abs(frequency - where)))
-    if abs(frequency[index] / where - 1) > 1e-3:
-        raise measure.MeasureError(f"no AC point at {where:g} Hz")
-    return values[index]
 
 
 def network(data, currents):

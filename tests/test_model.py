@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from jonri import measure, model, modelbench
+from jonri import decks, measure, model, modelbench
 
 
 def parameters(**changes):
@@ -211,7 +211,7 @@ def test_printed_value():
 
 
 def test_assembled_deck_takes_the_cells_from_signoff(tmp_path):
-    text = modelbench.assemble(modelbench.DECKS / "loop.sp", tmp_path / "header.spice", tmp_path / "cells.spice")
+    text = decks.assemble(decks.DECKS / "loop.sp", tmp_path / "header.spice", tmp_path / "cells.spice")
     lines = text.splitlines()
     assert lines[0].startswith("Model parameters")
     assert lines[1] == f".include {tmp_path / 'header.spice'}"
