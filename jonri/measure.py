@@ -136,3 +136,24 @@ def worst(values, larger_is_worse=True):
     if values.size == 0:
         raise MeasureError("nothing to take the worst of")
     return float(np.max(values) if larger_is_worse else np.min(values))
+
+
+def settle_time(time, values, band, start, hold):
+    """Time from START until |VALUES| stays within BAND to the end, which must leave HOLD in band."""
+    time = np.asarray(time, dtype=float)
+    values = np.abs(np.asarray(values, dtype=float))
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start:g} s lies outside the record ({time[0]:g} to {time[-1]:g} s)")
+    after = np.nonzero(time >= start)[0]
+    outside = after[values[after] > band]
+    if outside.size == 0:
+        settled = start
+    else:
+        last = outside[-1]
+        if last == len(time) - 1:
+            raise MeasureError(f"outside the {band:g} band at the end of the record")
+        fraction = (values[last] - band) / (values[last] - values[last + 1])
+        settled = time[last] + fraction * (time[last + 1] - time[last])
+    if time[-1] - settled < hold:
+        raise MeasureError(f"in band for {time[-1] - settled:g} s before the end, {hold:g} s needed to tell")
+    return settled - start

@@ -13,79 +13,139 @@ BOLTZMANN = 1.380649e-23
 class Parameters:
     corner: str
     temp_c: float
-    a0: float                   # OTA DC gain in place
-    fu_hz: float                # unity-gain frequency of the single-pole fit, A0 times the -3 dB frequency
-    r_in: float                 # input resistor, ohm
-    r_dac: float                # DAC resistor with its transmission gate, ohm
-    c_f: float                  # feedback capacitor with the input inverters' gate-drain overlap, F
-    c_in: float                 # OTA input to ground, F
-    offset: float = 0.0         # OTA input offset, V
-    k2: float = 0.0             # input-referred second-order term, e = y/A0 + k2 y^2 + k3 y^3, 1/V
-    k3: float = 0.0             # third-order term, 1/V^2
-    noise_white: float = 0.0    # OTA input noise density, white part, V^2/Hz
-    noise_flicker: float = 0.0  # flicker part at 1 Hz, V^2, so the density is noise_flicker / f
-    comparator_offset: float = 0.0    # state at which the decision flips, V
-    dac_delay_rise: float = 0.0       # falling clock edge to DAC switched, q going high, s
-    dac_delay_fall: float = 0.0       # the same, q going low
-    dac_level: float = 0.2            # refp - refn, V
-    r_source: float = 100.0           # bench source resistance in series with each input resistor
-    r_feedback: float = math.inf      # resistor across each feedback capacitor (the hd2 setup)
+    # OTA as a differential two-port: voltages are differential (p minus n), admittances per side,
+    # currents into the OTA pins p minus n. The inverter on inp drives outn, so y = +A e.
+    gm: float                 # transconductance at DC, S (Y21 = -gm/(1 + s tau_gm) + s c_gd)
+    g_out: float              # net output conductance at DC, S, positive (Y22 = g_out + s (c_out + c_gd))
+    tau_gm: float             # second pole of the transconductance, s
+    c_gs: float               # OTA input to ground, F (Y11 = s (c_gs + c_gd))
+    c_gd: float               # OTA input to the opposite-side output, F (Y12 = s c_gd)
+    c_out: float              # OTA output to ground, its own drains and CMFB sense, F
+    # network and loads, from the passive decks
+    r_in: float               # input resistor, ohm
+    r_dac: float              # DAC resistor with its transmission gate, ohm
+    c_f: float                # feedback capacitor, vg to the opposite-side output, F
+    c_vg: float = 0.0         # virtual ground to ground outside the OTA (resistor ends, wiring), F
+    c_load: float = 0.0       # output to ground outside the OTA (next stage 0.5 pF, comparator input), F
+    r_source: float = 100.0   # bench source resistance in series with each input resistor
+    r_feedback: float = math.inf   # resistor across each feedback capacitor (the hd2 setup)
+    # static terms from the OTA's DC transfer: e = offset + y/A0 + k2 y^2 + k3 y^3
+    offset: float = 0.0
+    k2: float = 0.0
+    k3: float = 0.0
+    # input-referred OTA noise, S(f) = noise_white + noise_flicker / f, V^2/Hz
+    noise_white: float = 0.0
+    noise_flicker: float = 0.0
+    # comparator and DAC
+    comparator_offset: float = 0.0   # state at which the decision flips, V
+    dac_delay_rise: float = 0.0      # falling clock edge to DAC switched, q going high, s
+    dac_delay_fall: float = 0.0      # the same, q going low
+    dac_level: float = 0.2           # refp - refn, V
 
     @property
-    def tau(self):
-        return self.a0 / (2 * math.pi * self.fu_hz)
+    def a0(self):
+        return self.gm / self.g_out
 
 
-def ota_gain(p, frequency):
+def conductance(resistance):
+    return 0.0 if math.isinf(resistance) else 1 / resistance
+
+
+def check_pole(p):
+    # A negative time constant is a pole in the right half plane, which no transistor fit means.
+    if not p.tau_gm >= 0:
+        raise ValueError(f"tau_gm = {p.tau_gm:g} s: the transconductor's pole must be at or above zero delay")
+
+
+# small signal
+
+def ota_admittances(p, frequency):
+    """Y11, Y12, Y21, Y22 of the OTA, differential and per side."""
+    check_pole(p)
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    return p.a0 / (1 + s * p.tau)
+    y11 = s * (p.c_gs + p.c_gd)
+    y12 = s * p.c_gd
+    y21 = -p.gm / (1 + s * p.tau_gm) + s * p.c_gd
+    y22 = p.g_out + s * (p.c_out + p.c_gd)
+    return y11, y12, y21, y22
+
+
+def in_place_gain(p, frequency):
+    """y/e with the output loaded by the next stage and the feedback network."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    _, _, y21, y22 = ota_admittances(p, frequency)
+    feedback = conductance(p.r_feedback) + s * p.c_f
+
+    # output: Y21 e + Y22 y + s Cload y + (1/Rfb + s Cf)(e + y) = 0
+    return -(y21 + feedback) / (y22 + s * p.c_load + feedback)
 
 
 def closed_loop_gain(p, frequency):
     """y/u with the DAC held, u taken at the input resistors."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    a = ota_gain(p, frequency)
-    feedback = 1 / p.r_feedback + s * p.c_f
-    node = 1 / p.r_in + 1 / p.r_dac + s * p.c_in + feedback
-    return (1 / p.r_in) / (feedback + node / a)
+    y11, y12, _, _ = ota_admittances(p, frequency)
+    feedback = conductance(p.r_feedback) + s * p.c_f
+    gain = in_place_gain(p, frequency)
+
+    # virtual ground: Y11 e + Y12 y + (1/Rin + 1/Rdac + s Cvg) e + (1/Rfb + s Cf)(e + y) = u/Rin
+    node = y11 + 1 / p.r_in + 1 / p.r_dac + s * p.c_vg + feedback
+    return gain / p.r_in / (node + (y12 + feedback) * gain)
 
 
-# Every voltage is differential: u at the input resistors, e at the OTA input (vgp - vgn), y at
-# the OTA output (outp - outn, the state) and s at the DAC resistors. The OTA noise is an
-# estimate from .noise, because ngspice has no periodic noise analysis.
+# Every voltage is differential: u at the source, e at the virtual ground (vgp - vgn), y at the
+# OTA output (outp - outn, the state) and s at the DAC resistors. The OTA noise is an estimate
+# from .noise, because ngspice has no periodic noise analysis.
 #
 # State and inputs of the linear system between events
-#   x = [y, e, c, q, s, d, i]
-#   y, e: OTA output and input
-#   c, q: input oscillator, u = u_peak * c
-#   s: DAC level, d: OTA input disturbance (offset, nonlinear terms, noise), i: resistor noise current
-Y, E, C, Q, S, D, I = range(7)
+#   x = [e, y, i_g, sine, cosine, s, d, i_n]
+#   i_g: transconductor current, a state only when tau_gm > 0
+#   u = u_peak * sine, with the cosine as its quadrature
+#   s: DAC level, d: OTA input disturbance (offset, static terms, noise), i_n: resistor noise current
+E, Y, G, SINE, COSINE, S, D, N = range(8)
 
 
-def system_matrix(p, u_peak, frequency, r_source):
+def system_matrix(p, u_peak, frequency):
     """F such that dx/dt = F x. Inputs are states that do not move between events."""
-    r1 = p.r_in + r_source
-    g_feedback = 0.0 if math.isinf(p.r_feedback) else 1 / p.r_feedback
+    check_pole(p)
+    r1 = p.r_in + p.r_source
+    g_feedback = conductance(p.r_feedback)
+    c_cross = p.c_gd + p.c_f
+    c_input, c_output = p.c_vg + p.c_gs, p.c_load + p.c_out
+    if not c_input * c_output + c_cross * (c_input + c_output) > 0:
+        raise ValueError("the capacitances leave e and y without a mass matrix: "
+                         "give the virtual ground or the output a capacitance to ground")
+    mass = np.array([[c_input + c_cross, c_cross], [c_cross, c_output + c_cross]])
+    currents = np.zeros((2, 8))
+
+    # virtual ground: (u - e)/R1 + (s - e)/Rdac - (e + y)/Rfb + i_n
+    currents[0, SINE] = u_peak / r1
+    currents[0, E] = -1 / r1 - 1 / p.r_dac - g_feedback
+    currents[0, S] = 1 / p.r_dac
+    currents[0, Y] = -g_feedback
+    currents[0, N] = 1.0
+
+    # output: i_g - g_out y - (e + y)/Rfb
+    currents[1, Y] = -p.g_out - g_feedback
+    currents[1, E] = -g_feedback
+
+    # transconductor: tau i_g' = gm (e - d) - i_g, or i_g = gm (e - d) when tau_gm = 0
+    f = np.zeros((8, 8))
+    if p.tau_gm > 0:
+        currents[1, G] = 1.0
+        f[G, E] = p.gm / p.tau_gm
+        f[G, D] = -p.gm / p.tau_gm
+        f[G, G] = -1 / p.tau_gm
+    else:
+        currents[1, E] += p.gm
+        currents[1, D] = -p.gm
+
+    # both capacitive nodes through the mass matrix
+    f[[E, Y]] = np.linalg.solve(mass, currents)
+
+    # input sine
     omega = 2 * math.pi * frequency
-    f = np.zeros((7, 7))
-
-    # OTA: tau y' = A0 (e - d) - y
-    f[Y, Y] = -1 / p.tau
-    f[Y, E] = p.a0 / p.tau
-    f[Y, D] = -p.a0 / p.tau
-
-    # virtual ground: (Cf + Cin) e' = (u - e)/R1 + (s - e)/Rdac - (y + e)/Rfb + i - Cf y'
-    total = p.c_f + p.c_in
-    f[E, C] = u_peak / r1 / total
-    f[E, E] = -(1 / r1 + 1 / p.r_dac + g_feedback) / total
-    f[E, S] = 1 / p.r_dac / total
-    f[E, Y] = -g_feedback / total
-    f[E, I] = 1 / total
-    f[E] -= p.c_f / total * f[Y]
-
-    # input sine, u = u_peak cos(omega t + phase)
-    f[C, Q] = -omega
-    f[Q, C] = omega
+    f[SINE, COSINE] = omega
+    f[COSINE, SINE] = -omega
     return f
 
 
@@ -102,6 +162,29 @@ def disturbance(p, y):
     return p.offset + p.k2 * y ** 2 + p.k3 * y ** 3
 
 
+def dac(p, q):
+    """q high takes the DAC level off the virtual ground."""
+    return -p.dac_level if q else p.dac_level
+
+
+# noise
+
+def resistor_noise_density(p):
+    """Differential noise current into the virtual ground, A^2/Hz: Rin with the source, and Rdac, each side."""
+    temperature = p.temp_c + 273.15
+    return 2 * 4 * BOLTZMANN * temperature * (1 / (p.r_in + p.r_source) + 1 / p.r_dac)
+
+
+def noise_sample(p, rng, length):
+    """OTA input noise voltage and resistor noise current, white, held for LENGTH.
+
+    White noise held over a piece of length T has a variance of density / (2 T).
+    """
+    voltage = math.sqrt(p.noise_white / (2 * length)) * rng.standard_normal()
+    current = math.sqrt(resistor_noise_density(p) / (2 * length)) * rng.standard_normal()
+    return voltage, current
+
+
 def flicker_sequence(rng, count, step, level):
     """Samples held for STEP with a density of level / f, from 1/(count step) up to 1/(2 step)."""
     if level <= 0 or count < 2:
@@ -113,79 +196,120 @@ def flicker_sequence(rng, count, step, level):
     return np.fft.irfft(amplitude * phases / math.sqrt(2), n=count)
 
 
+# the clocked loop
+
 @dataclasses.dataclass
 class StateRecord:
-    time: np.ndarray      # every sub-step, s
+    time: np.ndarray      # the first rising edge, then every sub-step, s
     state: np.ndarray     # y at those instants, V
     bits: np.ndarray      # decision at each rising edge, 1 for q high
     clock_period: float
+    edges: np.ndarray     # y at each rising edge and at the end, V
+
+
+class Loop:
+    """Propagators of one clock: rising edge, falling edge at half a clock, DAC switched after its delay."""
+
+    def __init__(self, p, u_peak, frequency, clock_period, substeps):
+        self.p, self.clock_period, self.substeps = p, clock_period, substeps
+        self.f = system_matrix(p, u_peak, frequency)
+        half = clock_period / 2
+        held = (half, propagators(self.f, half / substeps, substeps))
+        self.pieces = {None: (held, held)}
+        for going_high, delay in ((True, p.dac_delay_rise), (False, p.dac_delay_fall)):
+            first, second = half + delay, half - delay
+            if not 0 < second < clock_period:
+                raise ValueError(f"DAC delay {delay:g} s does not fit in half a clock")
+            self.pieces[going_high] = ((first, propagators(self.f, first / substeps, substeps)),
+                                       (second, propagators(self.f, second / substeps, substeps)))
+
+    def run(self, x, q, decide, clocks, first=0, noise=None):
+        """CLOCKS clocks from rising edge FIRST. decide(k, y) is the q that the flip-flop takes after edge k.
+
+        Returns the state and q at the end, the decisions, and y with its times from the first edge on.
+        """
+        x = x.copy()
+        times, states, bits = [np.array([first * self.clock_period])], [np.array([x[Y]])], []
+        for clock in range(first, first + clocks):
+            decision = bool(decide(clock, x[Y]))
+            bits.append(int(decision))
+            start = clock * self.clock_period
+            for index, (length, stack) in enumerate(self.pieces[decision if decision != q else None]):
+                if index == 1:
+                    q = decision
+                    x[S] = dac(self.p, q)
+                x[D] = disturbance(self.p, x[Y])
+                if noise is not None:
+                    rng, flicker = noise
+                    voltage, x[N] = noise_sample(self.p, rng, length)
+                    x[D] += voltage + flicker[2 * clock + index]
+                trajectory = stack @ x
+                x = trajectory[-1]
+                times.append(start + length * np.arange(1, self.substeps + 1) / self.substeps)
+                states.append(trajectory[:, Y])
+                start += length
+        return x, q, np.array(bits, dtype=int), np.concatenate(times), np.concatenate(states)
+
+    def start(self, y, q, sine, cosine):
+        """A state at a rising edge from y alone.
+
+        e and i_g are set so that the OTA's fast modes are at rest. They have died out by a rising
+        edge, half a clock less the DAC delay after the DAC last switched.
+        """
+        x = np.zeros(8)
+        x[Y], x[S], x[SINE], x[COSINE] = y, dac(self.p, q), sine, cosine
+        x[D] = disturbance(self.p, y)
+        unknown = [E, G] if self.p.tau_gm > 0 else [E]
+        values, left = np.linalg.eig(self.f.T)
+        fast = left[:, np.argsort(values.real)[:len(unknown)]].T
+        x[unknown] = np.linalg.solve(fast[:, unknown], -fast @ x).real
+        return x
 
 
 def run_slice(p, clocks, u_peak=0.1, frequency=2e6, clock_period=5e-9, substeps=10,
               noise=False, seed=1, settle=30, reset=3):
     """The closed loop for SETTLE + CLOCKS periods, the flip-flop held low for the first RESET.
 
-    The input starts at zero phase after SETTLE, as in the state testbench.
+    The input starts at zero phase after SETTLE, as in the state testbench, and a DC input
+    (frequency 0) at once.
     """
+    loop = Loop(p, u_peak, frequency, clock_period, substeps)
     rng = np.random.default_rng(seed)
-    half = clock_period / 2
-    f = system_matrix(p, u_peak, frequency, p.r_source)
-
-    # Each clock has two intervals: rising edge to DAC switch, DAC switch to the next rising edge.
-    # The switch time depends on the direction, so both splits are prepared.
-    splits = {}
-    for going_high, delay in ((True, p.dac_delay_rise), (False, p.dac_delay_fall)):
-        first, second = half + delay, half - delay
-        if not 0 < second < clock_period:
-            raise ValueError(f"DAC delay {delay:g} s does not fit in half a clock")
-        splits[going_high] = (propagators(f, first / substeps, substeps),
-                              propagators(f, second / substeps, substeps), first)
-    still = propagators(f, half / substeps, 2 * substeps)
-
-    # White noise held over a piece of length T has a variance of density / (2 T).
     total = settle + clocks
-    temperature = p.temp_c + 273.15
-    current_density = 2 * 4 * BOLTZMANN * temperature * (1 / (p.r_in + p.r_source) + 1 / p.r_dac)
-    flicker = np.zeros(2 * total)
-    if noise:
-        flicker = flicker_sequence(rng, 2 * total, half, p.noise_flicker)
+    flicker = flicker_sequence(rng, 2 * total, clock_period / 2, p.noise_flicker)
+    chance = (rng, flicker) if noise else None
 
-    # A sine starts at zero phase after the settling clocks, and a DC input (frequency 0) at once.
-    x = np.zeros(7)
+    def decide(clock, y):
+        return clock >= reset and y > p.comparator_offset
+
+    x = np.zeros(8)
+    x[S] = dac(p, False)
+    x[SINE] = 1.0 if frequency == 0 else 0.0
+    x, q, _, _, _ = loop.run(x, False, decide, settle, 0, chance)
+    if frequency > 0:
+        x[SINE], x[COSINE] = 0.0, 1.0
+    _, _, bits, times, states = loop.run(x, q, decide, clocks, settle, chance)
+    return StateRecord(times, states, bits, clock_period, states[::2 * substeps])
+
+
+def replay(p, q_bits, y_start, q_start, u_peak=0.1, frequency=2e6, clock_period=5e-9,
+           phase_time=0.0, substeps=10):
+    """y at each rising edge with the DAC driven by Q_BITS instead of the model's own decisions.
+
+    The replay starts at a rising edge with the state Y_START and the flip-flop at Q_START, and
+    q_bits[k] is the q taken on the falling edge after rising edge k. PHASE_TIME is the time from the
+    input sine's zero phase to the first edge. Returns len(q_bits) + 1 states, the first being Y_START.
+    """
+    loop = Loop(p, u_peak, frequency, clock_period, substeps)
+    omega = 2 * math.pi * frequency
     if frequency == 0:
-        x[C] = 1.0
-    q = False
-    x[S] = p.dac_level
-    times, states, bits = [], [], np.zeros(total, dtype=int)
-
-    for clock in range(total):
-        if clock == settle and frequency > 0:
-            x[C], x[Q] = 0.0, -1.0
-        decision = x[Y] > p.comparator_offset and clock >= reset
-        bits[clock] = int(decision)
-        t0 = clock * clock_period
-        if decision != q:
-            first, second, switch = splits[decision]
-            pieces = [(first, t0, switch), (second, t0 + switch, clock_period - switch)]
-        else:
-            pieces = [(still, t0, clock_period)]
-        for index, (stack, start, length) in enumerate(pieces):
-            if index == 1:
-                q = decision
-                x[S] = -p.dac_level if q else p.dac_level
-            slot = 2 * clock + (1 if start - t0 >= half else 0)
-            x[D] = disturbance(p, x[Y])
-            if noise:
-                x[D] += math.sqrt(p.noise_white / (2 * length)) * rng.standard_normal() + flicker[slot]
-                x[I] = math.sqrt(current_density / (2 * length)) * rng.standard_normal()
-            trajectory = stack @ x
-            x = trajectory[-1]
-            if clock >= settle:
-                count = len(stack)
-                times.append(start + length * np.arange(1, count + 1) / count)
-                states.append(trajectory[:, Y])
-
-    return StateRecord(np.concatenate(times), np.concatenate(states), bits[settle:], clock_period)
+        sine, cosine = 1.0, 0.0
+    else:
+        sine, cosine = math.sin(omega * phase_time), math.cos(omega * phase_time)
+    x = loop.start(y_start, bool(q_start), sine, cosine)
+    bits = np.asarray(q_bits, dtype=bool)
+    _, _, _, _, states = loop.run(x, bool(q_start), lambda clock, y: bits[clock], len(bits))
+    return states[::2 * substeps]
 
 
 def peak(record, clocks=None):
@@ -197,12 +321,11 @@ def peak(record, clocks=None):
 
 
 def run_open_loop(p, u_peak, frequency=1e6, points=256, periods=64, settle_periods=3):
-    """The hd2 setup: DAC at vcm, Rfb across Cf, a sine at the input. Returns y over PERIODS."""
-    f = system_matrix(p, u_peak, frequency, p.r_source)
-    step = 1 / (frequency * points)
-    one = scipy.linalg.expm(f * step)
-    x = np.zeros(7)
-    x[C], x[Q] = 1.0, 0.0
+    """The hd2 setup: DAC at vcm, Rfb across Cf, a sine from zero phase. Returns y over PERIODS."""
+    f = system_matrix(p, u_peak, frequency)
+    one = scipy.linalg.expm(f * (1 / (frequency * points)))
+    x = np.zeros(8)
+    x[COSINE] = 1.0
     out = []
     for index in range((settle_periods + periods) * points):
         # predictor and corrector on the OTA's static terms, which act as a slow input
@@ -214,4 +337,3 @@ def run_open_loop(p, u_peak, frequency=1e6, points=256, periods=64, settle_perio
         if index >= settle_periods * points:
             out.append(x[Y])
     return np.array(out)
-

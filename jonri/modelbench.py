@@ -11,6 +11,11 @@ from jonri.decks import DECKS, ROOT, BenchError, Corner, at, complex_columns, pr
 
 
 TEST_FREQUENCY = 20e6
+BAND = (1e6, 100e6)
+STATE_DECK = ROOT / "benches" / "state.sp"
+CLOCK_PERIOD = 5e-9
+RECORD_START = 150e-9
+RECORD_CLOCKS = 100
 DAC_LEVEL = 0.2
 INPUT_PEAK = 0.1
 INPUT_FREQUENCY = 2e6
@@ -216,22 +221,98 @@ def report(p, c_gd):
     print(f"dac_delay_fall_ns = {p.dac_delay_fall * 1e9:.3f}")
 
 
+# the transistors' side of each comparison
+
+def closed_loop(corner):
+    """The transistor integrator's closed-loop gain over the band and at the test frequency."""
+    folder, log = corner.simulate(DECKS / "loop.sp")
+    data = measure.read_wrdata(folder / "loop.dat")
+    frequency = data["frequency"]
+    if frequency[0] > BAND[0] * 1.001 or frequency[-1] < BAND[1] * 0.999:
+        raise measure.MeasureError(f"loop.dat runs from {frequency[0]:g} to {frequency[-1]:g} Hz, "
+                                   f"short of {BAND[0]:g} to {BAND[1]:g} Hz")
+    return frequency, complex_columns(data, "h"), complex(printed(log, "h20_re"), printed(log, "h20_im"))
+
+
+def gain_errors(model_gain, transistor_gain):
+    """Magnitude error in dB and phase error in degrees, model against transistors."""
+    ratio = np.asarray(model_gain) / np.asarray(transistor_gain)
+    return 20 * np.log10(np.abs(ratio)), np.angle(ratio, deg=True)
+
+
+def band_error(frequency, model_gain, transistor_gain):
+    """Worst magnitude error over the band, the frequency where it falls, and the worst phase error."""
+    magnitude, phase = gain_errors(model_gain, transistor_gain)
+    worst = int(np.argmax(np.abs(magnitude)))
+    return float(abs(magnitude[worst])), float(frequency[worst]), float(np.max(np.abs(phase)))
+
+
+def slice_edges(data, start, clocks, clock_period):
+    """The state at each rising clock edge from START, the q taken after each, and q at the first edge."""
+    for name in ("v(clk)", "v(q)", "v(outp)", "v(outn)"):
+        if name not in data:
+            raise measure.MeasureError(f"the slice record holds no {name}")
+    time, clock, q = data["time"], data["v(clk)"], data["v(q)"]
+    threshold = (float(np.max(clock)) + float(np.min(clock))) / 2
+    rises = measure.crossings(time, clock, threshold, "rise")
+    rises = rises[rises >= start - 0.1 * clock_period][:clocks]
+    if len(rises) < clocks or rises[-1] + 0.95 * clock_period > time[-1]:
+        raise measure.MeasureError(f"{len(rises)} whole clocks in the slice record from {start * 1e9:g} ns, "
+                                   f"expected {clocks}")
+    if np.any(np.abs(np.diff(rises) - clock_period) > 0.01 * clock_period):
+        raise measure.MeasureError("the slice record's rising edges are not one clock period apart")
+    state = np.interp(rises, time, data["v(outp)"] - data["v(outn)"])
+    taken = np.interp(rises + 0.95 * clock_period, time, q) > threshold
+    first = bool(np.interp(rises[0], time, q) > threshold)
+    return rises, state, taken.astype(int), first
+
+
+def replay_error(p, rises, state, taken, first, start, clock_period):
+    """Worst difference between the model's state and the transistors' at the rising edges, replaying their q."""
+    replayed = model.replay(p, taken, state[0], first, u_peak=INPUT_PEAK, frequency=INPUT_FREQUENCY,
+                            clock_period=clock_period, phase_time=rises[0] - start)
+    replayed = np.asarray(replayed)[:len(state)]
+    return float(np.max(np.abs(replayed - state))), replayed
+
+
 def agreement(args):
-    """Parameters at the corner, and the closed-loop gain at 20 MHz against the transistors'."""
+    """Parameters from the block decks, then the model against the transistors on the closed loop and the slice."""
     corner = args.corner()
-    p, transistors, c_gd = parameters(corner)
-    report(p, c_gd)
-    transistor_db = 20 * math.log10(abs(transistors))
-    model_db = 20 * math.log10(abs(model.closed_loop_gain(p, TEST_FREQUENCY)))
-    print(f"gain20_transistor_db = {transistor_db:.4f}")
-    print(f"gain20_model_db = {model_db:.4f}")
-    print(f"gain20_error_db = {abs(model_db - transistor_db):.4f}")
+    p, extra = parameters(corner)
+    report(p, extra)
+
+    frequency, transistors, at_test = closed_loop(corner)
+    magnitude, phase = gain_errors(model.closed_loop_gain(p, TEST_FREQUENCY), at_test)
+    print(f"gain20_transistor_db = {20 * math.log10(abs(at_test)):.4f}")
+    print(f"gain20_model_db = {20 * math.log10(abs(model.closed_loop_gain(p, TEST_FREQUENCY))):.4f}")
+    print(f"gain20_error_db = {abs(float(magnitude)):.4f}")
+    print(f"gain20_phase_error_deg = {float(phase):.3f}")
+    worst_db, worst_hz, worst_deg = band_error(frequency, model.closed_loop_gain(p, frequency), transistors)
+    print(f"band_error_db = {worst_db:.4f}")
+    print(f"band_error_mhz = {worst_hz / 1e6:.2f}")
+    print(f"band_phase_error_deg = {worst_deg:.3f}")
+
+    # The state testbench itself, replayed through the model's DAC with the transistors' own q
+    folder, log = corner.simulate(STATE_DECK)
+    rises, state, taken, first = slice_edges(measure.read_wrdata(folder / "state.dat"), RECORD_START,
+                                             RECORD_CLOCKS, CLOCK_PERIOD)
+    error, _ = replay_error(p, rises, state, taken, first, RECORD_START, CLOCK_PERIOD)
+    print(f"replay_error_mv = {error * 1e3:.3f}")
+    closed = model.run_slice(p, RECORD_CLOCKS, u_peak=INPUT_PEAK, frequency=INPUT_FREQUENCY,
+                             settle=round(RECORD_START / CLOCK_PERIOD))
+    transistor_peak = printed(log, "state_pk_mv")
+    model_peak = model.peak(closed, RECORD_CLOCKS) * 1e3
+    print(f"state_pk_transistor_mv = {transistor_peak:.2f}")
+    print(f"state_pk_model_mv = {model_peak:.2f}")
+    print(f"state_pk_difference_mv = {model_peak - transistor_peak:.2f}")
     return p
 
 
 def state(args):
     """The slice over a long record, with the model's noise off and on."""
-    p = agreement(args)
+    corner = args.corner()
+    p, extra = parameters(corner)
+    report(p, extra)
     quiet = model.run_slice(p, args.clocks, u_peak=INPUT_PEAK, frequency=INPUT_FREQUENCY)
     noisy = model.run_slice(p, args.clocks, u_peak=INPUT_PEAK, frequency=INPUT_FREQUENCY, noise=True,
                             seed=args.seed)

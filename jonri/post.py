@@ -1,4 +1,4 @@
-"""Figures that the hd2, state and dc testbenches leave to Python, printed as 'name = value'."""
+"""Figures that the hd2, state, dc and slice_startup testbenches leave to Python, printed as 'name = value'."""
 
 import argparse
 import os
@@ -48,6 +48,18 @@ def dc(args):
     print(f"bits = {len(bits)}")
 
 
+def slice_startup(args):
+    data = measure.read_wrdata(args.dir / "slice_startup.dat")
+    if len(data) < 4:
+        raise measure.MeasureError(f"slice_startup.dat holds {len(data)} columns, expected time, rst_b, outp, outn")
+    time, reset, plus, minus = (data[name] for name in list(data)[:4])
+    releases = measure.crossings(time, reset, midpoint(reset), "rise")
+    if len(releases) != 1:
+        raise measure.MeasureError(f"rst_b rises {len(releases)} times in slice_startup.dat, expected once")
+    settle = measure.settle_time(time, plus - minus, args.band_mv * 1e-3, releases[0], args.hold_ns * 1e-9)
+    print(f"settle_ns = {settle * 1e9:.2f}")
+
+
 def bits(args):
     data = measure.read_wrdata(args.dir / "state.dat")
     names = list(data)
@@ -74,6 +86,10 @@ def main(argv=None):
     command.add_argument("--dac-mv", type=float, required=True)
     command.add_argument("--clocks", type=int, default=400)
     command.set_defaults(action=dc)
+    command = commands.add_parser("slice_startup")
+    command.add_argument("--band-mv", type=float, required=True)
+    command.add_argument("--hold-ns", type=float, required=True)
+    command.set_defaults(action=slice_startup)
     command = commands.add_parser("bits", help="print the bitstream of a state run")
     command.set_defaults(action=bits)
     args = parser.parse_args(argv)

@@ -1,18 +1,19 @@
 Comparator offset from a slow differential ramp
 .include ../../circuits/comparator.spice
 
-* The differential input ramps from -span/2 to span/2 over ramp clocks and back, so that the
-* decision flips once each way. It moves by span/ramp a clock (0.2 mV).
-.param span=30m ramp=150 tclk=5n tstart=20n
+* The differential input ramps from center - span/2 to center + span/2 over ramp clocks and back,
+* so that the decision flips once each way. It moves by span/ramp a clock.
+.param center=0 span=30m ramp=150 tclk=5n tstart=20n tstep=20p
 .csparam tclk={tclk}
 .csparam tstart={tstart}
 .csparam ramp={ramp}
+.csparam tstep={tstep}
 
 vsupply vdd 0 {vdd}
 
 * differential ramp through the source resistance, loaded as the integrator outputs are
 vmid mid 0 {vdd/2}
-vramp sourcep mid pwl(0 {-span/4} {tstart} {-span/4} {tstart+ramp*tclk} {span/4} {tstart+2*ramp*tclk} {-span/4})
+vramp sourcep mid pwl(0 {center/2-span/4} {tstart} {center/2-span/4} {tstart+ramp*tclk} {center/2+span/4} {tstart+2*ramp*tclk} {center/2-span/4})
 eramp sourcen mid sourcep mid -1
 rsourcep sourcep outp 100
 rsourcen sourcen outn 100
@@ -30,7 +31,7 @@ cloaddb db 0 5f
 .control
 save v(clk) v(d) v(outp) v(outn)
 let tstop = tstart + 2*ramp*tclk + tclk
-tran 20p $&tstop
+tran $&tstep $&tstop
 linearize v(clk) v(d) v(outp) v(outn)
 set wr_singlescale
 set wr_vecnames
