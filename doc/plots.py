@@ -1,6 +1,7 @@
 """Draw the datasheet plots in doc/ from signoff sim runs of their own, with the OTA extracted unless a plot says otherwise."""
 
 import datetime
+import json
 import pathlib
 import subprocess
 import sys
@@ -210,28 +211,22 @@ def cmfb_loop(run):
 
 
 # model against transistors
-def model_parameters(run, corner):
-    printed = {name: run.figure("model", corner, name) for name in
-               ("a0_db", "fu_mhz", "r_in_kohm", "r_dac_kohm", "c_f_pf", "c_in_pf")}
-    return model.Parameters(corner=corner, temp_c=0, a0=10 ** (printed["a0_db"] / 20),
-                            fu_hz=printed["fu_mhz"] * 1e6, r_in=printed["r_in_kohm"] * 1e3,
-                            r_dac=printed["r_dac_kohm"] * 1e3, c_f=printed["c_f_pf"] * 1e-12,
-                            c_in=printed["c_in_pf"] * 1e-12)
-
-
 def model_agreement(run):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 5))
+    phase = bottom.twinx()
     for corner in CORNERS:
         data = run.data("model", corner, "loop/loop")
         frequency = data["frequency"]
-        band = (frequency >= 1e5) & (frequency <= 1e9)
-        transistors = 20 * np.log10(np.abs(data["h_re"] + 1j * data["h_im"]))[band]
-        predicted = 20 * np.log10(np.abs(model.closed_loop_gain(model_parameters(run, corner), frequency[band])))
+        transistors = data["h_re"] + 1j * data["h_im"]
+        values = json.loads((run.folder_of("model", corner) / "parameters.json").read_text())
+        ratio = model.closed_loop_gain(model.Parameters(**values), frequency) / transistors
         if corner == "tt":
-            top.semilogx(frequency[band], transistors, color="black", label="transistors")
-            top.semilogx(frequency[band], predicted, color="tab:red", linestyle="--", label="model")
-        bottom.semilogx(frequency[band], predicted - transistors, color=COLOURS[corner],
-                        label=f"{corner}: {run.figure('model', corner, 'gain20_error_db'):.3f} dB at 20 MHz")
+            top.semilogx(frequency, 20 * np.log10(np.abs(transistors)), color="black", label="transistors")
+            top.semilogx(frequency, 20 * np.log10(np.abs(ratio * transistors)), color="tab:red",
+                         linestyle="--", label="model")
+        bottom.semilogx(frequency, 20 * np.log10(np.abs(ratio)), color=COLOURS[corner],
+                        label=f"{corner}: {run.figure('model', corner, 'band_error_db'):.4f} dB worst")
+        phase.semilogx(frequency, np.angle(ratio, deg=True), color=COLOURS[corner], linestyle=":")
     for axis in (top, bottom):
         axis.axvline(20e6, color="grey", linewidth=0.6, linestyle=":")
     for limit in (-0.3, 0.3):
@@ -239,9 +234,11 @@ def model_agreement(run):
     top.set_ylabel("|y/u| (dB)")
     top.set_title("Closed-loop gain with the DAC held, tt, OTA extracted")
     top.legend(fontsize=7)
-    bottom.set_ylabel("model - transistors (dB)")
+    bottom.set_ylabel("magnitude, model - transistors (dB)")
+    phase.set_ylabel("phase, model - transistors (deg), dotted")
+    phase.set_ylim(-1.5, 1.5)
     bottom.set_xlabel("frequency (Hz)")
-    bottom.set_ylim(-1.5, 1.5)
+    bottom.set_ylim(-0.4, 0.4)
     bottom.legend(fontsize=6.5, loc="lower left")
     grid(top, bottom)
     save(figure, "model.png", run)

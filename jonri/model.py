@@ -29,10 +29,12 @@ class Parameters:
     c_load: float = 0.0       # output to ground outside the OTA (next stage 0.5 pF, comparator input), F
     r_source: float = 100.0   # bench source resistance in series with each input resistor
     r_feedback: float = math.inf   # resistor across each feedback capacitor (the hd2 setup)
-    # static terms from the OTA's DC transfer: e = offset + y/A0 + k2 y^2 + k3 y^3
+    # static terms from the OTA's DC transfer: e = offset + y/A0 + k2 y^2 + k3 y^3 + k4 y^4 + k5 y^5
     offset: float = 0.0
     k2: float = 0.0
     k3: float = 0.0
+    k4: float = 0.0
+    k5: float = 0.0
     # input-referred OTA noise, S(f) = noise_white + noise_flicker / f, V^2/Hz
     noise_white: float = 0.0
     noise_flicker: float = 0.0
@@ -159,7 +161,7 @@ def propagators(f, step, count):
 
 
 def disturbance(p, y):
-    return p.offset + p.k2 * y ** 2 + p.k3 * y ** 3
+    return p.offset + p.k2 * y ** 2 + p.k3 * y ** 3 + p.k4 * y ** 4 + p.k5 * y ** 5
 
 
 def dac(p, q):

@@ -1,13 +1,15 @@
 """The model's command bench: block simulations at the corner, the model's parameters, and its records."""
 
 import argparse
+import dataclasses
+import json
 import math
 import sys
 
 import numpy as np
 
-from jonri import measure, model
-from jonri.decks import DECKS, ROOT, BenchError, Corner, at, complex_columns, printed
+from jonri import blocks, measure, model
+from jonri.decks import DECKS, ROOT, BenchError, Corner, complex_columns, printed
 
 
 TEST_FREQUENCY = 20e6
@@ -16,209 +18,9 @@ STATE_DECK = ROOT / "benches" / "state.sp"
 CLOCK_PERIOD = 5e-9
 RECORD_START = 150e-9
 RECORD_CLOCKS = 100
-DAC_LEVEL = 0.2
 INPUT_PEAK = 0.1
 INPUT_FREQUENCY = 2e6
 HD2_FREQUENCY = 1e6
-
-# comparator ramp: 0.4 mV a clock, offsets up to 6.4 mV
-OFFSET_SPAN = 16e-3
-OFFSET_RAMP = 40
-
-
-# single-pole fit of the OTA gain in place
-
-def single_pole(frequency, gain):
-    """A0 at the lowest frequency, and f_u = A0 times the -3 dB frequency."""
-    magnitude = np.abs(gain)
-    a0 = magnitude[0]
-    if frequency[0] > 100 or not a0 > 1:
-        raise measure.MeasureError(f"no DC gain: |A| = {a0:g} at {frequency[0]:g} Hz")
-    below = np.nonzero(magnitude < a0 / math.sqrt(2))[0]
-    if below.size == 0 or below[0] == 0:
-        raise measure.MeasureError("the gain never falls 3 dB below its DC value")
-    k = below[0]
-    # log-log interpolation across the -3 dB point
-    slope = (math.log(magnitude[k]) - math.log(magnitude[k - 1])) / (math.log(frequency[k]) - math.log(frequency[k - 1]))
-    pole = frequency[k - 1] * math.exp((math.log(a0 / math.sqrt(2)) - math.log(magnitude[k - 1])) / slope)
-    return float(a0), float(a0 * pole)
-
-
-def input_capacitances(frequency, e, y, current, low=1e6, high=300e6):
-    """Least-squares Cgs and Cgd from the OTA input current, i = j w (Cgs e + Cgd (e + y)) / 2."""
-    band = (frequency >= low) & (frequency <= high)
-    if np.count_nonzero(band) < 4:
-        raise measure.MeasureError("too few AC points between 1 and 300 MHz")
-    omega = 2 * np.pi * frequency[band]
-    columns = np.column_stack([1j * omega * e[band] / 2, 1j * omega * (e[band] + y[band]) / 2])
-    matrix = np.vstack([columns.real, columns.imag])
-    target = np.concatenate([current[band].real, current[band].imag])
-    (c_gs, c_gd), *_ = np.linalg.lstsq(matrix, target, rcond=None)
-    return float(c_gs), float(c_gd)
-
-
-def network(data, currents):
-    """Rin, Cf and the OTA input capacitances of the integrator in place, from its AC currents.
-
-    CURRENTS names the other currents into the virtual ground besides the input resistor's.
-    """
-    frequency = data["frequency"]
-    e, y, u, i_in, i_ota = (complex_columns(data, name) for name in ("e", "y", "u", "iin", "iota"))
-    r_in = float(np.real(at(frequency, (u - e) / 2 / i_in, 10e6)))
-    # Kirchhoff at the virtual ground gives the feedback capacitor's current.
-    i_f = i_in - i_ota + sum(complex_columns(data, name) for name in currents)
-    c_f = float(np.imag(at(frequency, i_f / ((e + y) / 2), 10e6)) / (2 * np.pi * 10e6))
-    c_gs, c_gd = input_capacitances(frequency, e, y, i_ota)
-    return dict(r_in=r_in, c_f=c_f + c_gd, c_in=c_gs), c_gd
-
-
-def loop(corner):
-    """The integrator in place with the DAC held: parameters and the transistors' gain at 20 MHz."""
-    folder, log = corner.simulate(DECKS / "loop.sp")
-    data = measure.read_wrdata(folder / "loop.dat")
-    values, c_gd = network(data, ["idac"])
-    values["a0"], values["fu_hz"] = single_pole(data["frequency"], complex_columns(data, "a"))
-    values["r_dac"] = (printed(log, "rdac_ohm") + printed(log, "rdacn_ohm")) / 2
-    transistors = complex(printed(log, "h20_re"), printed(log, "h20_im"))
-    return values, transistors, c_gd
-
-
-def linearity(corner):
-    """The hd2 setup in place: the model's parameters with the static terms e(y) from a DC sweep."""
-    folder, _ = corner.simulate(DECKS / "linearity.sp")
-    data = measure.read_wrdata(folder / "linearity_ac.dat")
-    frequency = data["frequency"]
-    values, _ = network(data, ["idac", "ifb"])
-    values["a0"], values["fu_hz"] = single_pole(frequency, complex_columns(data, "a"))
-    values["r_dac"] = float(np.real(at(frequency, complex_columns(data, "rdac"), 10e6)))
-    values["r_feedback"] = float(np.real(at(frequency, complex_columns(data, "rfb"), 10e6)))
-    closed = complex(at(frequency, complex_columns(data, "h"), HD2_FREQUENCY))
-    sweep = measure.read_wrdata(folder / "linearity_dc.dat")
-    names = list(sweep)
-    values["offset"], values["k2"], values["k3"] = static_terms(sweep[names[1]], sweep[names[2]], values["a0"])
-    return values, closed
-
-
-def static_terms(e, y, a0):
-    """Offset, k2 and k3 of e = offset + y/A0 + k2 y^2 + k3 y^3, with the linear term fitted too."""
-    if len(e) < 8:
-        raise measure.MeasureError("too few DC points for the static terms")
-    if np.ptp(y) < 0.2:
-        raise measure.MeasureError(f"the DC sweep moved the output by {np.ptp(y) * 1e3:.1f} mV only")
-    coefficients = np.polyfit(y, e, 3)
-    k3, k2, linear, offset = (float(value) for value in coefficients)
-    if not 0.5 < linear * a0 < 2:
-        raise measure.MeasureError(f"DC slope 1/{1 / linear:.1f} disagrees with A0 = {a0:.1f}")
-    return offset, k2, k3
-
-
-def noise(corner):
-    """White and flicker terms of the OTA input noise, S = white + flicker / f, from 1 kHz to 10 MHz."""
-    folder, _ = corner.simulate(DECKS / "noise.sp")
-    data = measure.read_wrdata(folder / "noise.dat")
-    names = list(data)
-    return noise_terms(data[names[0]], data[names[1]])
-
-
-def noise_terms(frequency, density, high=10e6):
-    band = frequency <= high
-    if np.count_nonzero(band) < 4:
-        raise measure.MeasureError("too few noise points below 10 MHz")
-    if np.any(density[band] <= 0):
-        raise measure.MeasureError("a noise density is not positive")
-    # relative error, so that the flicker end does not outweigh the floor
-    weight = 1 / density[band]
-    matrix = np.column_stack([np.ones(np.count_nonzero(band)), 1 / frequency[band]]) * weight[:, None]
-    (white, flicker), *_ = np.linalg.lstsq(matrix, density[band] * weight, rcond=None)
-    if white <= 0 or flicker < 0:
-        raise measure.MeasureError(f"noise fit gave white {white:g}, flicker {flicker:g}")
-    return dict(noise_white=float(white), noise_flicker=float(flicker))
-
-
-def offset(corner, span, ramp, clock_period=5e-9, start=20e-9):
-    """Comparator offset and hysteresis from a slow ramp up and down."""
-    folder, _ = corner.simulate(DECKS / "offset.sp", span=span, ramp=ramp)
-    data = measure.read_wrdata(folder / "offset.dat")
-    time, clock, decision, outp, outn = (data[name] for name in list(data)[:5])
-    return ramp_thresholds(time, clock, decision, outp - outn, span, ramp, clock_period, start)
-
-
-def ramp_thresholds(time, clock, decision, state, span, ramp, clock_period, start):
-    """The input at which the decision flips going up and going down, read before each falling edge."""
-    half = (np.max(clock) + np.min(clock)) / 2
-    rises = measure.crossings(time, clock, half, "rise")
-    rises = rises[(rises > start) & (rises < start + 2 * ramp * clock_period)]
-    if abs(len(rises) - 2 * ramp) > 1:
-        raise measure.MeasureError(f"{len(rises)} rising edges in the ramp, expected {2 * ramp}")
-    inputs = np.interp(rises, time, state)
-    bits = np.interp(rises + 0.45 * clock_period, time, decision) > half
-    up = rises < start + ramp * clock_period
-    thresholds = []
-    for part, rising in ((up, True), (~up, False)):
-        changes = np.nonzero(bits[part][1:] != bits[part][:-1])[0]
-        if len(changes) != 1:
-            raise measure.MeasureError(f"the decision changed {len(changes)} times on the "
-                                       f"{'rising' if rising else 'falling'} ramp, expected once")
-        k = changes[0]
-        if bits[part][k + 1] != rising:
-            raise measure.MeasureError("the decision moved against the ramp")
-        thresholds.append((inputs[part][k] + inputs[part][k + 1]) / 2)
-    middle = float(np.mean(thresholds))
-    if abs(middle) > 0.4 * span:
-        raise measure.MeasureError(f"offset {middle * 1e3:.2f} mV is near the end of the ramp")
-    return middle, float(thresholds[0] - thresholds[1])
-
-
-def dac_delays(corner):
-    """Falling clock edge to the DAC switched (swp - swn through zero), the worst each way."""
-    folder, _ = corner.simulate(DECKS / "edges.sp")
-    data = measure.read_wrdata(folder / "edges.dat")
-    time, clock, q, _, _, swp, swn = (data[name] for name in list(data)[:7])
-    return switch_delays(time, clock, q, swp - swn)
-
-
-def switch_delays(time, clock, q, dac, least=2):
-    half = (np.max(clock) + np.min(clock)) / 2
-    falls = measure.crossings(time, clock, half, "fall")
-    delays = {True: [], False: []}
-    for start, stop in zip(falls, np.append(falls[1:], time[-1])):
-        window = (time > start) & (time < stop)
-        after = measure.crossings(time[window], dac[window], 0.0, "either")
-        if after.size:
-            going_high = bool(np.interp(stop - 1e-12, time, q) > half)
-            delays[going_high].append(after[0] - start)
-    for going_high, found in delays.items():
-        if len(found) < least:
-            raise measure.MeasureError(f"{len(found)} DAC switches with q going {'high' if going_high else 'low'}, "
-                                       f"expected {least} or more")
-    return measure.worst(delays[True]), measure.worst(delays[False])
-
-
-# the bench's commands
-
-def parameters(corner):
-    values, transistors, c_gd = loop(corner)
-    values.update(noise(corner))
-    values["comparator_offset"], _ = offset(corner, OFFSET_SPAN, OFFSET_RAMP)
-    values["dac_delay_rise"], values["dac_delay_fall"] = dac_delays(corner)
-    p = model.Parameters(corner=corner.name, temp_c=corner.temp_c, dac_level=DAC_LEVEL, **values)
-    return p, transistors, c_gd
-
-
-def report(p, c_gd):
-    print(f"a0_db = {20 * math.log10(p.a0):.3f}")
-    print(f"fu_mhz = {p.fu_hz / 1e6:.2f}")
-    print(f"r_in_kohm = {p.r_in / 1e3:.4f}")
-    print(f"r_dac_kohm = {p.r_dac / 1e3:.4f}")
-    print(f"c_f_pf = {p.c_f * 1e12:.4f}")
-    print(f"c_gd_pf = {c_gd * 1e12:.4f}")
-    print(f"c_in_pf = {p.c_in * 1e12:.4f}")
-    print(f"tau_ns = {p.r_in * (p.c_f - c_gd) * 1e9:.3f}")
-    print(f"noise_white_nv = {math.sqrt(p.noise_white) * 1e9:.3f}")
-    print(f"noise_1mhz_nv = {math.sqrt(p.noise_white + p.noise_flicker / 1e6) * 1e9:.3f}")
-    print(f"comparator_offset_mv = {p.comparator_offset * 1e3:.3f}")
-    print(f"dac_delay_rise_ns = {p.dac_delay_rise * 1e9:.3f}")
-    print(f"dac_delay_fall_ns = {p.dac_delay_fall * 1e9:.3f}")
 
 
 # the transistors' side of each comparison
@@ -275,12 +77,8 @@ def replay_error(p, rises, state, taken, first, start, clock_period):
     return float(np.max(np.abs(replayed - state))), replayed
 
 
-def agreement(args):
-    """Parameters from the block decks, then the model against the transistors on the closed loop and the slice."""
-    corner = args.corner()
-    p, extra = parameters(corner)
-    report(p, extra)
-
+def closed_loop_figures(corner, p):
+    """The model's closed-loop gain against the transistors', at 20 MHz and over the band."""
     frequency, transistors, at_test = closed_loop(corner)
     magnitude, phase = gain_errors(model.closed_loop_gain(p, TEST_FREQUENCY), at_test)
     print(f"gain20_transistor_db = {20 * math.log10(abs(at_test)):.4f}")
@@ -291,6 +89,15 @@ def agreement(args):
     print(f"band_error_db = {worst_db:.4f}")
     print(f"band_error_mhz = {worst_hz / 1e6:.2f}")
     print(f"band_phase_error_deg = {worst_deg:.3f}")
+
+
+def agreement(args):
+    """Parameters from the block decks, then the model against the transistors on the closed loop and the slice."""
+    corner = args.corner()
+    p, extra = blocks.parameters(corner)
+    blocks.report(p, extra)
+    (corner.folder / "parameters.json").write_text(json.dumps(dataclasses.asdict(p), indent=1) + "\n")
+    closed_loop_figures(corner, p)
 
     # The state testbench itself, replayed through the model's DAC with the transistors' own q
     folder, log = corner.simulate(STATE_DECK)
@@ -311,8 +118,9 @@ def agreement(args):
 def state(args):
     """The slice over a long record, with the model's noise off and on."""
     corner = args.corner()
-    p, extra = parameters(corner)
-    report(p, extra)
+    p, extra = blocks.parameters(corner)
+    blocks.report(p, extra)
+    closed_loop_figures(corner, p)
     quiet = model.run_slice(p, args.clocks, u_peak=INPUT_PEAK, frequency=INPUT_FREQUENCY)
     noisy = model.run_slice(p, args.clocks, u_peak=INPUT_PEAK, frequency=INPUT_FREQUENCY, noise=True,
                             seed=args.seed)
@@ -334,19 +142,29 @@ def hd2_transistors(corner):
     return levels[2], levels[3], fundamental, printed(log, "gain_1mhz")
 
 
+def linearity_parameters(corner):
+    """The model in the hd2 setup: the OTA alone, the setup's own network, and the OTA's static terms."""
+    values = blocks.ota(corner)
+    values.update(blocks.network(corner, "network_hd2.sp"))
+    static, dc_gain = blocks.transfer(corner, values["gm"] / values["g_out"])
+    values.update(static)
+    return model.Parameters(corner=corner.name, temp_c=corner.temp_c, **values), dc_gain
+
+
 def linearity_record(args):
     """HD2 and HD3 against output amplitude in the hd2 setup, and the transistors at 200 mV."""
     corner = args.corner()
-    values, closed = linearity(corner)
-    p = model.Parameters(corner=corner.name, temp_c=corner.temp_c, **values)
+    p, dc_gain = linearity_parameters(corner)
     print(f"a0_db = {20 * math.log10(p.a0):.3f}")
-    print(f"fu_mhz = {p.fu_hz / 1e6:.2f}")
+    print(f"dc_gain_db = {20 * math.log10(dc_gain):.3f}")
     print(f"r_feedback_kohm = {p.r_feedback / 1e3:.4f}")
     print(f"offset_mv = {p.offset * 1e3:.4f}")
     print(f"k2_per_v = {p.k2:.5g}")
     print(f"k3_per_v2 = {p.k3:.5g}")
-    gain = abs(model.closed_loop_gain(p, HD2_FREQUENCY))
-    print(f"gain1_error_db = {abs(20 * math.log10(gain / abs(closed))):.4f}")
+    print(f"k4_per_v3 = {p.k4:.5g}")
+    print(f"k5_per_v4 = {p.k5:.5g}")
+    # from the source, as run_open_loop drives it and the hd2 testbench measures it
+    gain = abs(model.closed_loop_gain(dataclasses.replace(p, r_in=p.r_in + p.r_source), HD2_FREQUENCY))
     for millivolts in args.amplitudes:
         record = model.run_open_loop(p, millivolts * 1e-3 / gain, HD2_FREQUENCY, periods=args.periods)
         _, levels = measure.harmonic_levels(record, args.periods)
@@ -362,6 +180,7 @@ def linearity_record(args):
         print(f"model_hd2_dbc = {levels[2]:.2f}")
         print(f"model_hd3_dbc = {levels[3]:.2f}")
         print(f"transistor_gain_1mhz = {gain_1mhz:.5f}")
+        print(f"gain1_error_db = {abs(20 * math.log10(gain / gain_1mhz)):.4f}")
 
 
 def main(argv=None):

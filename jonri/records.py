@@ -16,6 +16,8 @@ STATE_LIMIT_MV = 350
 AMPLITUDES = [50, 100, 150, 200, 250, 300]
 LINEARITY_CORNERS = ["ss", "ff"]
 LINEARITY_SAMPLES = 25
+STATE_SAMPLE_CORNERS = ["tt", "ss", "ff"]
+STATE_SAMPLES = 8
 WORST_SHOWN = 3
 
 # HD2 gaps are compared where the transistors' HD2 stands within 20 dB of the -60 dBc row, because
@@ -32,6 +34,7 @@ def plan():
     return [
         ("state_record", points(), 0),
         ("state", LOCKED, 0),
+        ("state_record_samples", STATE_SAMPLE_CORNERS, STATE_SAMPLES),
         ("linearity_record", LINEARITY_CORNERS, LINEARITY_SAMPLES),
     ]
 
@@ -88,50 +91,87 @@ def state_section(run):
     records = Bench(run, "state_record")
     transistors = Bench(run, "state")
     at_crossings = crossing_state()
-    lines, misses, differences, costs, agreement = [], [], [], [], []
+    lines, misses, disagree, differences, costs, agreement = [], [], [], [], [], []
     for where in points():
         locked = where in LOCKED
         transistor = transistors.figure(where, "state_pk_mv") if locked else at_crossings.get(where)
         short = records.figure(where, "model_state_pk_100_mv")
         quiet = records.figure(where, "model_state_pk_mv")
         noisy = records.figure(where, "model_state_pk_noise_mv")
-        error_db = records.figure(where, "gain20_error_db")
+        band_db = records.figure(where, "band_error_db")
         rise, fall = records.figure(where, "dac_delay_rise_ns"), records.figure(where, "dac_delay_fall_ns")
         delay = None if rise is None or fall is None else max(rise, fall)
         gap = difference(short, transistor)
         cost = difference(noisy, quiet)
-        for collection, value in ((differences, gap), (costs, cost), (agreement, error_db)):
+        for collection, value in ((differences, gap), (costs, cost), (agreement, band_db)):
             if value is not None:
                 collection.append(value)
         if verdict(quiet) != "met" or verdict(noisy) != "met":
             misses.append(where)
+        if transistor is not None and verdict(transistor) != verdict(short):
+            disagree.append(f"{where} (transistors {transistor:.1f} mV, model {number(short)} mV)")
         lines.append([where, number(records.figure(where, "tau_ns")), number(delay),
-                      number(transistor) if transistor is not None else "not run", number(short), number(gap),
-                      number(quiet), number(noisy), number(cost), verdict(noisy), number(error_db)])
+                      number(transistor) if transistor is not None else "not run",
+                      verdict(transistor) if transistor is not None else "",
+                      number(short), verdict(short), number(gap), number(quiet), number(noisy), number(cost),
+                      verdict(noisy), number(band_db)])
 
     text = ["State swing", "-----------", ""]
     text += paragraph(
         "The model runs the slice for 100,000 clocks (500 us) with the state bench's input, a 2 MHz sine of",
         "100 mV differential peak, at each locked corner and at each crossing of doc/crossings.rst. Its",
-        "parameters come from block simulations at that point in the same run (the OTA extracted, the",
-        "rest schematic). The first 100 clocks start as the state bench's record does, at zero input",
-        "phase after 30 settling clocks, and are compared with the transistors: the state bench at the",
-        "locked corners in this run, and the crossing run of doc/crossings.rst at the crossings. The",
-        "noise is an estimate from .noise (the OTA's white and flicker terms and 4kTR of the resistors),",
-        "added as seeded samples, because ngspice has no periodic noise analysis.")
+        "parameters come from the block decks of benches/model at that point in the same run (the OTA",
+        "extracted, the rest schematic), and none from a closed loop. The first 100 clocks start as the",
+        "state bench's record does, at zero input phase after 30 settling clocks, and are compared with",
+        "the transistors: the state bench at the locked corners in this run, and the crossing run of",
+        "doc/crossings.rst at the crossings. The noise is an estimate from .noise (the OTA's white and",
+        "flicker terms and 4kTR of the resistors), added as seeded samples, because ngspice has no",
+        "periodic noise analysis.")
     if differences:
         text += paragraph(
-            f"Over the first 100 clocks the model lies between {min(differences):+.1f} and",
-            f"{max(differences):+.1f} mV of the transistors. Noise adds {min(costs):+.1f} to {max(costs):+.1f} mV",
-            f"to the peak of the 100,000-clock record. The model's closed-loop gain at 20 MHz lies within",
-            f"{max(agreement):.3f} dB of the transistors' at every point (model_agreement, at most 0.3 dB).")
+            f"Over the first 100 clocks the model's peak lies between {min(differences):+.1f} and",
+            f"{max(differences):+.1f} mV of the transistors'. A peak over 100 clocks turns on a few",
+            "decisions near zero, so this gap is wider than the model's error on the transistors' own",
+            f"bits (model_state_replay in CI). Noise adds {min(costs):+.1f} to {max(costs):+.1f} mV to the",
+            "peak of the 100,000-clock record. The model's closed-loop gain lies within",
+            f"{max(agreement):.3f} dB of the transistors' from 1 to 100 MHz at every point.")
     text += paragraph(
-        "A point misses when the 100,000-clock peak exceeds the specification's 350 mV: "
-        + (", ".join(misses) if misses else "none") + ".")
-    text += table(["point", "tau (ns)", "DAC delay (ns)", "transistors, 100 clocks (mV)",
-                   "model, 100 clocks (mV)", "model - transistors (mV)", "model, 100k clocks (mV)",
-                   "with noise (mV)", "noise cost (mV)", "350 mV", "gain at 20 MHz, error (dB)"], lines)
+        "Over 100 clocks the transistors and the model give a different verdict on the specification's",
+        "350 mV at " + (", ".join(disagree) if disagree else "no point") + ".",
+        "Over 100,000 clocks, with or without noise, the model misses at "
+        + (", ".join(misses) if misses else "no point") + ".")
+    text += table(["point", "tau (ns)", "DAC delay (ns)", "transistors, 100 clocks (mV)", "transistors, 350 mV",
+                   "model, 100 clocks (mV)", "model, 350 mV", "model - transistors (mV)",
+                   "model, 100k clocks (mV)", "with noise (mV)", "noise cost (mV)", "model 100k, 350 mV",
+                   "gain 1 to 100 MHz, error (dB)"], lines)
     return text, records.failures + transistors.failures
+
+
+def samples_section(run):
+    bench = Bench(run, "state_record_samples")
+    text = ["Mismatch samples", "----------------", ""]
+    text += paragraph(
+        f"The model runs the slice for 10,000 clocks under {STATE_SAMPLES} fixed-seed mismatch samples at",
+        ", ".join(STATE_SAMPLE_CORNERS) + ". Every block deck runs under the sample, so the OTA's offset and",
+        "static terms and the comparator's offset (its fine ramp of benches/model/offset.sp) are the",
+        "sample's own. The kit draws mismatch in the order of the instances. The OTA comes first in",
+        "the slice and in its own decks, so it gets the same draws in both (its input offset agreed to",
+        "1e-11 V under three seeds at tt, the OTA alone against the OTA inside the integrator). The",
+        "comparator follows the OTA and the network in the slice but leads its own deck, so its draws",
+        "differ, and a sample here is not the same circuit as that sample of the state bench. These",
+        "figures are therefore a spread, with no transistor run beside them.")
+    lines = []
+    for corner in STATE_SAMPLE_CORNERS:
+        for sample in range(1, STATE_SAMPLES + 1):
+            lines.append([corner, str(sample), number(bench.figure(corner, "comparator_offset_mv", sample)),
+                          number(bench.figure(corner, "offset_mv", sample)),
+                          number(bench.figure(corner, "model_state_pk_100_mv", sample)),
+                          number(bench.figure(corner, "model_state_pk_mv", sample)),
+                          number(bench.figure(corner, "model_state_pk_noise_mv", sample)),
+                          verdict(bench.figure(corner, "model_state_pk_noise_mv", sample))])
+    text += table(["corner", "sample", "comparator offset (mV)", "OTA offset (mV)", "model, 100 clocks (mV)",
+                   "model, 10k clocks (mV)", "with noise (mV)", "350 mV"], lines)
+    return text, bench.failures
 
 
 def linearity_section(run):
@@ -141,7 +181,9 @@ def linearity_section(run):
         "The hd2 setup (control loop open, DAC resistors at vcm, 20 kOhm across each feedback capacitor,",
         "1 MHz input) is run by the model over 128 periods at output peaks from 50 to 300 mV, for",
         f"{LINEARITY_SAMPLES} mismatch samples at ss and at ff. Its OTA carries the static second- and",
-        "third-order terms of a DC sweep of the same sample. The hd2 testbench itself runs in the same",
+        "third-order terms of a DC sweep of the OTA alone under the same sample. The kit draws its",
+        "mismatch in the order of the instances, and the OTA is the only instance of that sweep and the",
+        "first of the hd2 testbench, so both see the same OTA. The hd2 testbench itself runs in the same",
         "command at the same sample and gives the transistors' HD2 and HD3 at its 200 mV output, at",
         "which the model is run again for the comparison. The worst samples are those with the highest",
         "transistor HD2.")
@@ -199,9 +241,10 @@ def write(run, output):
         "figure below marked model comes from the model, and every figure marked transistors from",
         "ngspice with the OTA extracted and the rest schematic. The run was ``make records``.")
     state_text, state_failures = state_section(run)
+    samples_text, samples_failures = samples_section(run)
     linearity_text, linearity_failures = linearity_section(run)
-    text += state_text + linearity_text
-    failures = state_failures + linearity_failures
+    text += state_text + samples_text + linearity_text
+    failures = state_failures + samples_failures + linearity_failures
     text += ["Failed runs", "-----------", ""]
     if failures:
         text += table(["run", "reason"], [[where, reason.replace("\n", " ")] for where, reason in failures])

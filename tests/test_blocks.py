@@ -1,0 +1,205 @@
+import numpy as np
+import pytest
+
+from jonri import blocks, measure, model
+
+FREQUENCY = np.logspace(6, 9, 61)
+OMEGA = 2 * np.pi * FREQUENCY
+OTA = dict(gm=3.9e-3, g_out=19e-6, tau_gm=0.11e-9, c_gs=1.4e-12, c_gd=57e-15, c_out=0.49e-12)
+NETWORK = dict(r_in=5e3, r_dac=5.08e3, c_f=1.7e-12, c_vg=0.1e-12)
+
+
+def ota_response(gm=OTA["gm"], **changes):
+    p = model.Parameters(corner="test", temp_c=27, **dict(OTA, gm=gm, **changes), **NETWORK)
+    y11, y12, y21, y22 = model.ota_admittances(p, FREQUENCY)
+    y_load = 1j * OMEGA * 0.546e-12
+    return FREQUENCY, y11, y12 * np.ones(FREQUENCY.size), y21, y22, y_load
+
+
+def network_response(r_in=5e3, r_dac=5.08e3, c_f=1.7e-12, c_vg=0.1e-12, r_feedback=np.inf):
+    s = 1j * OMEGA
+    y_vv = 1 / r_in + 1 / r_dac + 1 / r_feedback + s * (c_vg + c_f)
+    y_vu = -1 / r_in * np.ones(FREQUENCY.size)
+    y_vo = 1 / r_feedback + s * c_f
+    return FREQUENCY, y_vv, y_vu, y_vo
+
+
+# the OTA's two-port
+def test_two_port_returns_the_transconductor():
+    found = blocks.two_port(*ota_response())
+    for name, value in OTA.items():
+        assert found[name] == pytest.approx(value, rel=0.02), name
+    assert found["c_load"] == pytest.approx(0.546e-12, rel=1e-6)
+
+
+def test_two_port_with_a_flipped_sign_fails():
+    with pytest.raises(measure.MeasureError):
+        blocks.two_port(*ota_response(gm=-OTA["gm"]))
+    frequency, y11, y12, y21, y22, y_load = ota_response()
+    with pytest.raises(measure.MeasureError):
+        blocks.two_port(frequency, y11, y12, y21, -y22, y_load)
+
+
+def test_two_port_refuses_a_leading_transconductance():
+    frequency, y11, y12, y21, y22, y_load = ota_response()
+    leading = -OTA["gm"] * (1 + 1j * OMEGA * 0.1e-9) + 1j * OMEGA * OTA["c_gd"]
+    with pytest.raises(measure.MeasureError):
+        blocks.two_port(frequency, y11, y12, leading, y22, y_load)
+
+
+def test_two_port_refuses_a_pole_inside_the_band():
+    # a pole at 50 MHz takes a fifth off Re Y21 by 100 MHz, which one tau cannot follow
+    with pytest.raises(measure.MeasureError):
+        blocks.two_port(*ota_response(tau_gm=1 / (2 * np.pi * 50e6)))
+
+
+def test_two_port_needs_a_low_start():
+    frequency, *columns = ota_response()
+    with pytest.raises(measure.MeasureError):
+        blocks.two_port(frequency[20:], *(column[20:] for column in columns))
+
+
+# the passive network
+def test_passives_return_the_network():
+    found = blocks.passives(*network_response())
+    for name, value in NETWORK.items():
+        assert found[name] == pytest.approx(value, rel=1e-9), name
+    assert "r_feedback" not in found
+
+
+def test_passives_of_the_hd2_setup():
+    found = blocks.passives(*network_response(r_feedback=20e3), feedback_resistor=True)
+    assert found["r_feedback"] == pytest.approx(20e3, rel=1e-9)
+    assert found["r_dac"] == pytest.approx(5.08e3, rel=1e-9)
+
+
+def test_passives_with_a_flipped_sign_fail():
+    for changes in (dict(r_in=-5e3), dict(c_f=-1.7e-12)):
+        with pytest.raises(measure.MeasureError):
+            blocks.passives(*network_response(**changes))
+
+
+def test_passives_refuse_a_resistor_across_cf_where_there_is_none():
+    with pytest.raises(measure.MeasureError):
+        blocks.passives(*network_response(r_feedback=20e3))
+    with pytest.raises(measure.MeasureError):
+        blocks.passives(*network_response(), feedback_resistor=True)
+
+
+# static terms, noise and DAC delays
+def test_static_terms_keep_their_signs():
+    y = np.linspace(-0.4, 0.4, 81)
+    for k2, k3, k5 in ((0.02, -0.1, 0.07), (-0.02, 0.1, -0.07)):
+        e = 1e-4 + y / 200 + k2 * y ** 2 + k3 * y ** 3 + k5 * y ** 5
+        found, dc_gain = blocks.static_terms(e, y, 210)
+        assert [found[name] for name in ("offset", "k2", "k3", "k5")] == pytest.approx([1e-4, k2, k3, k5], rel=1e-6)
+        assert found["k4"] == pytest.approx(0, abs=1e-9)
+        assert dc_gain == pytest.approx(200, rel=1e-6)
+
+
+def test_static_terms_refuse_short_or_wrong_sweeps():
+    y = np.linspace(-0.05, 0.05, 41)
+    with pytest.raises(measure.MeasureError):
+        blocks.static_terms(y / 200, y, 200)
+    y = np.linspace(-0.4, 0.4, 81)
+    with pytest.raises(measure.MeasureError):
+        blocks.static_terms(y / 50, y, 200)
+    with pytest.raises(measure.MeasureError):
+        blocks.static_terms(-y / 200, y, 200)
+
+
+def test_noise_terms():
+    frequency = np.logspace(3, 8, 51)
+    density = 16e-18 + 1e-11 / frequency
+    found = blocks.noise_terms(frequency, density)
+    assert found["noise_white"] == pytest.approx(16e-18, rel=1e-6)
+    assert found["noise_flicker"] == pytest.approx(1e-11, rel=1e-6)
+    density[3] = -1e-18
+    with pytest.raises(measure.MeasureError):
+        blocks.noise_terms(frequency, density)
+
+
+def switch_record(rise_delays, fall_delays, period=5e-9, step=10e-12):
+    time = np.arange(0, 10 * period, step)
+    clock = np.where((time % period) < period / 2, 1.2, 0.0)
+    q = np.zeros(time.size)
+    dac = -np.ones(time.size)
+    level = False
+    rises, falls = list(rise_delays), list(fall_delays)
+    for clock_index in range(1, 9):
+        edge = clock_index * period + period / 2
+        level = not level
+        delay = rises.pop(0) if level else falls.pop(0)
+        if delay is None:
+            break
+        q[time >= edge + 0.2e-9] = 1.2 if level else 0.0
+        dac[time >= edge + delay] = 1 if level else -1
+    return time, clock, q, dac
+
+
+def test_worst_switch_delay_each_way():
+    for rise, fall in (((0.4e-9, 0.5e-9, 0.45e-9, 0.41e-9), (0.3e-9, 0.35e-9, 0.32e-9, 0.31e-9)),
+                       ((0.5e-9, 0.4e-9, 0.41e-9, 0.45e-9), (0.35e-9, 0.3e-9, 0.31e-9, 0.32e-9))):
+        time, clock, q, dac = switch_record(rise, fall)
+        high, low = blocks.switch_delays(time, clock, q, dac)
+        assert high == pytest.approx(0.5e-9, abs=2e-11)
+        assert low == pytest.approx(0.35e-9, abs=2e-11)
+
+
+def test_too_few_switches_fail():
+    time, clock, q, dac = switch_record((0.4e-9, None), (0.3e-9,))
+    with pytest.raises(measure.MeasureError):
+        blocks.switch_delays(time, clock, q, dac)
+
+
+# bench output that is missing or garbled
+class WrittenCorner:
+    """A corner whose decks 'ran' and left the given files in their folders."""
+
+    def __init__(self, folder, files):
+        self.folder, self.files = folder, files
+
+    def simulate(self, deck):
+        folder = self.folder / deck.stem
+        folder.mkdir(parents=True, exist_ok=True)
+        for name, text in self.files.items():
+            (folder / name).write_text(text)
+        return folder, ""
+
+
+def two_port_files(rows=None):
+    frequency, y11, y12, y21, y22, y_load = ota_response()
+    rows = rows if rows is not None else slice(None)
+
+    def table(columns):
+        names = " ".join(["frequency"] + [f"{name}_{part}" for name in columns for part in ("re", "im")])
+        lines = [names]
+        for index in range(FREQUENCY.size)[rows]:
+            values = [frequency[index]] + [f(columns[name][index]) for name in columns for f in (np.real, np.imag)]
+            lines.append(" ".join(f"{value:.12e}" for value in values))
+        return "\n".join(lines) + "\n"
+
+    return {"ota_inputs.dat": table(dict(y11=y11, y21=y21)),
+            "ota_outputs.dat": table(dict(y12=y12, y22=y22, yload=y_load))}
+
+
+def test_ota_deck_output_read_back(tmp_path):
+    found = blocks.ota(WrittenCorner(tmp_path, two_port_files()))
+    assert found["gm"] == pytest.approx(OTA["gm"], rel=1e-6)
+
+
+def test_missing_or_garbled_ota_output_fails(tmp_path):
+    files = two_port_files()
+    del files["ota_outputs.dat"]
+    with pytest.raises(measure.MeasureError):
+        blocks.ota(WrittenCorner(tmp_path / "missing", files))
+
+    files = two_port_files()
+    files["ota_inputs.dat"] = files["ota_inputs.dat"].replace("e-03", "e-O3", 1)
+    with pytest.raises(measure.MeasureError):
+        blocks.ota(WrittenCorner(tmp_path / "garbled", files))
+
+    files = two_port_files()
+    files["ota_outputs.dat"] = two_port_files(rows=slice(0, 30))["ota_outputs.dat"]
+    with pytest.raises(measure.MeasureError):
+        blocks.ota(WrittenCorner(tmp_path / "short", files))
