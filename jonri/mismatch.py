@@ -12,6 +12,7 @@ from jonri.runs import (ROOT, RunError, bench_of, commit, limit_text, load_rows,
 
 RUN = ROOT / "build" / "mismatch"
 DOC = ROOT / "doc" / "mismatch.rst"
+OFFSET_SECTION = ".. Written by ``python3 -m jonri.offsets"
 
 # (bench, corners, samples at each)
 PLAN = [
@@ -285,7 +286,14 @@ def write(folder, records, jobs, output, command):
     else:
         text += paragraph("Every run gave its figures.")
 
-    output.write_text("\n".join(text).rstrip() + "\n")
+    # The comparator offset section is written by jonri.offsets from runs of its own, so it is kept.
+    kept = ""
+    if output.exists():
+        previous = output.read_text()
+        marker = previous.find(OFFSET_SECTION)
+        if marker >= 0:
+            kept = "\n" + previous[marker:]
+    output.write_text("\n".join(text).rstrip() + "\n" + kept)
 
 
 def main(argv=None):

@@ -7,6 +7,7 @@ import json
 import math
 import pathlib
 import re
+import shlex
 import shutil
 import subprocess
 import sys
@@ -204,7 +205,7 @@ def run(args):
         "corner": corner.name, "temp_c": corner.temp_c, "header": str(corner.header), "netlist": str(corner.netlist),
         "coarse_mv": [COARSE.span * 1e3, COARSE.step * 1e3], "fine_mv": [FINE.span * 1e3, FINE.step * 1e3],
         "nominal": [nominal, nominal_hysteresis], "seeds": args.seeds, "samples": results,
-        "command": "python3 -m jonri.offsets " + " ".join(args.argv), "jobs": args.jobs, "wall_s": wall,
+        "command": "python3 -m jonri.offsets " + shlex.join(args.argv), "jobs": args.jobs, "wall_s": wall,
         "nominal_wall_s": nominal_wall,
         "finished": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
     }
@@ -228,13 +229,34 @@ def pelgrom_sigma():
 
 
 def stamp(folder):
-    """The commit of a run, with those of its inputs that were uncommitted."""
+    """The commit of a run, and those of its inputs that differed from it, as {path: 'new' or 'changed'}."""
     head, *lines = (pathlib.Path(folder) / "commit").read_text().strip().split("\n")
-    changed = sorted((line.split()[-1], "new" if line.startswith("??") else "changed")
-                     for line in lines if line.split()[-1] in INPUTS)
-    if not changed:
-        return f"commit {head}"
-    return f"the uncommitted tree at {head} ({', '.join(f'{path} {how}' for path, how in changed)})"
+    changed = {line.split()[-1]: "new" if line.startswith("??") else "changed"
+               for line in lines if line.split()[-1] in INPUTS}
+    return head, changed
+
+
+def provenance(corners_at):
+    """Sentences on the commit of each corner's run and its uncommitted inputs."""
+    heads = {}
+    for corner, (head, _) in corners_at.items():
+        heads.setdefault(head, []).append(corner)
+    parts = []
+    for head, names in heads.items():
+        one = len(names) == 1
+        made = (" was" if one else " were") + " made at commit" if not parts else " at"
+        parts.append(f"the {runs_list(names)} {'run' if one else 'runs'}{made} {head}")
+    sentence = " and ".join(parts)
+    sentences = [sentence[0].upper() + sentence[1:] + "."]
+    uncommitted = {}
+    for corner, (_, changed) in corners_at.items():
+        for path, how in changed.items():
+            uncommitted.setdefault((path, how), []).append(corner)
+    if uncommitted:
+        parts = [f"{path} was {how} at {'every corner' if len(names) == len(corners_at) else runs_list(names)}"
+                 for (path, how), names in sorted(uncommitted.items())]
+        sentences.append("Of the files a run reads, " + runs_list(parts) + ", against those commits.")
+    return sentences
 
 
 def table(args):
@@ -252,17 +274,17 @@ def table(args):
         hysteresis = [value for _, value in record["samples"]]
         worst = max(range(len(offsets)), key=lambda index: abs(offsets[index]))
         sigmas.append(sample_sigma(offsets))
-        rows.append([record["corner"], f"{record['nominal'][0] * 1e3:.3f}", len(offsets),
-                     f"{np.mean(offsets) * 1e3:.3f}", f"{sigmas[-1] * 1e3:.3f}",
-                     f"{offsets[worst] * 1e3:.3f}", record["seeds"][worst],
-                     f"{min(hysteresis) * 1e3:.3f} to {max(hysteresis) * 1e3:.3f}"])
+        rows.append([record["corner"], millivolts(record["nominal"][0]), len(offsets), millivolts(np.mean(offsets)),
+                     millivolts(sigmas[-1]), millivolts(offsets[worst]), record["seeds"][worst],
+                     f"{millivolts(min(hysteresis))} to {millivolts(max(hysteresis))}"])
     pair_sigma, coefficient, area = pelgrom_sigma()
     commands = [f"``{record['command']}``" for record, _ in records]
     finished = sorted(record["finished"] for record, _ in records)
-    stamps = sorted({text for _, text in records})
+    corners_at = {record["corner"]: commit for record, commit in records}
     typical = [record for record, _ in records if record["corner"] == "tt"]
 
-    text = ["Comparator offset", "-----------------", ""]
+    text = [f".. Written by ``python3 -m jonri.offsets {shlex.join(args.argv)}`` from the runs named below.", "",
+            "Comparator offset", "-----------------", ""]
     text += runs.paragraph(
         "The model takes the comparator offset from offset.sp, where the comparator is clocked through",
         "the slice's clock buffer and its differential input ramps slowly up and back down. A coarse ramp",
@@ -274,30 +296,46 @@ def table(args):
         f"{FINE.step * 1e3:.2f} mV. Sample n",
         "is the comparator under the kit's mismatch sections with seed n. Nominal is the same corner",
         "without mismatch, and it must come out within one fine step of zero because the comparator is",
-        "symmetric.")
+        "symmetric. The coarse span was 32 mV at first, and ff sample 5 then failed with its flip at",
+        "-14.6 mV, too near the end of that ramp.")
     text += runs.paragraph(
         "Every figure below is from the comparator schematic (circuits/comparator.spice) with the kit's",
         "sg13g2_buf_2 as clock buffer, at the corner headers of the locked corners with signoff's solver",
-        "options. The runs were", runs_list(commands) + ",", "one corner after the other,",
-        f"finished between {finished[0]} and {finished[-1]}, on {' and '.join(stamps)}.",
+        "options. The commands were", runs_list(commands) + ",", "one corner after the other, and they",
+        f"finished between {finished[0]} and {finished[-1]}.", *provenance(corners_at), *args.note,
         "Offsets are in mV, worst is the sample with the largest magnitude, and sigma is the sample",
         "standard deviation (n - 1).")
     text += runs.table(["corner", "nominal", "samples", "mean", "sigma", "worst", "worst seed", "hysteresis"], rows)
-    rest = math.sqrt(max(0.0, min(sigmas) ** 2 - pair_sigma ** 2))
+    widest = max(abs(value) for record, _ in records for _, value in record["samples"] + [record["nominal"]])
+    if widest <= FINE.step * 1.05:
+        text += runs.paragraph("The hysteresis of every sample and of every nominal comparator is within one fine",
+                               "step of zero, so no hysteresis was resolved.")
+    samples = len(records[0][0]["samples"])
+    doubt = 1 / math.sqrt(2 * (samples - 1))
+    ratios = {record["corner"]: sigma / pair_sigma for (record, _), sigma in zip(records, sigmas)}
+    agree = [corner for corner, ratio in ratios.items() if abs(ratio - 1) <= doubt]
+    low, high = min(ratios, key=ratios.get), max(ratios, key=ratios.get)
     text += runs.paragraph(
         f"The kit's threshold coefficient for sg13_lv_nmos is {coefficient * 1e3:.1f} mV um, so the input",
         f"pair, {area:.0f} um2 a device, would give {pair_sigma * 1e3:.2f} mV of input-referred sigma on its own.",
-        f"The samples give {min(sigmas) * 1e3:.2f} to {max(sigmas) * 1e3:.2f} mV, which leaves at least",
-        f"{rest * 1e3:.1f} mV in quadrature to what the estimate leaves out (the pair's current factor, width",
-        "and length, and the latch and the other devices). With",
-        f"{len(records[0][0]['samples'])} samples a sigma is itself uncertain by about",
-        f"{100 / math.sqrt(2 * (len(records[0][0]['samples']) - 1)):.0f}%.")
+        f"The samples give {ratios[low] * pair_sigma * 1e3:.2f} mV at {low} to",
+        f"{ratios[high] * pair_sigma * 1e3:.2f} mV at {high}, {ratios[low]:.2f} to {ratios[high]:.2f} times",
+        f"that estimate. With {samples} samples a sigma is itself uncertain by about {100 * doubt:.0f}%,",
+        f"so {runs_list(agree) if agree else 'no corner'} {'agrees' if len(agree) == 1 else 'agree'} with the",
+        "pair's threshold alone. Where the samples give more, the rest comes from what the estimate leaves",
+        "out: the pair's current factor, which weighs more at a higher overdrive, its width and length,",
+        "and the latch and the other devices.")
     if typical:
         text += runs.paragraph(
             "One offset takes two ngspice runs, the coarse ramp and then the fine one. At tt the nominal",
             f"comparator's two runs took {typical[0]['nominal_wall_s']:.0f} s of wall time together, on one core",
             "of a machine shared with other work.")
     print("\n".join(text).rstrip())
+
+
+def millivolts(value):
+    text = f"{value * 1e3:.3f}"
+    return "0.000" if text == "-0.000" else text
 
 
 def runs_list(items):
@@ -321,7 +359,7 @@ def main(argv=None):
     command.set_defaults(action=run)
     command = commands.add_parser("table", help="the Comparator offset section of doc/mismatch.rst")
     command.add_argument("folders", nargs="+", help="run folders of 'run'")
-    command.add_argument("--seeds", default="1-16", help="seeds as given to 'run'")
+    command.add_argument("--note", action="append", default=[], help="a sentence on the runs, added as given")
     command.set_defaults(action=table)
     args = parser.parse_args(argv)
     args.argv = argv

@@ -2,8 +2,9 @@ Comparator offset from a slow differential ramp
 .include ../../circuits/comparator.spice
 
 * The differential input ramps from center - span/2 to center + span/2 over ramp clocks and back,
-* so that the decision flips once each way. It moves by span/ramp a clock.
-.param center=0 span=30m ramp=150 tclk=5n tstart=20n tstep=20p
+* so that the decision flips once each way. It moves by span/ramp a clock. The defaults are the
+* coarse ramp of jonri/offsets.py, which then runs a fine one about the flip it finds.
+.param center=0 span=64m ramp=80 tclk=5n tstart=20n tstep=20p
 .csparam tclk={tclk}
 .csparam tstart={tstart}
 .csparam ramp={ramp}
