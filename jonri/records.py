@@ -155,8 +155,8 @@ def samples_section(run):
         ", ".join(STATE_SAMPLE_CORNERS) + ". Every block deck runs under the sample, so the OTA's offset and",
         "static terms and the comparator's offset (its fine ramp of benches/model/offset.sp) are the",
         "sample's own. The kit draws mismatch in the order of the instances. The OTA comes first in",
-        "the slice and in its own decks, so it gets the same draws in both (its input offset agreed to",
-        "1e-11 V under three seeds at tt, the OTA alone against the OTA inside the integrator). The",
+        "the slice and in its own decks, so it gets the same draws in both (tests/test_ota_draws.py",
+        "compares its input offset alone and inside the integrator under two seeds). The",
         "comparator follows the OTA and the network in the slice but leads its own deck, so its draws",
         "differ, and a sample here is not the same circuit as that sample of the state bench. These",
         "figures are therefore a spread, with no transistor run beside them.")
@@ -183,7 +183,8 @@ def linearity_section(run):
         f"{LINEARITY_SAMPLES} mismatch samples at ss and at ff. Its OTA carries the static second- and",
         "third-order terms of a DC sweep of the OTA alone under the same sample. The kit draws its",
         "mismatch in the order of the instances, and the OTA is the only instance of that sweep and the",
-        "first of the hd2 testbench, so both see the same OTA. The hd2 testbench itself runs in the same",
+        "first of the hd2 testbench, so both see the same OTA (tests/test_ota_draws.py). The hd2",
+        "testbench itself runs in the same",
         "command at the same sample and gives the transistors' HD2 and HD3 at its 200 mV output, at",
         "which the model is run again for the comparison. The worst samples are those with the highest",
         "transistor HD2.")
