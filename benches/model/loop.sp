@@ -25,7 +25,12 @@ xdac q qb refp refn vgp vgn vdd 0 dac
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 xcomp outp outn vdd compq compqb vdd 0 comparator
-.nodeset v(xcomp.ya)={vdd} v(xcomp.yb)=0
+* The latch is set to a decision (ya high, q low) and the outputs start at mid-rail, because a
+* symmetric operating point leaves the StrongARM at its metastable point, and from 0 V a mismatch
+* sample can fall back to gmin stepping, which drops the nodeset.
+.nodeset v(xcomp.ya)={vdd} v(xcomp.yb)=0 v(xcomp.xa)=0 v(xcomp.xb)=0 v(xcomp.tail)=0
++ v(xcomp.yai)=0 v(xcomp.ybi)={vdd} v(xcomp.sn)={vdd} v(xcomp.rn)=0 v(xcomp.sa)=0 v(xcomp.sb)=0
++ v(compq)=0 v(compqb)={vdd} v(outp)={vdd/2} v(outn)={vdd/2}
 
 * The integrator is open at DC, so these hold the operating point and are open from 10 Hz up.
 ldcp outp vgn 1g

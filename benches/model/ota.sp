@@ -26,7 +26,12 @@ vsenseloadn outn loadn 0
 cloadp loadp 0 0.5p
 cloadn loadn 0 0.5p
 xcomp loadp loadn vdd compq compqb vdd 0 comparator
-.nodeset v(xcomp.ya)={vdd} v(xcomp.yb)=0
+* The latch is set to a decision (ya high, q low) and the outputs start at mid-rail, because a
+* symmetric operating point leaves the StrongARM at its metastable point, and from 0 V a mismatch
+* sample can fall back to gmin stepping, which drops the nodeset.
+.nodeset v(xcomp.ya)={vdd} v(xcomp.yb)=0 v(xcomp.xa)=0 v(xcomp.xb)=0 v(xcomp.tail)=0
++ v(xcomp.yai)=0 v(xcomp.ybi)={vdd} v(xcomp.sn)={vdd} v(xcomp.rn)=0 v(xcomp.sa)=0 v(xcomp.sb)=0
++ v(compq)=0 v(compqb)={vdd} v(outp)={vdd/2} v(outn)={vdd/2}
 
 * The OTA is open at DC, so these hold the operating point as the integrator's feedback does.
 ldcp outp inn 1g
