@@ -17,10 +17,17 @@ xrdacn vcm vgn 0 rsil w=1u l=727u
 xota vgp vgn outp outn vcm cmfb cmff vdd 0 ota
 xnetwork inp inn vgp vgn outp outn 0 integrator_rc
 
-* next stage, and the comparator held in evaluation, where its input capacitance is largest
+* next stage, and the comparator held in evaluation with its latch decided, where its input
+* capacitance is largest
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 xcomp outp outn vdd compq compqb vdd 0 comparator
+
+* A symmetric operating point leaves the StrongARM at its metastable point (ya = yb, both SR
+* inputs low), so the latch is set to a decision here: ya high, q low.
+.nodeset v(xcomp.ya)={vdd} v(xcomp.yb)=0 v(xcomp.xa)=0 v(xcomp.xb)=0 v(xcomp.tail)=0
++ v(xcomp.yai)=0 v(xcomp.ybi)={vdd} v(xcomp.sn)={vdd} v(xcomp.rn)=0 v(xcomp.sa)=0 v(xcomp.sb)=0
++ v(compq)=0 v(compqb)={vdd}
 
 * differential operating point
 ldcp outp vgn 1g
@@ -65,6 +72,15 @@ print held
 let vdiff = v(outp) - v(outn)
 if abs(vdiff) > 5e-3
   echo "error: outputs $&vdiff V apart at the operating point"
+  quit 1
+end
+
+* latch decided
+let comparator_ya = v(xcomp.ya)
+let comparator_yb = v(xcomp.yb)
+print comparator_ya comparator_yb
+if abs(comparator_ya - comparator_yb) < 0.2
+  echo "error: comparator latch undecided, ya and yb within 0.2 V"
   quit 1
 end
 

@@ -13,10 +13,19 @@ rsourcen sourcen inn 100
 
 xdut inp inn vgp vgn outp outn vcm vdd 0 integrator
 
-* next stage, and the comparator held in evaluation, where its input capacitance is largest
+* next stage, and the comparator held in evaluation with its latch decided, where its input
+* capacitance is largest
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 xcomp outp outn vdd compq compqb vdd 0 comparator
+
+* A symmetric operating point leaves the StrongARM at its metastable point (ya = yb, both SR
+* inputs low), so the latch is set to a decision here: ya high, q low. The outputs start at
+* mid-rail too, because from 0 V a mismatch sample fell back to gmin stepping, which drops the
+* nodeset.
+.nodeset v(xcomp.ya)={vdd} v(xcomp.yb)=0 v(xcomp.xa)=0 v(xcomp.xb)=0 v(xcomp.tail)=0
++ v(xcomp.yai)=0 v(xcomp.ybi)={vdd} v(xcomp.sn)={vdd} v(xcomp.rn)=0 v(xcomp.sa)=0 v(xcomp.sb)=0
++ v(compq)=0 v(compqb)={vdd} v(outp)={vdd/2} v(outn)={vdd/2}
 
 * The integrator is open at DC, so these hold the operating point and are open at 10 Hz and up.
 ldcp outp vgn 1g
@@ -28,6 +37,15 @@ itestn 0 outn dc 0 ac 0
 
 .control
 op
+* latch decided
+let comparator_ya = v(xcomp.ya)
+let comparator_yb = v(xcomp.yb)
+print comparator_ya comparator_yb
+if abs(comparator_ya - comparator_yb) < 0.2
+  echo "error: comparator latch undecided, ya and yb within 0.2 V"
+  quit 1
+end
+
 let vdiff = v(outp) - v(outn)
 let vcmout = (v(outp) + v(outn))/2
 let idd_ota_ma = -i(vsupply)*1e3

@@ -15,10 +15,16 @@ xdut inp inn vgp vgn outp outn vcm vdd 0 integrator
 xrfbp vgp outn 0 rsil w=1u l=2919u
 xrfbn vgn outp 0 rsil w=1u l=2919u
 
-* next stage, and the comparator held in evaluation, where its input capacitance is largest
+* next stage, and the comparator held in evaluation with its latch decided, where its input
+* capacitance is largest
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 xcomp outp outn vdd compq compqb vdd 0 comparator
+
+* The supply starts at zero, where a .nodeset cannot hold the latch. 10 mV on ya at t = 0
+* decides it during the ramp (ya high, q low), which otherwise only rounding in this symmetric
+* bench would do.
+.ic v(xcomp.ya)=10m
 
 * At 4 us the outputs are driven to opposite rails for 100 ns and then released.
 iforcep 0 outp pwl(0 0 4u 0 4.001u 2m 4.1u 2m 4.101u 0)
@@ -29,6 +35,21 @@ iforcen outn 0 pwl(0 0 4u 0 4.001u 2m 4.1u 2m 4.101u 0)
 * against the state at the end of the run.
 let band = 3e-3
 tran 0.5n 8u 0 1n
+
+* latch decided at the end of the ramp and at the end of the run
+meas tran comparator_ya find v(xcomp.ya) at=1u
+meas tran comparator_yb find v(xcomp.yb) at=1u
+meas tran comparator_ya_end find v(xcomp.ya) at=8u
+meas tran comparator_yb_end find v(xcomp.yb) at=8u
+if abs(comparator_ya - comparator_yb) < 0.2
+  echo "error: comparator latch undecided at the end of the ramp, ya and yb within 0.2 V"
+  quit 1
+end
+if abs(comparator_ya_end - comparator_yb_end) < 0.2
+  echo "error: comparator latch undecided at the end of the run, ya and yb within 0.2 V"
+  quit 1
+end
+
 linearize v(outp) v(outn)
 let vd = v(outp) - v(outn)
 let vc = (v(outp) + v(outn))/2

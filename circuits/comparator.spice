@@ -24,8 +24,12 @@ XM10 xb clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1       $ as XM9
 * output buffers
 * The SR latch's gate load on ya and yb depends on the stored decision, which gave a decision
 * memory of about a millivolt at ff. These inverters are reset every cycle, so their load is not.
+* From about 5 mV up the loser's y dips below their trip point only briefly, and its SR input
+* stays above 1 V. At 1.4 mV and below it lingers near the trip point, and both SR inputs can fall
+* under vdd/2 together (for up to 0.17 ns at ff), which glitches the idle output high. The
+* flip-flop samples d half a clock later.
 XM11 yai ya vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1      $ minimum, light load on ya
-XM12 yai ya vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1       $ trip point near vdd/2, above the loser's dip
+XM12 yai ya vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1       $ trip point a little above vdd/2
 XM13 ybi yb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1      $ as XM11
 XM14 ybi yb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1       $ as XM12
 XM15 sn yai vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1       $ drives one NAND input

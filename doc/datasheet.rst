@@ -124,6 +124,72 @@ the input from 400 clocks of q with no error at the printed digit (OTA extracted
    * - falling edge to DAC switched, q rising and q falling
      - 0.443 and 0.420 ns at tt, 0.645 and 0.607 ns at ss, 0.327 and 0.318 ns at ff
      - the model bench's decision-path deck (benches/model/edges.sp), sign-off run
+   * - rst_b released to the state held within +-350 mV, after a 1 us supply ramp, zero input
+     - 29.6 ns at tt, 33.4 at ss, 24.2 at ff, 29.5 at sf, 28.9 at fs (row slice_startup_settle, at
+       most 60 ns)
+     - ``signoff sim signoff/jonri.toml slice_startup --corner X`` at each corner, 2026-12-24,
+       uncommitted tree at 8795d7d, OTA extracted, rest schematic
+
+DAC reference current
+~~~~~~~~~~~~~~~~~~~~~
+
+Each DAC transition swings the switch nodes swp and swn by 200 mV between the references. One node
+is charged from refp while the other discharges into refn, so a current pulse leaves refp and
+returns into refn at the same time, on top of the steady 20 uA through each DAC resistor. The gates
+break before they make. The current through both gates of one switch node at once stays below
+0.25 uA at every corner, so nearly all of the pulse is the switch nodes' own charge, and the
+reference buffers must deliver it within a clock. The table gives the worst of four transitions
+each way, with ideal references and the virtual grounds held at vcm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - peak, q rising (mA)
+     - charge, q rising (fC)
+     - peak, q falling (mA)
+     - charge, q falling (fC)
+   * - tt
+     - 0.623
+     - 42.8
+     - 0.651
+     - 39.7
+   * - ss
+     - 0.242
+     - 35.8
+     - 0.247
+     - 33.1
+   * - ff
+     - 1.079
+     - 43.4
+     - 1.119
+     - 42.1
+   * - sf
+     - 0.730
+     - 40.6
+     - 0.746
+     - 39.1
+   * - fs
+     - 0.530
+     - 43.7
+     - 0.557
+     - 40.4
+
+These come from sweeps/dac_switching.sp, run by ``python3 -m jonri.corners
+sweeps/dac_switching.sp --corner X`` at each corner (``make dac-switching``) on 2026-12-24, with
+the uncommitted tree at aa643d5. The DAC, the kit flip-flop and the kit buffers are schematic.
+
+The state testbench was also run once at tt with each reference behind 50 Ohm and 20 pF to
+ground, about what an on-chip follower with 20 mS of transconductance and a MIM decoupling
+capacitor of some 13,000 um2 would give. At each transition the references moved by up to 2.0 mV
+from their level before the edge and were back within 0.2 mV 2 ns later. The DAC level (swp - swn
+just before each falling edge) was 194.8 to 195.3 mV, against 196.8 to 197.0 mV with ideal
+references, and that 2 mV is about the DC drop of the two 50 Ohm resistors at 20 uA. The state
+peaked at 210.0 mV against 219.6 mV. That difference comes from a changed decision along the 100
+clocks (34 DAC edges against 32), not from the references. Both runs used the deck that ``signoff
+sim signoff/jonri.toml state --corner tt`` assembled on 2026-12-24 from the uncommitted tree at
+8795d7d, the second with the two reference sources changed, and the OTA is extracted, the rest
+schematic. The changed deck is not part of the project.
 
 Performance
 -----------

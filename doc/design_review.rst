@@ -126,3 +126,43 @@ its benches at the crossings of the specification's ranges, and case 13 from bui
      - f_u is A0 times the -3 dB frequency, and the OTA's input capacitance and gate-drain
        capacitance are fitted from its input current, which brings the error under 0.1 dB.
      - model_agreement at five corners, and at the 45 points of the model's state records
+   * - 14
+     - The slice had no start-up bench of its own. startup.sp proves the OTA with 20 kOhm across
+       each Cf, a DC path that the slice lacks, and while rst_b holds q low the DAC drives the
+       state to the OTA's rail (0.84 V at tt, 0.85 V at ss).
+     - moderate
+     - benches/slice_startup.sp starts the whole slice from a 1 us supply ramp, with the clock from
+       the end of the ramp and rst_b released three clocks later. The project's row
+       slice_startup_settle holds the time from the release until the state stays within +-350 mV
+       to 60 ns. The runs gave 24.2 ns (ff) to 33.4 ns (ss).
+     - slice_startup_settle at five corners; tests/test_startup.py, in which a state that never
+       settles must fail
+   * - 15
+     - The benches that hold the comparator in evaluation (ota_ac, ota_noise, int_loop, cmfb_loop,
+       hd2, startup and the model's noise deck) found its symmetric metastable point, ya = yb =
+       0.535 V at tt with both SR inputs low, which the running slice never shows.
+     - minor
+     - A .nodeset decides the latch (ya high, q low) and starts the outputs at mid-rail. Without
+       the outputs, two hd2 mismatch samples at tt fell back to gmin stepping, which drops a
+       nodeset, and stayed metastable. Each bench prints comparator_ya and comparator_yb and fails
+       when they lie within 0.2 V. startup.sp starts from zero supply, so 10 mV on ya at t = 0
+       decides it there. ota_ugf at tt moved from 372.07 to 372.70 MHz.
+     - comparator_ya and comparator_yb in every run of those benches
+   * - 16
+     - The DAC seemed to make before it breaks, with about 0.7 mA leaving refp and entering refn at
+       each transition, and the benches' ideal references hid that current.
+     - minor
+     - The gates do break first. Under 0.25 uA passes through both gates of a switch node at any
+       corner, and the pulse is the switch nodes' own charge, 33 to 44 fC a transition with peaks
+       of 0.24 mA (ss) to 1.12 mA (ff). The datasheet gives the figures. With 50 Ohm and 20 pF on
+       each reference the state at tt peaked at 210.0 mV, and the DAC level fell by 2 mV.
+     - ``make dac-switching`` and the recorded state run in the datasheet, outside CI
+   * - 17
+     - The comparator's note put the buffer inverters' trip point above the loser's dip, so that
+       the losing SR input would stay high. At 1.4 mV and ff both SR inputs fall below vdd/2
+       together for 0.11 ns, and the idle output glitches to 1.12 V.
+     - minor
+     - The note now says what the runs show. From 5 mV up the losing SR input stays above 1 V, and
+       below that the glitch is over long before the flip-flop samples d on the falling edge. The
+       sizing is unchanged, because every sign-off figure rests on it.
+     - sweeps/comparator_dip.sp at tt and ff, outside CI

@@ -89,6 +89,14 @@ def test_never_in_band_fails(tmp_path, capsys):
     assert "settle_ns" not in out
 
 
+def test_limit_cycle_never_settles(tmp_path, capsys):
+    # a loop that swings to 400 mV every 10 ns leaves the band up to the end of the record
+    status, out = run(tmp_path, capsys, record(lambda time: 0.4 * np.sin(2 * np.pi * time / 10e-9)))
+    assert status == 1
+    assert "error:" in out
+    assert "settle_ns" not in out
+
+
 def test_state_outside_the_band_before_release_only():
     # a record that begins after the release cannot say when the state settled
     time, _, plus, minus = record(railed())
