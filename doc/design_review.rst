@@ -6,6 +6,8 @@ limits and working concrete cases by hand. The table keeps each finding with the
 what was changed and the run that now covers it. A second reading of the plan added case 9,
 which was then simulated. Cases 10 to 12 came from reading the first transistor build and running
 its benches at the crossings of the specification's ranges, and case 13 from building the model.
+Cases 14 to 17 came from a reading of the benches, and cases 18 to 22 from a reading of the
+model bench.
 
 .. list-table::
    :header-rows: 1
@@ -166,3 +168,49 @@ its benches at the crossings of the specification's ranges, and case 13 from bui
        below that the glitch is over long before the flip-flop samples d on the falling edge. The
        sizing is unchanged, because every sign-off figure rests on it.
      - sweeps/comparator_dip.sp at tt and ff, outside CI
+   * - 18
+     - The model's A0, f_u, Rin, Cf and input capacitances came from the same AC sweep of the
+       closed-loop integrator whose 20 MHz gain they were compared with, so model_agreement measured
+       only how far a single-pole fit strayed from that sweep. With f_u from the OTA's own bench the
+       model was 0.46 dB off at tt.
+     - serious
+     - Every parameter now comes from a deck of one block alone (benches/model/ota.sp, network.sp,
+       transfer.sp, noise.sp, offset.sp, edges.sp), and loop.sp only gives the transistors' side.
+       tests/test_blocks.py checks each fit against a synthetic response with a known answer, a
+       flipped sign, and missing or garbled bench output.
+     - model_agreement at five corners, and the parameter table of the datasheet, which names the
+       deck behind each parameter
+   * - 19
+     - The OTA was a stiff voltage amplifier in the model, with no current through Cf into its
+       output node and no excess phase. The closed-loop error was -1.50 dB and +6.9 degrees at
+       100 MHz at tt, and worse at ss, up to the loop's 100 MHz Nyquist frequency.
+     - serious
+     - The OTA is now a transconductor into its output node, with its two-port's capacitances, its
+       load and a delay of about 113 ps in gm, all from ota.sp.
+     - model_agreement_band (1 to 100 MHz, at most 0.3 dB) at five corners, with the phase error
+       printed beside it
+   * - 20
+     - The long state records were biased both ways, from 45.7 mV below to 15.2 mV above the
+       transistors over 100 clocks, and called two crossings met that the transistors missed.
+     - serious
+     - The model bench runs the state bench itself and drives the model's DAC with the transistors'
+       own q, and the records print the transistors' verdict beside the model's at every point.
+     - model_state_replay (at most 10 mV) at five corners, and doc/records.rst
+   * - 21
+     - offset.sp ran the nominal comparator only, so every corner printed an offset of 0.000 mV,
+       with a ramp of 0.4 mV a clock.
+     - moderate
+     - A coarse ramp finds the flip and a fine ramp of 0.05 mV a clock resolves it, under each
+       fixed-seed mismatch sample. The nominal run stays as a check of symmetry. The spread is 2.5
+       to 6.6 mV sigma over 16 samples, the widest at ff, 2.4 times the input pair's own estimate.
+     - jonri/offsets.py, its table in doc/mismatch.rst, and the model's state records under
+       mismatch in doc/records.rst
+   * - 22
+     - The model's tests could not catch the faults that matter: the white noise out by two, the
+       resistor noise dropped or the flicker level wrong would all have passed, and the network fit
+       had no test.
+     - moderate
+     - Known-answer tests of the held white-noise variance, the flicker spectrum over two decades
+       and the resistor noise current, each within 10% and each shown to fail at a factor of two,
+       and of every block fit.
+     - tests/test_model.py and tests/test_blocks.py in CI
