@@ -13,9 +13,10 @@ Vcm vcm 0 {vcm}
 Vrefp refp 0 {vcm+0.1}
 Vrefn refn 0 {vcm-0.1}
 
-* input, zero phase at the start of the record
-Vinp sinp 0 sin({vcm} 50m 2meg {tstart} 0)
-Vinn sinn 0 sin({vcm} -50m 2meg {tstart} 0)
+* input at phase degrees at the start of the record, held at that value before it
+.param phase=0
+Vinp sinp 0 sin({vcm} 50m 2meg {tstart} 0 {phase})
+Vinn sinn 0 sin({vcm} -50m 2meg {tstart} 0 {phase})
 Rinp sinp inp 100
 Rinn sinn inn 100
 
