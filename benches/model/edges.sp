@@ -10,9 +10,10 @@ vsupply vdd 0 {vdd}
 vrefp refp 0 {vdd/2+0.1}
 vrefn refn 0 {vdd/2-0.1}
 
-* 10 mV differential, changing while the comparator resets
+* 40 mV differential, changing while the comparator resets. It is well above the comparator's
+* offset under mismatch (14.4 mV in the worst of 16 samples at ff), so every sample switches.
 vmid mid 0 {vdd/2}
-vsquare sourcep mid pulse(-5m 5m {2.75*tclk} 50p 50p {2*tclk-50p} {4*tclk})
+vsquare sourcep mid pulse(-20m 20m {2.75*tclk} 50p 50p {2*tclk-50p} {4*tclk})
 esquare sourcen mid sourcep mid -1
 rsourcep sourcep outp 100
 rsourcen sourcen outn 100
