@@ -5,11 +5,10 @@ import pathlib
 import sys
 
 from jonri import corners, crossings
-from jonri.runs import (ROOT, RunError, commit, log_lines, number, paragraph, printed, read_values, run_folder,
+from jonri.runs import (ROOT, RunError, commit, log_lines, number, paragraph, printed, run_folder,
                         sim_status, table, wall_time)
 
 RUN = ROOT / "build" / "records"
-CROSSING_RUN = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "records.rst"
 LOCKED = list(corners.load_corners())
 STATE_LIMIT_MV = 350
@@ -29,11 +28,20 @@ def points():
     return LOCKED + [corner["name"] for corner in crossings.crossings()]
 
 
+def transistor_points():
+    """Where the state bench runs beside the model: the locked corners and the bcs cold crossings.
+
+    The bcs cold crossings hold the shortest R Cf and the highest state, and the model puts every
+    other crossing more than 80 mV under the limit, so the transistors run only there.
+    """
+    return LOCKED + [name for name in points() if "_bcs_cold_" in name]
+
+
 def plan():
     """(bench, corners, samples) for the make target, one line each."""
     return [
         ("state_record", points(), 0),
-        ("state", LOCKED, 0),
+        ("state", transistor_points(), 0),
         ("state_record_samples", STATE_SAMPLE_CORNERS, STATE_SAMPLES),
         ("linearity_record", LINEARITY_CORNERS, LINEARITY_SAMPLES),
     ]
@@ -66,15 +74,6 @@ class Bench:
             return None
 
 
-def crossing_state():
-    """state_swing at each crossing from the crossing run of doc/crossings.rst."""
-    values = {}
-    for row, where, value, _ in read_values(CROSSING_RUN / "signoff" / "spec" / "values.csv"):
-        if row == "state_swing":
-            values[where.split()[0]] = value
-    return values
-
-
 def difference(model_value, transistor_value):
     if model_value is None or transistor_value is None:
         return None
@@ -90,11 +89,10 @@ def verdict(value):
 def state_section(run):
     records = Bench(run, "state_record")
     transistors = Bench(run, "state")
-    at_crossings = crossing_state()
+    compared = transistor_points()
     lines, misses, disagree, differences, costs, agreement = [], [], [], [], [], []
     for where in points():
-        locked = where in LOCKED
-        transistor = transistors.figure(where, "state_pk_mv") if locked else at_crossings.get(where)
+        transistor = transistors.figure(where, "state_pk_mv") if where in compared else None
         short = records.figure(where, "model_state_pk_100_mv")
         quiet = records.figure(where, "model_state_pk_mv")
         noisy = records.figure(where, "model_state_pk_noise_mv")
@@ -123,8 +121,9 @@ def state_section(run):
         "parameters come from the block decks of benches/model at that point in the same run (the OTA",
         "extracted, the rest schematic), and none from a closed loop. The first 100 clocks start as the",
         "state bench's record does, at zero input phase after 30 settling clocks, and are compared with",
-        "the transistors: the state bench at the locked corners in this run, and the crossing run of",
-        "doc/crossings.rst at the crossings. The noise is an estimate from .noise (the OTA's white and",
+        "the state bench in the same run at the locked corners and at the ten bcs, -20 C crossings,",
+        "where R Cf is shortest and the state highest. The other 30 crossings have no transistor run",
+        "here. The noise is an estimate from .noise (the OTA's white and",
         "flicker terms and 4kTR of the resistors), added as seeded samples, because ngspice has no",
         "periodic noise analysis.")
     if differences:
