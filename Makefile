@@ -10,8 +10,10 @@ MISMATCH_RUN := build/mismatch
 MISMATCH_JOBS := 4
 RECORD_RUN := build/records
 RECORD_JOBS ?= 6
+PHASE_RUN ?= build/phases
+PHASE_JOBS ?= 3
 
-.PHONY: all sim test unit kit-rules signoff sweeps devices gnet-table tg comparator crossings crossings-table mismatch mismatch-table records records-table plots clean layout layout-png
+.PHONY: all sim test unit kit-rules signoff sweeps devices gnet-table tg comparator dac-switching crossings crossings-table mismatch mismatch-table records records-table phases phases-model phases-table plots clean layout layout-png
 
 all: test
 
@@ -52,6 +54,12 @@ tg:
 comparator:
 	for corner in $(CORNERS); do \
 	  $(PYTHON) -m jonri.corners benches/comparator.sp --corner $$corner --run-dir $(RUNS)/comparator || exit 1; \
+	done
+
+# DAC shoot-through from refp to refn at each transition, outside CI
+dac-switching:
+	for corner in $(CORNERS); do \
+	  $(PYTHON) -m jonri.corners sweeps/dac_switching.sp --corner $$corner --run-dir $(RUNS)/dac || exit 1; \
 	done
 
 # one signoff sim per line of FOLDER/plan (bench, corners, samples) into FOLDER/BENCH, with its
@@ -107,6 +115,27 @@ records: layout
 
 records-table:
 	$(PYTHON) -m jonri.records table --run $(RECORD_RUN)
+
+# the state bench over input phases at the bcs cold crossings, and the model over 72 phases, outside CI
+# As with the crossings, the status of signoff sim is kept, and the table step fails the target when
+# a run gave no figure.
+phases: layout
+	rm -rf $(PHASE_RUN) && mkdir -p $(PHASE_RUN)
+	{ git rev-parse --short HEAD; git status --porcelain -- circuits benches layout signoff sweeps jonri; } > $(PHASE_RUN)/commit
+	start=$$(date +%s); \
+	signoff sim sweeps/phases.toml state --corner $$($(PYTHON) -m jonri.phases corners) \
+	  -j $(PHASE_JOBS) --out $(PHASE_RUN)/signoff > $(PHASE_RUN)/sim.log 2>&1; \
+	echo $$? > $(PHASE_RUN)/status; \
+	echo $$(( $$(date +%s) - start )) > $(PHASE_RUN)/wall_s
+	$(MAKE) phases-model
+	$(MAKE) phases-table
+
+# numpy would spread its small matrix products over every core, so it gets one thread like ngspice
+phases-model:
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m jonri.phases model --run $(PHASE_RUN)
+
+phases-table:
+	$(PYTHON) -m jonri.phases table --run $(PHASE_RUN) --jobs $(PHASE_JOBS)
 
 # datasheet plots in doc/, from their own runs of the extracted OTA and its schematic
 plots: layout

@@ -134,15 +134,76 @@ CMFB crossing of 45 MHz on the drawn OTA
 State swing of 353 mV at bcs passives and -20 C
    With bcs passives at -20 C the time constant R Cf is 5.62 ns, and at 1.26 V the state peaks at
    353.4 mV (tt and ff) and 353.0 mV (sf) against 350 mV, with the OTA extracted (make crossings,
-   2026-12-24). The DAC switches 0.35 ns after the falling edge, and the state then rises for about
-   0.8 ns more while the integrator answers the DAC step. A peak over 100 clocks also depends on
-   the loop's trajectory. Plain runs of state at ff, bcs, -20 C, 1.26 V on the schematic give
-   349.3 mV with the first-cut OTA sizes, 353.1 mV with the first-cut input inverters and the new
-   loads, helper and averaging capacitors, and 357.7 mV with the whole resize, while the extracted
-   OTA gives 353.4 mV. The specification fixes R, Cf, the DAC levels and the retiming on the
-   falling edge, and the first-cut sizes miss ota_ugf_hot, so the miss is listed in
-   signoff/pending with these figures. The model's long state records will bound it over many
-   trajectories.
+   2026-12-24). Plain runs of state at ff, bcs, -20 C, 1.26 V on the schematic gave 349.3 mV with
+   the first-cut OTA sizes, 353.1 mV with the first-cut input inverters and the new loads, helper
+   and averaging capacitors, and 357.7 mV with the whole resize, while the extracted OTA gives
+   353.4 mV. The specification fixes R, Cf, the DAC levels and the retiming on the falling edge,
+   and the first-cut sizes miss ota_ugf_hot.
+
+   A peak over 100 clocks depends on the loop's trajectory, and so on the input's phase against the
+   clock. The state bench takes that phase as a parameter, and ``make phases`` runs it at eight
+   phases at each of the three crossings (doc/crossings.rst, "Input phase at the bcs cold
+   crossings", uncommitted tree at 8795d7d, 2026-12-24, OTA extracted). The worst phases give
+   357.7 mV (tt, 45 degrees), 355.0 mV (ff, 90 degrees) and 356.2 mV (sf, 45 degrees), and 11 of
+   the 24 runs are above 350 mV. The model, with its DAC delays fitted to those runs (replay within
+   0.91 mV RMS), finds 357.6, 362.2 and 358.9 mV over 72 phases.
+
+   Two things move the worst phase in the model. The first is the OTA's speed. The virtual ground
+   has to move by (Cf + CL) dy/dt / gm to carry the feedback current, so the input and DAC
+   resistors carry a little less and the state ramps more slowly than R Cf alone would give. With
+   gm 100 times larger the worst phase rises to 386 to 391 mV, and with 1.2 times to 366 to 368 mV.
+   This is why the resize for ota_ugf_hot raised the peak. Going the other way is closed by that
+   row, because gm 0.9 times as large, about what its 228 MHz against 200 MHz leaves, still gives
+   350.5 to 357.9 mV. The second is the
+   loop delay from the decision to the DAC switching, which is half a clock plus the DAC delay. The
+   specification fixes the half clock, and the DAC delay is only 0.35 to 0.43 ns. Moving both
+   fitted DAC delays by -0.3 ns takes the worst phase to 350.0 to 351.3 mV, so faster drivers
+   alone cannot close the gap. The loop delay can also be shortened from its other end, by letting
+   the comparator sample later, or bypassed by a charge step on the virtual ground when the DAC
+   switches. The three attempts take these routes. Each ran on a copy of the tree in a run folder
+   of its own (signoff sim of sweeps/phases.toml, OTA extracted, 2026-12-24), first at the two
+   worst phases of each crossing. The model column uses DAC delays refitted to each attempt's own
+   runs, less the clock delay of attempt 1 where it applies, over 360 phases. These model figures,
+   and those for gm above, come from one-off runs of the model with the parameters and fits of
+   ``make phases``, written in the run folder and not kept in the project.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - attempt
+        - transistors, worst over the phases run (mV)
+        - model, worst over 360 phases (mV)
+      * - 1: the comparator clock passes a kit delay cell (sg13g2_dlygate4sd3_1) ahead of its
+          buf_2, which makes it sample 0.31 ns (tt), 0.28 ns (ff) and 0.31 ns (sf) later
+        - 344.4 (tt), 346.5 (ff), 341.3 (sf), over all 8 phases
+        - 351.1 (tt), 351.9 (ff), 351.6 (sf)
+      * - 2: a 100 fF cap_cmim across each 5 kOhm DAC resistor
+        - 344.0 (tt), 349.3 (ff), 342.5 (sf), over 2 phases each
+        - 351.2 (tt), 350.9 (ff), 351.5 (sf)
+      * - 3: both
+        - 337.5 (tt), 340.6 (ff), 337.5 (sf), over all 8 phases
+        - 338.1 (tt), 339.1 (ff), 338.7 (sf)
+
+   Attempts 1 and 2 are each worth about 0.3 ns of loop delay. Refitted to its own runs, the model
+   sees attempt 2 as DAC delays 0.31 ns shorter (0.124 ns instead of 0.432 ns at tt), and the
+   model without the capacitors replays those runs 10.5 mV RMS and 18 mV at worst off, over the
+   10 mV of model_state_replay. Attempt 1 leaves the DAC delays where they were, since the replay
+   reads the state at the clock's rising edge, so the closed-loop model would need a sampling
+   delay of its own. The delay cell takes 0.28 to 0.31 ns from the comparator's 2.11 to 2.18 ns of
+   slack to the falling edge at these crossings. The kit's slow liberty (1.08 V, 125 C) gives the
+   cell about 0.7 ns, and the least slack over all 40 crossings is 1.81 ns (ss, wcs, -20 C, 1.14 V).
+
+   Attempt 1 keeps all 24 of its runs below 350 mV, the worst being 346.5 mV (ff, 180 degrees), but
+   the model puts its worst phase over 360 phases at 351.1 to 351.9 mV, so it meets the eight
+   phases run and not the phases between them.
+
+   Attempt 3 keeps all 24 runs at or below 340.6 mV, and the model puts its worst phase at 338.1 to
+   339.1 mV, so it meets 350 mV at the three crossings with about 10 mV to spare. Its loop is about
+   0.6 ns shorter, and the model with both DAC delays 0.6 ns shorter gives 337.4 to 339.4 mV. It
+   is not in circuits/, because none of the other rows has been run with it yet. The delay cell
+   moves the comparator's timing at every corner, the capacitors change the DAC that
+   model_state_replay compares, and the start-up, current, dc and sign-off corner rows would all
+   have to be rerun. Until then the row stays in signoff/pending.
 
 DAC and retiming
 ----------------

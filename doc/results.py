@@ -74,23 +74,34 @@ def restructured(lines):
     print("\n".join(text))
 
 
-# the model's parameters as its bench printed them: (figure, heading)
+# the model's parameters as its bench printed them: (figure, heading, deck or row behind it)
 MODEL_FIGURES = [
-    ("a0_db", "A0 (dB)"), ("fu_mhz", "f_u (MHz)"), ("r_in_kohm", "Rin (kOhm)"), ("r_dac_kohm", "Rdac (kOhm)"),
-    ("c_f_pf", "Cf with Cgd (pF)"), ("c_in_pf", "Cin (pF)"), ("tau_ns", "Rin Cf (ns)"),
-    ("noise_white_nv", "white noise (nV/rtHz)"), ("noise_1mhz_nv", "noise at 1 MHz (nV/rtHz)"),
-    ("comparator_offset_mv", "comparator offset (mV)"), ("dac_delay_rise_ns", "DAC delay, q rising (ns)"),
-    ("dac_delay_fall_ns", "DAC delay, q falling (ns)"), ("gain20_transistor_db", "transistors at 20 MHz (dB)"),
-    ("gain20_model_db", "model at 20 MHz (dB)"), ("gain20_error_db", "error (dB)"),
+    ("gm_ms", "gm (mS)", "ota.sp"), ("g_out_us", "g_out (uS)", "ota.sp"), ("a0_db", "A0 = gm/g_out (dB)", "ota.sp"),
+    ("tau_gm_ps", "tau_gm (ps)", "ota.sp"), ("c_gs_pf", "Cgs (pF)", "ota.sp"), ("c_gd_pf", "Cgd (pF)", "ota.sp"),
+    ("c_out_pf", "Cout (pF)", "ota.sp"), ("c_load_pf", "Cload (pF)", "ota.sp"),
+    ("r_in_kohm", "Rin (kOhm)", "network.sp"), ("r_dac_kohm", "Rdac with switches (kOhm)", "network.sp"),
+    ("c_f_pf", "Cf (pF)", "network.sp"), ("c_vg_pf", "Cvg (pF)", "network.sp"), ("tau_ns", "Rin Cf (ns)", "network.sp"),
+    ("dc_gain_db", "DC gain (dB)", "transfer.sp"), ("k3_per_v2", "k3 (1/V2)", "transfer.sp"),
+    ("k5_per_v4", "k5 (1/V4)", "transfer.sp"),
+    ("noise_white_nv", "white noise (nV/rtHz)", "noise.sp"), ("noise_1mhz_nv", "noise at 1 MHz (nV/rtHz)", "noise.sp"),
+    ("comparator_offset_mv", "comparator offset (mV)", "offset.sp"),
+    ("dac_delay_rise_ns", "DAC delay, q rising (ns)", "edges.sp"),
+    ("dac_delay_fall_ns", "DAC delay, q falling (ns)", "edges.sp"),
+    ("gain20_transistor_db", "transistors at 20 MHz (dB)", "loop.sp"),
+    ("gain20_model_db", "model at 20 MHz (dB)", "model"), ("gain20_error_db", "error at 20 MHz (dB)", "model_agreement"),
+    ("band_error_db", "worst error, 1 to 100 MHz (dB)", "model_agreement_band"),
+    ("band_phase_error_deg", "worst phase error, 1 to 100 MHz (deg)", "printed"),
+    ("replay_error_mv", "state on the transistors' bits, worst (mV)", "model_state_replay"),
+    ("state_pk_difference_mv", "100-clock peak, model - transistors (mV)", "printed"),
 ]
 
 
 def model_parameters(run):
     lines = []
-    for figure, heading in MODEL_FIGURES:
-        lines.append([heading] + [f"{printed(pathlib.Path(run) / 'spec' / 'model' / corner, figure):.4g}"
-                                  for corner in CORNERS])
-    print("\n".join(table(["parameter"] + CORNERS, lines)))
+    for figure, heading, source in MODEL_FIGURES:
+        lines.append([heading, source] + [f"{printed(pathlib.Path(run) / 'spec' / 'model' / corner, figure):.4g}"
+                                          for corner in CORNERS])
+    print("\n".join(table(["parameter", "from"] + CORNERS, lines)))
 
 
 def main(argv=None):

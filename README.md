@@ -138,8 +138,11 @@ pending list.
 | `make crossings-table` | writes doc/crossings.rst again from the last crossing run, without simulating |
 | `make mismatch` | draws the OTA, then runs ota_ac with 50 mismatch samples at each locked corner and hd2 with 25 at ss and ff, outside CI, and writes doc/mismatch.rst (7 minutes) |
 | `make mismatch-table` | writes doc/mismatch.rst again from the last mismatch run, without simulating |
-| `make records` | draws the OTA, then runs the Python model's long records (state over 100,000 clocks at the locked corners and the 40 crossings, noise off and on, and HD2 and HD3 against amplitude for 25 mismatch samples at ss and ff) with the transistor runs they are compared with, outside CI, and writes doc/records.rst |
+| `make records` | draws the OTA, then runs the Python model's long records (state over 100,000 clocks at the locked corners and the 40 crossings, noise off and on, state over 10,000 clocks for 8 mismatch samples at tt, ss and ff, and HD2 and HD3 against amplitude for 25 mismatch samples at ss and ff) with the transistor runs they are compared with, outside CI, and writes doc/records.rst |
 | `make records-table` | writes doc/records.rst again from the last records run, without simulating |
+| `make phases` | draws the OTA, then runs the state bench at eight input phases at the three bcs, -20 C, 1.26 V crossings and the model over 72 phases there, outside CI, and writes its section of doc/crossings.rst |
+| `make dac-switching` | runs sweeps/dac_switching.sp, the DAC's reference current at each transition, at the locked corners, outside CI |
+| `python3 -m jonri.offsets run` | the comparator offset under fixed-seed mismatch samples at one corner, outside CI, for the table in doc/mismatch.rst |
 | `make plots` | draws the OTA, then runs its own benches and draws the datasheet plots in doc/ (5 minutes) |
 
 CI runs .ci/run, which installs its packages and runs `make test`. On 8 cores `make test` took
