@@ -302,3 +302,57 @@ A doubled DAC resistor does not fail a row
    outrun the DAC (signoff sim of state with the patch applied to a copy). The planted fault is
    now the input resistors' length with a dropped digit (72.7 um), which the model reads as
    0.51 kOhm and which takes the state to 782 mV at tt and 801 mV at ss.
+
+Agreement by construction
+   The model bench took A0, f_u, Rin, Cf, Cgs, Cgd and Cin from one AC sweep of
+   benches/model/loop.sp, the closed-loop integrator whose 20 MHz gain it was then compared with.
+   Putting that sweep's own y/e into the closed-loop formula landed within 0.01 dB of the
+   transistors at every corner, so the reported 0.05 to 0.10 dB only measured the single-pole fit.
+   With f_u from the OTA's own bench (372 MHz at tt) the model was 0.46 dB off. The parameters now
+   come from decks of the blocks alone: the OTA as a differential two-port (benches/model/ota.sp),
+   the network with the held DAC (network.sp), the OTA's DC transfer (transfer.sp), its noise, the
+   comparator's ramp and the decision path. loop.sp only gives the transistors' side. The model
+   bench gives 0.0003 to 0.0005 dB at 20 MHz at the five corners (signoff sim of the model bench
+   at each corner, uncommitted tree at 8795d7d, OTA extracted).
+
+Voltage amplifier above 50 MHz
+   With tau y' = A0 (e - d) - y for the OTA, no current through Cf reached the output node and
+   nothing described the OTA's excess phase. The closed-loop error was -1.50 dB and +6.9 degrees at
+   100 MHz at tt, and -2.14 dB at ss. The OTA is now gm e - g_out y into its output node, with the
+   load, the current through Cf and the input capacitances at the virtual ground. Its two-port
+   shows a real part of Y21 that stays within 0.1% of gm up to 1 GHz and an imaginary part that
+   grows linearly with frequency, which is a delay of about 113 ps in the transconductance (Y21 =
+   -gm + s (Cgd + gm tau)) rather than a pole. It is carried as a pole at 1 / (2 pi tau), which
+   differs from the delay by 0.5% at 100 MHz. The worst error from 1 to 100 MHz is now 0.0027 to
+   0.0042 dB and 0.20 to 0.32 degrees (same runs).
+
+State records biased both ways
+   Over the first 100 clocks the single-pole model ran from 45.7 mV below to 15.2 mV above the
+   transistors, because it left out the OTA's excess delay. The model bench now drives the model's
+   DAC with the transistors' own q sequence from the state bench and compares the state at each
+   rising edge, which gives 1.6 to 3.3 mV at the five corners (model_state_replay, same runs).
+   The closed-loop 100-clock peak still differs by up to 19.9 mV (sf), because one near-zero
+   decision that flips moves it by tens of millivolts, so that figure is printed and gates
+   nothing.
+
+Transfer sweep that ran away
+   The OTA's DC transfer holds each output with a 10 MOhm transresistance on the differential
+   output current, which sets the input. Swept from -400 to 400 mV in one run, with the loop's
+   sign reversed, ngspice found inputs of 80 kV (tt). The sign now raises e when the OTA sinks
+   current from the forced outputs, and each half of the sweep starts from the operating point.
+
+HD3 from a cubic
+   A cubic fitted to the OTA's DC transfer up to 400 mV put the model's HD3 at 200 mV 2.4 dB above
+   the transistors' at ss (-57.9 against -60.3 dBc), because e(y) bends sharply beyond 300 mV
+   (4.3 mV of input at 400 mV, against 2.0 mV for the small-signal gain). The cubic's k3 moves
+   from 0.014 to 0.021 per V2 as the fit widens from 200 to 400 mV. The static terms now run to
+   the fifth order, which puts HD3 at -62.6 dBc, 2.3 dB below the transistors. The OTA's static
+   transfer does not explain the remaining 2.3 dB, which stays as a known gap of the model (model
+   linearity command at ss, nominal, OTA extracted). No row holds HD3.
+
+No DAC switch under a 14 mV comparator offset
+   The decision-path deck drove the comparator with a 10 mV differential square wave. Under ff
+   mismatch sample 5 the comparator's offset is -14.4 mV, so it never flipped, and the model's
+   state record under that sample failed with one DAC switch found (first ``make records``,
+   2026-12-24). The square wave is now 40 mV. The DAC delays at ss are unchanged at 0.645 and
+   0.607 ns, and the sample gives 0.332 and 0.318 ns.
