@@ -350,6 +350,15 @@ HD3 from a cubic
    transfer does not explain the remaining 2.3 dB, which stays as a known gap of the model (model
    linearity command at ss, nominal, OTA extracted). No row holds HD3.
 
+HD2 under mismatch 5 dB low
+   The OTA's DC transfer first forced both outputs about vcm. In the first ``make records`` the
+   model's HD2 at 200 mV then fell 4.9 dB below the transistors' at the worst ss sample (-69.15
+   against -64.27 dBc, sample 18) and up to 15.4 dB below at others, where the in-place sweep of
+   the old model had agreed within 0.9 dB. In the integrator the CMFB lets the output common mode
+   move with the difference, and under mismatch that movement turns into a second-order term.
+   The deck now holds the outputs apart from a floating node and leaves their common mode to the
+   CMFB. At that sample k2 went from -0.44e-3 to -0.76e-3 per V, 4.8 dB more HD2.
+
 No DAC switch under a 14 mV comparator offset
    The decision-path deck drove the comparator with a 10 mV differential square wave. Under ff
    mismatch sample 5 the comparator's offset is -14.4 mV, so it never flipped, and the model's

@@ -1,20 +1,18 @@
-DC transfer of the OTA alone, the input that holds each output with no output current
+DC transfer of the OTA alone, the input that holds each output difference with no output current
 
 vsupply vdd 0 {vdd}
 vvcm vcm 0 {vdd/2}
 
-* outputs forced about vcm, each through a source whose current is read
-vup up 0 dc 0
-vdown down 0 dc 0
-boutp outp0 0 v = {vdd/2} + (v(up) - v(down))/2
-boutn outn0 0 v = {vdd/2} - (v(up) - v(down))/2
-vsensep outp0 outp 0
-vsensen outn0 outn 0
+* The outputs are held apart by two sources from a floating node, so the CMFB sets their common
+* mode as it does in the integrator. With both outputs forced about vcm, the common mode could not
+* move with the difference, and the model's HD2 under mismatch came out about 5 dB low.
+vup middle outn dc 0
+vdown middle outp dc 0
 
 * The input is set by a transresistance of 10 MOhm on the differential output current, so at
 * every point the OTA delivers under 1 nA and e is its static input for that output. The sign
-* raises e when the OTA sinks current from the forced outputs.
-bnull e 0 v = 1e7*(i(vsensep) - i(vsensen))
+* raises e when the OTA sinks current from the outputs.
+bnull e 0 v = 1e7*(i(vdown) - i(vup))
 binp inp 0 v = {vdd/2} + v(e)/2
 binn inn 0 v = {vdd/2} - v(e)/2
 

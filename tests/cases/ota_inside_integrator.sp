@@ -4,12 +4,11 @@ DC input offset of the OTA inside the integrator, for the draw-order test
 vsupply vdd 0 {vdd}
 vvcm vcm 0 {vdd/2}
 
-* the OTA's outputs forced at vcm, and its input set by a transresistance on their current
-boutp outp0 0 v = {vdd/2}
-boutn outn0 0 v = {vdd/2}
-vsensep outp0 outp 0
-vsensen outn0 outn 0
-bnull e 0 v = 1e7*(i(vsensep) - i(vsensen))
+* the OTA's outputs held together from a floating node, and its input set by a transresistance on
+* their current, as in the OTA's DC transfer deck
+vup middle outn dc 0
+vdown middle outp dc 0
+bnull e 0 v = 1e7*(i(vdown) - i(vup))
 bvgp vgp 0 v = {vdd/2} + v(e)/2
 bvgn vgn 0 v = {vdd/2} - v(e)/2
 
