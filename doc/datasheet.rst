@@ -196,10 +196,11 @@ Performance
 
 Every row of the specification is held by ``signoff run`` at the five corners, and rows with
 mismatch samples show the worst sample. The figures below come from the whole runs of
-signoff/jonri.toml and signoff/ota.toml at commit c23be86 (``make test`` in a clone of main,
-2026-12-24), which both ended in SIGNOFF PASS, and doc/results.py printed the table from their
+signoff/jonri.toml and signoff/ota.toml at commit 39c5141 (``make test`` in a clone of main,
+2026-12-25), which both ended in SIGNOFF PASS, and doc/results.py printed the table from their
 spec/values.csv. "from" names what was simulated. The OTA is always its extraction, and
-model_agreement compares the Python model with the transistors. ota_ugf_hot is taken with ss
+model_agreement, model_agreement_band and model_state_replay compare the Python model with the
+transistors (see Python model). ota_ugf_hot is taken with ss
 devices and wcs passives at 1.14 V and 85 C, where the OTA is slowest. cmfb_unheld is our own row
 (the CMFB testbench must not have needed its common-mode hold), and ota_alone_gain is the drawn
 OTA alone with 0.5 pF on each output.
@@ -254,17 +255,17 @@ OTA alone with 0.5 pF on each output.
      - signoff/jonri.toml
    * - ota_ugf
      - >= 200 MHz
-     - 372.1
-     - 291.3
-     - 425.5
-     - 382.4
-     - 363.5
+     - 372.7
+     - 291.7
+     - 426.5
+     - 383.3
+     - 364
      - ota extracted, rest schematic
      - signoff/jonri.toml
    * - ota_ugf_hot
      - >= 200 MHz
      -
-     - 228.3
+     - 228.6
      -
      -
      -
@@ -290,16 +291,16 @@ OTA alone with 0.5 pF on each output.
      - signoff/jonri.toml
    * - int_pm
      - >= 55 deg
-     - 93.11
-     - 94.92
-     - 93.36
-     - 92.81
-     - 93.48
+     - 93.1
+     - 94.9
+     - 93.34
+     - 92.79
+     - 93.47
      - ota extracted, rest schematic
      - signoff/jonri.toml
    * - cmfb_pm
      - >= 45 deg
-     - 76.12
+     - 76.13
      - 72.28
      - 77.65
      - 75.34
@@ -362,12 +363,21 @@ OTA alone with 0.5 pF on each output.
      - signoff/jonri.toml
    * - model_agreement
      - <= 0.3 dB
-     - 0.0643
-     - 0.0988
-     - 0.0472
-     - 0.0604
-     - 0.0655
+     - 0.0005
+     - 0.0005
+     - 0.0003
+     - 0.0004
+     - 0.0004
      - model against transistors (ota extracted, rest schematic)
+     - signoff/jonri.toml
+   * - slice_startup_settle
+     - <= 60 ns
+     - 29.59
+     - 33.41
+     - 24.22
+     - 29.47
+     - 28.91
+     - ota extracted, rest schematic
      - signoff/jonri.toml
    * - cmfb_unheld
      - <= 0 flag
@@ -378,6 +388,24 @@ OTA alone with 0.5 pF on each output.
      - 0
      - ota extracted, rest schematic
      - signoff/jonri.toml
+   * - model_agreement_band
+     - <= 0.3 dB
+     - 0.0028
+     - 0.0043
+     - 0.0027
+     - 0.0029
+     - 0.0032
+     - model against transistors (ota extracted, rest schematic)
+     - signoff/jonri.toml
+   * - model_state_replay
+     - <= 10 mV
+     - 2.537
+     - 3.398
+     - 1.213
+     - 1.712
+     - 3.361
+     - model against transistors (ota extracted, rest schematic)
+     - signoff/jonri.toml
    * - ota_alone_gain
      - >= 40 dB
      - 46.4
@@ -387,7 +415,6 @@ OTA alone with 0.5 pF on each output.
      -
      - extracted
      - signoff/ota.toml
-
 
 The stretch rows gate nothing. ota_gain_stretch (46 dB) is missed at ss, ff and fs, and
 ota_cm_skew (30 mV) is met.
@@ -419,161 +446,321 @@ Curves
 
 .. figure:: model.png
 
-   Closed-loop gain of the integrator with the DAC held, model against transistors, and the model's
-   error at each corner (``make plots``, which runs the model bench).
+   Closed-loop gain of the integrator with the DAC held from 1 to 100 MHz, model against
+   transistors, and the model's magnitude and phase error at each corner (``make plots``, which
+   runs the model bench).
 
 Python model
 ------------
 
-jonri/model.py is the slice in equations. The OTA has a single pole, A(s) = A0 / (1 + s A0 /
-(2 pi f_u)), and sits in its feedback network of Rin, Cf and the DAC resistor, with its input
-capacitance to ground. A static second- and third-order term, referred to the OTA input, carries
-the HD2 of each mismatch sample. The comparator decides on the rising edge with its offset, and the
-DAC switches on the falling edge after the measured delay. Between those events the loop is
-linear, so the model steps it exactly with one matrix exponential per interval. OTA noise (white
-and flicker) and the 4kTR noise of the resistors enter as seeded samples. ngspice has no periodic
-noise analysis, so this noise is an estimate from .noise.
+jonri/model.py is the slice in equations. The OTA is a transconductor: gm times the input, delayed
+by a pole at 1 / (2 pi tau_gm), drives the output node against the net output conductance g_out.
+Each output node carries its own drain capacitance, the next stage's 0.5 pF and the comparator's
+input, and Cf to the opposite virtual ground. Each virtual ground carries the OTA's gate
+capacitances Cgs and Cgd, the network's own capacitance Cvg, Rin from the input and the DAC
+resistor with its switches. The two node equations hold the currents through Cf and Cgd in both
+directions, so the model's gain in place follows the transistors' above 50 MHz, where the old
+single-pole model did not. Static terms up to the fifth order, referred to the OTA input, carry the
+offset, HD2 and HD3. The comparator decides on the rising edge with its offset, and the DAC switches
+on the falling edge after the measured delay. Between those events the loop is linear, so the model
+steps it exactly with one matrix exponential per interval. OTA noise (white and flicker) and the
+4kTR noise of the resistors enter as seeded samples. ngspice has no periodic noise analysis, so this
+noise is an estimate from .noise.
 
-Every parameter comes from block simulations that the model bench (jonri/modelbench.py, decks in
-benches/model/) runs at the same corner and sample, through the header and cells that signoff
-supplies. It reads no file that another bench wrote. f_u is A0 times the -3 dB frequency of the
-OTA's gain in place, 225 MHz at tt, and not the ``|A|`` = 1 crossing of the ota_ugf row, 372 MHz,
-because near that crossing the gain is held up by feedforward through the capacitors. The gate-drain
-capacitance of the input inverters is counted in Cf.
+Every parameter comes from a deck of one block alone, which the model bench (jonri/modelbench.py,
+jonri/blocks.py, decks in benches/model/) runs at the same corner and sample through the header and
+cells that signoff supplies. It reads no file that another bench wrote, and no parameter comes from
+a closed loop.
 
-.. list-table:: Parameters at the corners and the agreement at 20 MHz (model bench, sign-off run at commit c23be86)
+.. list-table:: Block decks behind the parameters
    :header-rows: 1
 
+   * - deck
+     - what it simulates
+     - parameters
+   * - ota.sp
+     - the OTA alone, each pin driven through 1 F with the operating point held by 1 GH inductors,
+       inputs driven with the outputs held and then the reverse, 1 MHz to 1 GHz
+     - gm and Cgs from Y11 and Y21, Cgd from Y12, g_out and Cout from Y22, tau_gm from the
+       imaginary part of Y21 up to 100 MHz, Cload from the current into the 0.5 pF and the
+       comparator (held in evaluation, latch decided)
+   * - network.sp
+     - integrator_rc and the DAC held at q high, every pin driven by a source at vcm
+     - Rin, Rdac with its switches, Cf and Cvg
+   * - network_hd2.sp
+     - the same network in the hd2 setup (DAC resistors at vcm, 20 kOhm across each Cf)
+     - the same, and Rfb, for the linearity record only
+   * - transfer.sp
+     - the OTA alone, its outputs held from 400 mV apart one way to 400 mV the other with their
+       common mode left to the CMFB, and its input set so that they carry no current
+     - offset and the static terms k2 to k5, and the DC gain as a check of g_out
+   * - noise.sp
+     - the OTA alone with its loads, .noise from 1 kHz to 100 MHz
+     - white and flicker terms of the input noise
+   * - offset.sp
+     - the comparator through the slice's clock buffer, a coarse ramp and then a fine ramp of
+       0.05 mV a clock each way
+     - comparator offset
+   * - edges.sp
+     - the decision path (clock buffer, comparator, flip-flop, DAC) with a square input
+     - DAC delay each way, the worst switch
+   * - loop.sp
+     - the closed-loop integrator with the DAC held
+     - none, it is the transistors' side of model_agreement and model_agreement_band
+
+The model bench checks each fit and fails on a wrong sign or a response that the model cannot
+describe: a transconductance that leads its input, a real part of Y21 that moves by more than 3%
+below 100 MHz, a negative capacitance, a conductance across Cf where the network has none, or a DC
+gain that differs from gm/g_out by more than a factor of two.
+
+.. list-table:: Parameters and agreement at the corners (model bench in the sign-off run at commit 39c5141, OTA extracted, rest schematic)
+   :header-rows: 1
 
    * - parameter
+     - from
      - tt
      - ss
      - ff
      - sf
      - fs
-   * - A0 (dB)
+   * - gm (mS)
+     - ota.sp
+     - 3.963
+     - 3.271
+     - 4.307
+     - 4.058
+     - 3.884
+   * - g_out (uS)
+     - ota.sp
+     - 18.93
+     - 18.5
+     - 31.6
+     - 17.61
+     - 23.05
+   * - A0 = gm/g_out (dB)
+     - ota.sp
      - 46.41
      - 44.95
-     - 42.7
-     - 47.24
-     - 44.55
-   * - f_u (MHz)
-     - 225.4
-     - 176.1
-     - 260.5
-     - 231.3
-     - 220.9
+     - 42.69
+     - 47.25
+     - 44.53
+   * - tau_gm (ps)
+     - ota.sp
+     - 113.8
+     - 127.8
+     - 110.1
+     - 112.2
+     - 114.9
+   * - Cgs (pF)
+     - ota.sp
+     - 1.407
+     - 1.331
+     - 1.465
+     - 1.419
+     - 1.397
+   * - Cgd (pF)
+     - ota.sp
+     - 0.0573
+     - 0.0553
+     - 0.0609
+     - 0.0578
+     - 0.0569
+   * - Cout (pF)
+     - ota.sp
+     - 0.4879
+     - 0.4867
+     - 0.487
+     - 0.4886
+     - 0.4874
+   * - Cload (pF)
+     - ota.sp
+     - 0.5464
+     - 0.5437
+     - 0.5488
+     - 0.5454
+     - 0.5475
    * - Rin (kOhm)
-     - 4.996
-     - 4.868
-     - 5.074
-     - 4.996
-     - 4.996
-   * - Rdac (kOhm)
-     - 5.082
-     - 5.076
+     - network.sp
+     - 4.998
+     - 4.87
+     - 5.077
+     - 4.998
+     - 4.998
+   * - Rdac with switches (kOhm)
+     - network.sp
+     - 5.083
+     - 5.081
      - 5.121
      - 5.08
      - 5.085
-   * - Cf with Cgd (pF)
-     - 1.757
-     - 1.924
-     - 1.592
-     - 1.757
-     - 1.757
-   * - Cin (pF)
-     - 1.407
-     - 1.332
-     - 1.465
-     - 1.418
-     - 1.397
+   * - Cf (pF)
+     - network.sp
+     - 1.7
+     - 1.869
+     - 1.531
+     - 1.7
+     - 1.7
+   * - Cvg (pF)
+     - network.sp
+     - 0.1038
+     - 0.1042
+     - 0.1038
+     - 0.1038
+     - 0.1038
    * - Rin Cf (ns)
-     - 8.491
-     - 9.097
-     - 7.768
-     - 8.491
-     - 8.491
+     - network.sp
+     - 8.496
+     - 9.103
+     - 7.772
+     - 8.496
+     - 8.496
+   * - DC gain (dB)
+     - transfer.sp
+     - 45.93
+     - 44.28
+     - 42.34
+     - 46.9
+     - 43.51
+   * - k3 (1/V2)
+     - transfer.sp
+     - 0.01019
+     - 0.009362
+     - 0.03538
+     - 0.01126
+     - 0.01198
+   * - k5 (1/V4)
+     - transfer.sp
+     - 0.1637
+     - 0.07121
+     - 0.3151
+     - 0.1541
+     - 0.1961
    * - white noise (nV/rtHz)
+     - noise.sp
      - 3.911
      - 3.923
      - 4.129
      - 3.837
      - 3.971
    * - noise at 1 MHz (nV/rtHz)
+     - noise.sp
      - 5.2
      - 5.09
      - 5.698
      - 5.086
      - 5.387
    * - comparator offset (mV)
-     - 0
+     - offset.sp
      - 0
      - 0
      - 0
      - -0
+     - 0
    * - DAC delay, q rising (ns)
+     - edges.sp
      - 0.443
      - 0.645
      - 0.327
      - 0.431
      - 0.456
    * - DAC delay, q falling (ns)
+     - edges.sp
      - 0.42
      - 0.607
      - 0.318
      - 0.416
      - 0.429
    * - transistors at 20 MHz (dB)
-     - -2.209
+     - loop.sp
+     - -2.208
      - -2.99
      - -1.463
      - -2.177
-     - -2.245
+     - -2.244
    * - model at 20 MHz (dB)
-     - -2.273
-     - -3.089
-     - -1.51
-     - -2.238
-     - -2.311
-   * - error (dB)
-     - 0.0643
-     - 0.0988
-     - 0.0472
-     - 0.0604
-     - 0.0655
+     - model
+     - -2.208
+     - -2.989
+     - -1.463
+     - -2.177
+     - -2.244
+   * - error at 20 MHz (dB)
+     - model_agreement
+     - 0.0005
+     - 0.0005
+     - 0.0003
+     - 0.0004
+     - 0.0004
+   * - worst error, 1 to 100 MHz (dB)
+     - model_agreement_band
+     - 0.0028
+     - 0.0043
+     - 0.0027
+     - 0.0029
+     - 0.0032
+   * - worst phase error, 1 to 100 MHz (deg)
+     - printed
+     - 0.235
+     - 0.319
+     - 0.201
+     - 0.236
+     - 0.24
+   * - state on the transistors' bits, worst (mV)
+     - model_state_replay
+     - 2.537
+     - 3.398
+     - 1.213
+     - 1.712
+     - 3.361
+   * - 100-clock peak, model - transistors (mV)
+     - printed
+     - -8.98
+     - 1.74
+     - -0.25
+     - -18.69
+     - -18.31
 
-
-The model departs from the transistors above about 50 MHz (model.png), where the OTA's second pole
-and the feedforward zero set the gain. The single pole also leaves out the OTA's excess delay,
-about 0.5 ns at tt from the phase of the in-place gain at 100 MHz (-108.6 degrees against -89.4
-for the single pole). Over the first 100 clocks of the state record the model therefore mostly
-peaks below the transistors. Adding 0.5 ns to the DAC delay in a plain model run at tt, with the
-bench's parameters, moves that peak from 205 to 217 mV against the transistors' 219.6 mV.
+The agreement is close because each part of the loop is described where it matters: the input
+resistor and the DAC resistor carry the low frequencies, Cf and Rin set the integrator's slope, and
+above 50 MHz the OTA's finite gm, its delay and the feedforward through Cgd and Cf take over. The
+transconductance delay of about 110 ps (tau_gm) is what the old single pole lacked. The model's
+state on the transistors' own bits stays within a few millivolts over the 100 clocks of the state
+testbench. Its closed-loop 100-clock peak can still differ by tens of millivolts, because one
+decision near zero that goes the other way moves the rest of the trajectory, so that figure is
+printed and gates nothing.
 
 Long records
 ------------
 
 ``make records`` runs the model's long records outside CI and doc/records.rst keeps them with the
-transistor runs they are compared with (its run of 2026-12-24 15:52 UTC, 893 s of wall time).
+transistor runs they are compared with (its run of 2026-12-25 00:51 UTC at commit 25f7687, 1620 s
+of wall time, OTA extracted, rest schematic).
 
 **State swing.** The model runs the slice for 100,000 clocks with the 2 MHz, 100 mV input at the
-five corners and the 40 crossings, with its noise off and on. Over the first 100 clocks it lies
-between 45.7 mV below and 15.2 mV above the transistors, because it leaves out the OTA's excess
-delay (see above). Over 100,000 clocks the peak rises by up to 39.6 mV over the 100-clock figure,
-and noise adds up to 12.7 mV more. At the locked corners the model's 100,000-clock peak with noise is
-at most 256.8 mV (ff). The only point over 350 mV is ff devices with bcs passives at -20 C and
-1.26 V (351.6 mV, 352.4 mV with noise), the crossing that the transistors also miss. With tt and
-sf devices at that crossing the model stays just under (347.9 and 349.6 mV with noise), where the
-transistors give 353.4 and 353.0 mV over 100 clocks, so the model's bias matters there.
+five corners and the 40 crossings, with its noise off and on, and the state testbench runs beside
+it at the five corners and the ten bcs, -20 C crossings. Over the first 100 clocks the model's
+peak lies from 37.0 mV below to 22.4 mV above the transistors', because a decision near zero that
+goes the other way moves the rest of the trajectory. Over 100,000 clocks the peak rises by up to
+40.4 mV over the 100-clock figure, and noise adds up to 7.8 mV more. At the locked corners the
+model's 100,000-clock peak with noise is at most 262.6 mV (ff). Over 100 clocks the two disagree at
+tt and sf devices with bcs passives, -20 C and 1.26 V, where the transistors give 353.4 and
+353.0 mV and the model 347.9 and 347.0 mV. Over 100,000 clocks the model misses at that crossing
+with every process but ss (353.4 to 361.6 mV without noise), and at ff with bcs passives, -20 C and
+1.14 V (352.5 mV), where the transistors' 100 clocks give 341.2 mV. So the crossing miss in
+signoff/pending is not an artefact of one trajectory.
+
+**Mismatch.** Under 8 fixed-seed samples at tt, ss and ff every block deck, the comparator's ramp
+included, takes the sample, and the model runs 10,000 clocks. The comparator's offset spans
+-14.4 to 6.4 mV at ff, and the highest peak with noise is 275.3 mV (ff, sample 5, the -14.4 mV
+comparator).
 
 **Linearity.** In the hd2 setup the model gives HD2 and HD3 against the output peak for 25
-mismatch samples at ss and at ff, and the hd2 testbench runs at the same samples for comparison.
-At the worst sample the model gives -64.26 dBc against the transistors' -64.27 dBc at ss (sample
-18), and -62.67 against -63.90 dBc at ff (sample 4). Where the transistors give more than -80 dBc,
-the model is within 0.9 dB at ss and 3.7 dB at ff, and HD3 is within 0.7 dB everywhere. At that
-worst ff sample the model's HD2 rises from -74.1 dBc at a 50 mV peak to -59.8 dBc at 300 mV, and
-HD3 from -72.1 to -41.8 dBc. HD3 is the larger term at 200 mV, -60 dBc at ss and -49 dBc at ff, and
-no row of the specification holds it.
+mismatch samples at ss and at ff, and the hd2 testbench runs at the same samples. The OTA is the
+first instance in both decks, so it takes the same mismatch draws (tests/test_ota_draws.py). At
+the worst sample the model gives -64.32 dBc against the transistors' -64.27 dBc at ss, and -64.22
+against -63.90 dBc at ff. Where the transistors give more than -80 dBc, the model is within
+3.1 dB at ss and 2.2 dB at ff, and HD3 within 1.8 dB everywhere. No row of the specification
+holds HD3.
 
 Mismatch
 --------
@@ -631,8 +818,10 @@ every corner. ``make mismatch`` takes more samples outside CI and doc/mismatch.r
      - -63.90 dBc (sample 4)
      - <= -60 dBc
 
-Without mismatch HD2 is near -93 dBc. A sample's HD2 comes from its output offset acting on the
-OTA's third-order term, which the model carries as a second-order term for that sample.
+Without mismatch HD2 is near -93 dBc. A sample's HD2 comes from its mismatch, through the output
+offset acting on the OTA's odd-order terms and through the output common mode, which the CMFB lets
+move with the difference. The model carries both as the second-order term of that sample's DC
+transfer.
 
 Crossings of the ranges
 -----------------------
@@ -659,8 +848,16 @@ state_swing with bcs passives at -20 C and 1.26 V, where Rin Cf falls to 5.62 ns
      - 353.0 mV
      - <= 350 mV
 
-The specification fixes Rin, Cf, the DAC levels and the falling-edge retiming, and doc/failures.rst
-lists the attempts. The model's 100,000-clock record agrees on the ff crossing (see Long records).
+The crossing table runs the state testbench at zero input phase. The peak over 100 clocks depends
+on the phase of the input against the clock, and over eight phases (``make phases``, doc/crossings.rst,
+OTA extracted) the transistors peak at 357.7 mV (tt, 45 degrees), 355.0 mV (ff, 90 degrees) and
+356.2 mV (sf, 45 degrees) at that crossing, with 11 of the 24 runs above 350 mV. The model, with
+its DAC delays fitted to those runs, finds at most 357.6, 362.2 and 358.9 mV over 72 phases. The
+specification fixes Rin, Cf, the DAC levels and the falling-edge retiming, so the levers left are
+the rest of the loop delay and the OTA's speed, which is held from below by ota_ugf_hot. Sampling
+0.3 ns later with 100 fF across each DAC resistor keeps all 24 runs at or below 340.6 mV, but no
+other row has been run with that change, so it is not in the circuit and doc/failures.rst keeps
+the three attempts.
 
 Layout
 ------
@@ -747,7 +944,8 @@ signoff/pending holds what is not met. It is printed by every sign-off run.
      - figure
      - reason
    * - crossing_state_bcs_cold
-     - state_swing 353.4 mV (tt, ff) and 353.0 mV (sf) against 350 mV, bcs passives, -20 C, 1.26 V,
-       transistors with the OTA extracted
+     - state_swing 353.4 mV (tt, ff) and 353.0 mV (sf) at zero input phase, and 357.7 mV (tt),
+       355.0 mV (ff) and 356.2 mV (sf) at the worst of eight phases, against 350 mV, bcs passives,
+       -20 C, 1.26 V, transistors with the OTA extracted
      - Rin Cf is 5.62 ns there, and the specification fixes Rin, Cf, the DAC levels and the
        retiming. The locked corners all hold (257.9 mV at worst, ff).

@@ -63,21 +63,22 @@ def test_in_band_at_release_is_zero():
     assert measure.settle_time(time, plus - minus, 0.35, RELEASE, 500e-9) == 0
 
 
+def excursion(start, stop):
+    """The railed start-up, out of band again from START to STOP."""
+    def state(time):
+        return np.where((time > start) & (time < stop), 0.4, railed()(time))
+    return state
+
+
 def test_late_exit_counts_not_the_first_entry(tmp_path, capsys):
     # in band 22.5 ns after the release, out again from 500 to 600 ns
-    def state(time):
-        late = (time > 500e-9) & (time < 600e-9)
-        return np.where(late, 0.4, railed()(time))
-    status, out = run(tmp_path, capsys, record(state))
+    status, out = run(tmp_path, capsys, record(excursion(500e-9, 600e-9)))
     assert status == 0
     assert figure(out) == pytest.approx(500.0, abs=0.2)
 
 
 def test_late_exit_too_close_to_the_end_fails(tmp_path, capsys):
-    def state(time):
-        late = (time > 800e-9) & (time < 900e-9)
-        return np.where(late, 0.4, railed()(time))
-    status, out = run(tmp_path, capsys, record(state))
+    status, out = run(tmp_path, capsys, record(excursion(800e-9, 900e-9)))
     assert status == 1
     assert "needed to tell" in out
     assert "settle_ns" not in out

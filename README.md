@@ -45,8 +45,8 @@ and the layout.
 
 The OTA is drawn in Magic (layout/ota.tcl) and every row below is judged with its extraction. The
 comparator, DAC and kit cells are schematic, with the kit's junction areas and estimated wire
-loads. The figures come from the whole `signoff run signoff/jonri.toml` at commit c23be86 (`make
-test` in a clone of main, 2026-12-24), which ended in SIGNOFF PASS, and doc/results.py printed the
+loads. The figures come from the whole `signoff run signoff/jonri.toml` at commit 39c5141 (`make
+test` in a clone of main, 2026-12-25), which ended in SIGNOFF PASS, and doc/results.py printed the
 table from that run's spec/values.csv. Rows with mismatch samples show
 the worst sample at each corner. The corners are tt (1.2 V, 27 C), ss (1.14 V, -20 C, wcs
 passives), ff (1.26 V, 85 C, bcs passives), sf and fs (1.2 V, 27 C). ota_ugf_hot is taken with
@@ -58,25 +58,31 @@ ss devices and wcs passives at 1.14 V and 85 C, where the OTA is slowest.
 | ota_gain_stretch (stretch) | >= 46 dB | 46.41 | 44.95 | 42.7 | 47.25 | 44.54 | ota extracted, rest schematic |
 | ota_gnet | >= 0 uS | 18.93 | 18.49 | 31.58 | 17.61 | 23.02 | ota extracted, rest schematic |
 | ota_gnet_mismatch, worst of 10 samples | >= 0 uS | 16.93 | 15.58 | 29.74 | 15.68 | 20.9 | ota extracted, rest schematic |
-| ota_ugf | >= 200 MHz | 372.1 | 291.3 | 425.5 | 382.4 | 363.5 | ota extracted, rest schematic |
-| ota_ugf_hot | >= 200 MHz |  | 228.3 |  |  |  | ota extracted, rest schematic |
+| ota_ugf | >= 200 MHz | 372.7 | 291.7 | 426.5 | 383.3 | 364 | ota extracted, rest schematic |
+| ota_ugf_hot | >= 200 MHz |  | 228.6 |  |  |  | ota extracted, rest schematic |
 | ota_cm_skew (stretch) | <= 30 mV |  |  |  | 1.067 | 7.993 | ota extracted, rest schematic |
 | ota_noise | <= 15 nV/rtHz | 5.2 | 5.09 | 5.698 | 5.086 | 5.387 | ota extracted, rest schematic |
-| int_pm | >= 55 deg | 93.11 | 94.92 | 93.36 | 92.81 | 93.48 | ota extracted, rest schematic |
-| cmfb_pm | >= 45 deg | 76.12 | 72.28 | 77.65 | 75.34 | 79.19 | ota extracted, rest schematic |
+| int_pm | >= 55 deg | 93.1 | 94.9 | 93.34 | 92.79 | 93.47 | ota extracted, rest schematic |
+| cmfb_pm | >= 45 deg | 76.13 | 72.28 | 77.65 | 75.34 | 79.19 | ota extracted, rest schematic |
 | startup | <= 1000 ns | 206 | 221.5 | 186.5 | 206.5 | 205 | ota extracted, rest schematic |
 | hd2, worst of 5 samples | <= -60 dBc | -70.71 | -70.63 | -63.9 | -70.8 | -69.64 | ota extracted, rest schematic |
 | hd2_swing | >= 190 and <= 210 mV | 198.7 | 199.2 | 197.2 | 198.7 | 198.6 | ota extracted, rest schematic |
 | state_swing | <= 350 mV | 219.6 | 210 | 257.9 | 233.3 | 227.6 | ota extracted, rest schematic |
 | dc_function | >= -10 and <= 10 mV | 0 |  |  |  |  | ota extracted, rest schematic |
 | supply_current | <= 1.4 mA | 1.337 |  |  |  |  | ota extracted, rest schematic |
-| model_agreement | <= 0.3 dB | 0.0643 | 0.0988 | 0.0472 | 0.0604 | 0.0655 | model against transistors (ota extracted, rest schematic) |
+| model_agreement | <= 0.3 dB | 0.0005 | 0.0005 | 0.0003 | 0.0004 | 0.0004 | model against transistors (ota extracted, rest schematic) |
+| slice_startup_settle | <= 60 ns | 29.59 | 33.41 | 24.22 | 29.47 | 28.91 | ota extracted, rest schematic |
 | cmfb_unheld | <= 0 flag | 0 | 0 | 0 | 0 | 0 | ota extracted, rest schematic |
+| model_agreement_band | <= 0.3 dB | 0.0028 | 0.0043 | 0.0027 | 0.0029 | 0.0032 | model against transistors (ota extracted, rest schematic) |
+| model_state_replay | <= 10 mV | 2.537 | 3.398 | 1.213 | 1.712 | 3.361 | model against transistors (ota extracted, rest schematic) |
 
-Every binding row is met at every corner. model_agreement compares the Python model with the
-transistors on the integrator's closed-loop gain at 20 MHz, with parameters from block simulations
-at the same corner. cmfb_unheld is the project's own row: the CMFB bench must not have needed its
-common-mode hold. The 46 dB stretch gain is missed at ss, ff and fs.
+Every binding row is met at every corner. model_agreement and model_agreement_band compare the
+Python model with the transistors on the integrator's closed-loop gain, at 20 MHz and from 1 to
+100 MHz, with parameters from decks of each block alone at the same corner. model_state_replay
+drives the model's DAC with the transistors' own q from the state testbench and compares the state
+at each rising edge. cmfb_unheld is the project's own row: the CMFB bench must not have needed its
+common-mode hold. slice_startup_settle is the time from the release of rst_b, after a 1 us supply
+ramp, until the state stays within +-350 mV. The 46 dB stretch gain is missed at ss, ff and fs.
 
 The drawn OTA alone has its own configuration, signoff/ota.toml, with zero DRC errors in the kit's
 deck, an LVS match against circuits/ota.spice and the open-loop gain with 0.5 pF per output, from
@@ -107,11 +113,14 @@ each names its run.
 
 ## Open items
 
-signoff/pending holds one item, a crossing that misses a binding row. With bcs passives, -20 C
-and 1.26 V, Rin Cf is 5.62 ns and the state peaks at 353.4 mV (tt and ff) and 353.0 mV (sf)
-against the 350 mV row, with the OTA extracted. The specification fixes Rin, Cf, the DAC levels
-and the retiming, and doc/failures.rst has the runs. Every other binding row is met at all 40
-crossings (doc/crossings.rst), ota_ugf_hot included.
+signoff/pending holds three items. One is a crossing that misses a binding row. With bcs passives,
+-20 C and 1.26 V, Rin Cf is 5.62 ns and the state peaks at 353.4 mV (tt and ff) and 353.0 mV (sf)
+against the 350 mV row at zero input phase, and at up to 357.7 mV over eight input phases (make
+phases), with the OTA extracted. The specification fixes Rin, Cf, the DAC levels and the retiming,
+and doc/failures.rst has the phase analysis and three attempts. Every other binding row is met at
+all 40 crossings (doc/crossings.rst), ota_ugf_hot included. The other two items are the comparator
+and the integrator's network, which are still schematic and have locked limits for their drawn
+cells.
 
 ## Tools
 
@@ -146,11 +155,14 @@ pending list.
 | `make plots` | draws the OTA, then runs its own benches and draws the datasheet plots in doc/ (5 minutes) |
 
 CI runs .ci/run, which installs its packages and runs `make test`. On 8 cores `make test` took
-1371 s of wall time in a clean clone with an empty HOME on 2026-12-24, most of it the whole
-sign-off run of signoff/jonri.toml with its three planted faults. The drawn OTA's configuration
-and the kit-rule script take about a minute together. The dc testbench and its fault each take
-about nine minutes on one core, and the state testbench under the input-resistor fault about
-eight, while the model bench takes 24 s a corner.
+1646 s of wall time in a clean clone with an empty HOME on 2026-12-25 at commit 39c5141, most of
+it the whole sign-off run of signoff/jonri.toml (911 s for its rows, 702 s for its three planted
+faults). The drawn OTA's configuration and the kit-rule script take about a minute together. The
+model bench took 273 to 403 s a corner, most of it the state testbench that it runs for
+model_state_replay, and the slice start-up bench about four minutes a corner on one core. The
+dc testbench and its fault each take about nine minutes, and the state testbench under the
+input-resistor fault about eight. The planted faults rerun only the benches of the row they must
+fail, so the model bench runs once a corner.
 
 | folder | contents |
 |---|---|
@@ -158,6 +170,6 @@ eight, while the model bench takes 24 s a corner.
 | layout/ | the Magic script of the drawn OTA, and the GDS fix-up that adds the resistors' EXTBlock |
 | benches/ | one ngspice testbench per sign-off bench, the model bench's block decks (benches/model/) and the comparator characterisation deck |
 | sweeps/ | sizing sweep decks, run by `python3 -m jonri.corners` at a locked corner, and the crossing configuration |
-| jonri/ | the Python model (model.py) and its command bench (modelbench.py), measurement code for the testbenches, the kit-rule script, the corner runner and the generators of the crossing, mismatch and model records |
+| jonri/ | the Python model (model.py), its command bench (modelbench.py) with the block-deck fits (blocks.py) and the comparator ramps (offsets.py), measurement code for the testbenches, the kit-rule script, the corner runner and the generators of the crossing, phase, mismatch and model records |
 | tests/ | unit tests, planted cases (tests/cases) and sign-off faults (tests/faults) |
 | doc/ | datasheet, sizing notes, design review, design failures, crossing table, mismatch and model records, plots |
