@@ -723,7 +723,7 @@ gain that differs from gm/g_out by more than a factor of two.
 The agreement is close because each part of the loop is described where it matters: the input
 resistor and the DAC resistor carry the low frequencies, Cf and Rin set the integrator's slope, and
 above 50 MHz the OTA's finite gm, its delay and the feedforward through Cgd and Cf take over. The
-transconductance delay of about 110 ps (tau_gm) is what the old single pole lacked. The model's
+transconductance delay of 110 to 128 ps (tau_gm) is what the old single pole lacked. The model's
 state on the transistors' own bits stays within a few millivolts over the 100 clocks of the state
 testbench. Its closed-loop 100-clock peak can still differ by tens of millivolts, because one
 decision near zero that goes the other way moves the rest of the trajectory, so that figure is

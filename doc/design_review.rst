@@ -186,7 +186,7 @@ model bench.
        100 MHz at tt, and worse at ss, up to the loop's 100 MHz Nyquist frequency.
      - serious
      - The OTA is now a transconductor into its output node, with its two-port's capacitances, its
-       load and a delay of about 113 ps in gm, all from ota.sp.
+       load and a delay of 110 to 128 ps in gm, all from ota.sp.
      - model_agreement_band (1 to 100 MHz, at most 0.3 dB) at five corners, with the phase error
        printed beside it
    * - 20
