@@ -207,6 +207,7 @@ class StateRecord:
     bits: np.ndarray      # decision at each rising edge, 1 for q high
     clock_period: float
     edges: np.ndarray     # y at each rising edge and at the end, V
+    q_start: int = 0      # q when the record starts, 1 for high
 
 
 class Loop:
@@ -269,13 +270,15 @@ class Loop:
 
 
 def run_slice(p, clocks, u_peak=0.1, frequency=2e6, clock_period=5e-9, substeps=10,
-              noise=False, seed=1, settle=30, reset=3):
+              noise=False, seed=1, settle=30, reset=3, phase=0.0):
     """The closed loop for SETTLE + CLOCKS periods, the flip-flop held low for the first RESET.
 
-    The input starts at zero phase after SETTLE, as in the state testbench, and a DC input
-    (frequency 0) at once.
+    The input starts at PHASE degrees after SETTLE and holds its starting value before that, as in
+    the state testbench. A DC input (frequency 0) is there at once.
     """
+    angle = math.radians(phase)
     loop = Loop(p, u_peak, frequency, clock_period, substeps)
+    held = loop if frequency == 0 else Loop(p, u_peak * math.sin(angle), 0.0, clock_period, substeps)
     rng = np.random.default_rng(seed)
     total = settle + clocks
     flicker = flicker_sequence(rng, 2 * total, clock_period / 2, p.noise_flicker)
@@ -286,12 +289,12 @@ def run_slice(p, clocks, u_peak=0.1, frequency=2e6, clock_period=5e-9, substeps=
 
     x = np.zeros(8)
     x[S] = dac(p, False)
-    x[SINE] = 1.0 if frequency == 0 else 0.0
-    x, q, _, _, _ = loop.run(x, False, decide, settle, 0, chance)
+    x[SINE] = 1.0
+    x, q, _, _, _ = held.run(x, False, decide, settle, 0, chance)
     if frequency > 0:
-        x[SINE], x[COSINE] = 0.0, 1.0
+        x[SINE], x[COSINE] = math.sin(angle), math.cos(angle)
     _, _, bits, times, states = loop.run(x, q, decide, clocks, settle, chance)
-    return StateRecord(times, states, bits, clock_period, states[::2 * substeps])
+    return StateRecord(times, states, bits, clock_period, states[::2 * substeps], int(q))
 
 
 def replay(p, q_bits, y_start, q_start, u_peak=0.1, frequency=2e6, clock_period=5e-9,

@@ -3,7 +3,6 @@
 import argparse
 import dataclasses
 import json
-import math
 import pathlib
 import sys
 import tomllib
@@ -169,23 +168,11 @@ def corner_of(run, crossing, name, temp_c):
 def trajectory(p, phase, clocks=RECORD_CLOCKS, substeps=SUBSTEPS):
     """The model over the state bench's record with the input at PHASE degrees at its start.
 
-    The bench's source holds its starting value until the record starts, so the loop settles with
-    that DC input first. Returns q before the record, the decisions, and y with its times.
+    Returns q before the record, the decisions, and y with its times.
     """
-    angle = math.radians(phase)
-    held = model.Loop(p, INPUT_PEAK * math.sin(angle), 0.0, CLOCK_PERIOD, substeps)
-    loop = model.Loop(p, INPUT_PEAK, INPUT_FREQUENCY, CLOCK_PERIOD, substeps)
-
-    def decide(clock, y):
-        return clock >= RESET and y > p.comparator_offset
-
-    x = np.zeros(8)
-    x[model.S] = model.dac(p, False)
-    x[model.SINE] = 1.0
-    x, q, _, _, _ = held.run(x, False, decide, SETTLE)
-    x[model.SINE], x[model.COSINE] = math.sin(angle), math.cos(angle)
-    _, _, bits, times, states = loop.run(x, q, decide, clocks, SETTLE)
-    return q, bits, times, states
+    record = model.run_slice(p, clocks, INPUT_PEAK, INPUT_FREQUENCY, CLOCK_PERIOD, substeps, settle=SETTLE,
+                             reset=RESET, phase=phase)
+    return record.q_start, record.bits, record.time, record.state
 
 
 def closed_loop(p, phase):
