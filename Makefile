@@ -13,12 +13,12 @@ RECORD_JOBS ?= 6
 PHASE_RUN ?= build/phases
 PHASE_JOBS ?= 3
 
-.PHONY: all sim test unit kit-rules signoff sweeps devices gnet-table tg comparator dac-switching crossings crossings-table mismatch mismatch-table records records-table phases phases-model phases-table plots clean layout layout-png
+.PHONY: all sim test unit kit-rules signoff sweeps devices gnet-table tg comparator currents dac-switching crossings crossings-table mismatch mismatch-table records records-table phases phases-model phases-table plots clean layout layout-png
 
 all: test
 
 # slice at typical: state peak, DAC delay and the bitstream
-sim:
+sim: layout
 	signoff sim $(CONFIG) state --corner tt
 	$(PYTHON) -m jonri.post --dir build/signoff/jonri.sim.state/spec/state/tt bits
 
@@ -36,7 +36,7 @@ signoff: layout
 	exit $$status
 
 # sizing sweeps, outside sign-off
-sweeps: devices gnet-table tg comparator
+sweeps: devices gnet-table tg comparator currents
 
 devices:
 	for corner in $(CORNERS); do \
@@ -46,6 +46,12 @@ devices:
 gnet-table:
 	for corner in $(CORNERS); do \
 	  $(PYTHON) -m jonri.corners sweeps/gnet_table.sp --corner $$corner --run-dir $(RUNS)/gnet || exit 1; \
+	done
+
+# supply current of each block, with the OTA as its schematic
+currents:
+	for corner in tt ff; do \
+	  $(PYTHON) -m jonri.corners sweeps/currents.sp --corner $$corner --run-dir $(RUNS)/currents || exit 1; \
 	done
 
 tg:
@@ -79,7 +85,7 @@ endef
 # crossings of the specification's ranges, outside CI
 # signoff sim exits non-zero on any missed row, so its status is kept and the table is still
 # written. The table step fails the target when a run gave no figures.
-crossings:
+crossings: layout
 	mkdir -p $(CROSSING_RUN)
 	{ git rev-parse --short HEAD; git status --porcelain -- circuits benches signoff sweeps jonri; } > $(CROSSING_RUN)/commit
 	start=$$(date +%s); \
@@ -116,7 +122,7 @@ records: layout
 records-table:
 	$(PYTHON) -m jonri.records table --run $(RECORD_RUN)
 
-# the state bench over input phases at the bcs cold crossings, and the model over 72 phases, outside CI
+# the state bench over input phases at the bcs cold crossings, and the model over 360 phases, outside CI
 # As with the crossings, the status of signoff sim is kept, and the table step fails the target when
 # a run gave no figure.
 phases: layout

@@ -1,7 +1,9 @@
 JONRI comparator characterisation
 .include ../circuits/comparator.spice
 
-* one test channel: source impedance, next-stage load, flip-flop loads
+* one test channel: source impedance, next-stage load, the slice's clock path, flip-flop loads
+* The delay cell and buffer run from the flip-flop supply, so that idd is the comparator's own. The
+* delays and the slack are still taken from clk, ahead of the delay cell.
 .subckt channel vsup vsupf clks clkbs params: vid=0 flip=1 rs=10k
 Vp sp 0 PULSE({vdd/2+vid/2} {vdd/2+flip*vid/2} 4n 50p 50p 4.95n 10n)
 Vn sn 0 PULSE({vdd/2-vid/2} {vdd/2-flip*vid/2} 4n 50p 50p 4.95n 10n)
@@ -11,7 +13,11 @@ Cp inp 0 0.5p
 Cn inn 0 0.5p
 Rclk clks clk 50
 Rclkb clkbs clkb 50
-Xdut inp inn clk q qb vsup 0 comparator
+Xclkdly clkd clk vsupf 0 sg13g2_dlygate4sd3_1
+Xclkbuf clkc clkd vsupf 0 sg13g2_buf_2
+Cwclkd clkd 0 2f
+Cwclkc clkc 0 2f
+Xdut inp inn clkc q qb vsup 0 comparator
 Xffq dq dqb clkb q vsupf vsupf 0 sg13g2_dfrbp_1
 Xffqb dbq dbqb clkb qb vsupf vsupf 0 sg13g2_dfrbp_1
 .ends channel

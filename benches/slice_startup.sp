@@ -32,14 +32,14 @@ Cloadq q 0 5f
 Cloadqb qb 0 5f
 
 .control
-save v(rst_b) v(outp) v(outn)
+save v(rst_b) v(outp) v(outn) v(vcm)
 
 * The 20 ps step keeps the band crossings well inside a clock, and the ramp costs little
 * because nothing switches before the clock starts.
 tran 20p $&tstop
-linearize v(rst_b) v(outp) v(outn)
+linearize v(rst_b) v(outp) v(outn) v(vcm)
 set wr_singlescale
 set wr_vecnames
-wrdata slice_startup.dat v(rst_b) v(outp) v(outn)
+wrdata slice_startup.dat v(rst_b) v(outp) v(outn) v(vcm)
 .endc
 .end

@@ -14,9 +14,10 @@ Vrefp refp 0 {vcm+0.1}
 Vrefn refn 0 {vcm-0.1}
 
 * input at phase degrees at the start of the record, held at that value before it
-.param phase=0
-Vinp sinp 0 sin({vcm} 50m 2meg {tstart} 0 {phase})
-Vinn sinn 0 sin({vcm} -50m 2meg {tstart} 0 {phase})
+* The long records set a DC differential input (udc) with no sine (upk = 0).
+.param phase=0 upk=100m udc=0
+Vinp sinp 0 sin({vcm+udc/2} {upk/2} 2meg {tstart} 0 {phase})
+Vinn sinn 0 sin({vcm-udc/2} {-upk/2} 2meg {tstart} 0 {phase})
 Rinp sinp inp 100
 Rinn sinn inn 100
 
@@ -42,7 +43,7 @@ Vtauc tauc 0 dc {vcm} ac 1
 XCtau tauc 0 cap_cmim w=33.61u l=33.61u
 
 .control
-save v(clk) v(xdut.xdac.swp) v(xdut.xdac.swn) v(q) v(outp) v(outn) i(Vtaur1) i(Vtauc)
+save v(clk) v(xdut.xdac.swp) v(xdut.xdac.swn) v(q) v(outp) v(outn) v(xdut.vgp) v(xdut.vgn) i(Vtaur1) i(Vtauc)
 
 * replica tau, R from the operating point and C from the 10 MHz current
 op
@@ -67,9 +68,9 @@ print state_pk_mv
 
 * wrdata prints too few digits for the timestep at edges, so the record goes out on the
 * uniform tran grid.
-linearize v(clk) v(xdut.xdac.swp) v(xdut.xdac.swn) v(q) v(outp) v(outn)
+linearize v(clk) v(xdut.xdac.swp) v(xdut.xdac.swn) v(q) v(outp) v(outn) v(xdut.vgp) v(xdut.vgn)
 set wr_singlescale
 set wr_vecnames
-wrdata state.dat v(clk) v(xdut.xdac.swp) v(xdut.xdac.swn) v(q) v(outp) v(outn)
+wrdata state.dat v(clk) v(xdut.xdac.swp) v(xdut.xdac.swn) v(q) v(outp) v(outn) v(xdut.vgp) v(xdut.vgn)
 .endc
 .end

@@ -12,8 +12,8 @@ XM2 xb inn tail vss sg13_lv_nmos w=8u l=0.5u ng=4          $ matches XM1
 * cross-coupled latch
 XM3 ya yb xa vss sg13_lv_nmos w=3u l=0.4u ng=2             $ long enough to keep its offset below the pair's
 XM4 yb ya xb vss sg13_lv_nmos w=3u l=0.4u ng=2             $ matches XM3
-XM5 ya yb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2           $ regeneration gm at the 0.55 V crossing
-XM6 yb ya vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2           $ matches XM5
+XM5 ya yb vdd vdd sg13_lv_pmos w=2u l=0.4u ng=2            $ long, so its 2 nm length draw adds little offset
+XM6 yb ya vdd vdd sg13_lv_pmos w=2u l=0.4u ng=2            $ matches XM5
 
 * precharge while clk is low
 XM7 ya clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1        $ settles well within the 2.5 ns reset

@@ -24,6 +24,11 @@ XM8 refn gq swn vdd sg13_lv_pmos w=96u l=0.13u ng=24 ; as XM2
 XRp swp dacp vss rsil w=1u l=727u ; the input resistor, so the DAC level tracks it
 XRn swn dacn vss rsil w=1u l=727u ; as XRp
 
+* Charge path across each DAC resistor. It moves about 20 fC onto Cf as soon as the switch node
+* steps, which is worth about 0.3 ns of loop delay. The bottom plate sits on the driven switch node.
+XCp dacp swp cap_cmim w=8.17u l=8.17u ; 100 fF
+XCn dacn swn cap_cmim w=8.17u l=8.17u ; as XCp
+
 * wire estimates
 Cwgq gq vss 5f ; gq and gqb run past all four gates
 Cwgqb gqb vss 5f

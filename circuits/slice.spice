@@ -7,8 +7,10 @@
 
 Xint inp inn vgp vgn outp outn vcm vdd vss integrator
 
-* decision on the rising edge
-Xclkbuf clkc clk vdd vss sg13g2_buf_2 ; comparator tail and precharge gates, about 20 fF
+* Sample on the rising edge, delayed. The delay cell moves the sample about 0.37 ns closer to the
+* DAC's switching, which shortens the loop delay that the state swing needs at bcs passives and -20 C.
+Xclkdly clkd clk vdd vss sg13g2_dlygate4sd3_1 ; shortest kit delay cell, 0.37 ns typical in the kit's liberty
+Xclkbuf clkc clkd vdd vss sg13g2_buf_2 ; comparator tail and precharge gates, about 20 fF
 Xcmp outp outn clkc d db vdd vss comparator
 
 * Retime on the falling edge. The flip-flop inverter takes the clock port directly,
@@ -19,6 +21,7 @@ Xff q qb clkff d rst_b vdd vss sg13g2_dfrbp_1 ; smallest kit flip-flop with rese
 Xdac q qb refp refn vgp vgn vdd vss dac
 
 * wire estimates
+Cwclkd clkd vss 2f
 Cwclkc clkc vss 2f
 Cwclkff clkff vss 2f
 Cwd d vss 2f

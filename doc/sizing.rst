@@ -269,3 +269,42 @@ and twice their 0.23 pF load on each kit buffer.
 All four gates have the same size. A first cut made the refn-path gates NMOS-heavy and the
 refp-path gates PMOS-heavy, and the unequal charge from the gq and gqb edges kicked swp - swn to
 0.86 V at each switch. With equal gates the kicks cancel.
+
+Supply current
+--------------
+
+The slice draws 1.351 mA from vdd at tt with a 50 mV input, which leaves 49 uA under the 1.4 mA
+row. The split below comes from ``make currents`` (sweeps/currents.sp, the slice's netlist with one
+supply per block, the OTA as its schematic, uncommitted tree at 13614ac, 2026-12-25). The DAC
+references and vcm are bench sources and are not counted. The OTA's share is split further by the
+plain run with device probes above.
+
+.. list-table:: Supply current by block, 50 mV input, averaged over 100 clocks (mA)
+   :header-rows: 1
+
+   * - block
+     - tt, 1.2 V, 27 C
+     - ff, 1.26 V, 85 C
+   * - OTA (input and load inverters, CMFF, CMFB with its bias)
+     - 1.274
+     - 1.745
+   * - comparator with its SR latch
+     - 0.024
+     - 0.032
+   * - clock path (delay cell and buf_2)
+     - 0.015
+     - 0.017
+   * - clock inverter and flip-flop
+     - 0.009
+     - 0.011
+   * - DAC gate drivers (two buf_16)
+     - 0.029
+     - 0.035
+   * - slice
+     - 1.351
+     - 1.839
+
+The CMFB with its bias takes 0.27 mA where the plan's first budget gave it 0.06 mA, to reach its
+50 MHz crossing, and that is where the margin went. Anything added on vdd must now give current
+back elsewhere. The dc testbench, which runs the drawn OTA, gives the figure that supply_current
+judges (see the datasheet).

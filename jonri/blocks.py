@@ -17,6 +17,13 @@ FLATNESS = 0.03
 # the state stays within the specification's 350 mV, and the static terms are fitted a little wider
 STATIC_SPAN = 0.4
 
+CLOCK_PERIOD = 5e-9
+
+# The step's arrival is searched from 0.5 ns before the clock source's edge to 2 ns after it. Ten
+# halvings leave 2.4 ps, in which the state moves by under 0.1 mV.
+APERTURE_BRACKET = (-0.5e-9, 2.0e-9)
+APERTURE_STEPS = 10
+
 
 def lowest(frequency, values):
     if frequency[0] > 2e6:
@@ -94,6 +101,24 @@ def passives(frequency, y_vv, y_vu, y_vo, feedback_resistor=False):
     return values
 
 
+def charge_path(frequency, y_vs, r_dac):
+    """The capacitance across each DAC resistor, from the current that the switch nodes drive into the
+    virtual grounds.
+
+    Y_vs = -(1/Rdac + s Cdac) at the lowest frequency, the switch's on-resistance in Rdac. Cdac is then
+    the charge that a step of the switch node moves beyond the resistor's own current.
+    """
+    y_low, omega = lowest(frequency, y_vs)
+    if not y_low.real < 0:
+        raise measure.MeasureError(f"Re Yvs = {-y_low.real:g} S: the DAC reference does not drive the virtual ground")
+    r_transfer = -1 / float(y_low.real)
+    if abs(r_transfer / r_dac - 1) > 0.02:
+        raise measure.MeasureError(f"the DAC reference reaches the virtual ground through {r_transfer:.1f} Ohm, "
+                                   f"and the virtual ground's own admittance gives {r_dac:.1f} Ohm")
+    c_dac = -float(y_low.imag) / omega
+    return c_dac
+
+
 def static_terms(e, y, a0, span=STATIC_SPAN):
     """The terms of e = offset + k1 y + k2 y^2 + ... + k5 y^5 over |y| < SPAN, and the DC gain 1/k1.
 
@@ -146,6 +171,50 @@ def switch_delays(time, clock, q, dac, least=2):
     return measure.worst(delays[True]), measure.worst(delays[False])
 
 
+def aperture_reading(data, clock_period=CLOCK_PERIOD):
+    """The input step's arrival after the clock port's rising edge, and whether the comparator then
+    decided high, from one aperture record."""
+    for name in ("time", "v(clk)", "v(d)", "v(outp)", "v(outn)"):
+        if name not in data:
+            raise measure.MeasureError(f"the aperture record holds no {name}")
+    time, clock, decision = data["time"], data["v(clk)"], data["v(d)"]
+    half = (float(np.max(clock)) + float(np.min(clock))) / 2
+    rises = measure.crossings(time, clock, half, "rise")
+    steps = measure.crossings(time, data["v(outp)"] - data["v(outn)"], 0.0, "rise")
+    if len(rises) != 1:
+        raise measure.MeasureError(f"{len(rises)} rising clock edges in the aperture record, expected 1")
+    if len(steps) != 1:
+        raise measure.MeasureError(f"the input crosses zero upward {len(steps)} times, expected once")
+    if not decision[0] > half:
+        raise measure.MeasureError("the comparator did not decide high on the first clock")
+    reading = rises[0] + 0.45 * clock_period
+    if reading > time[-1]:
+        raise measure.MeasureError("the aperture record ends before its decision is read")
+    return float(steps[0] - rises[0]), bool(np.interp(reading, time, decision) > half)
+
+
+def find_aperture(measure_at, low, high, steps):
+    """The arrival at which the decision flips, halving the bracket LOW to HIGH STEPS times.
+
+    measure_at(t) runs a step at t and returns its arrival and whether the decision came out high,
+    which it must for the early end and must not for the late one.
+    """
+    early, late = measure_at(low), measure_at(high)
+    if not early[1] or late[1]:
+        raise measure.MeasureError("the decision does not go from high to low across the bracket "
+                                   f"{low * 1e9:g} to {high * 1e9:g} ns")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        reading = measure_at(middle)
+        if reading[1]:
+            low, early = middle, reading
+        else:
+            high, late = middle, reading
+    if not early[0] < late[0]:
+        raise measure.MeasureError("the step arrived later for the high decision than for the low one")
+    return (early[0] + late[0]) / 2
+
+
 # the decks
 
 def ota(corner):
@@ -160,17 +229,26 @@ def ota(corner):
 
 
 def network(corner, deck="network.sp"):
-    """The network with the DAC held, or with the hd2 setup's parked DAC and feedback resistors."""
+    """The network with the DAC held and its charge path, or with the hd2 setup's parked DAC and
+    feedback resistors."""
+    held = deck == "network.sp"
     folder, _ = corner.simulate(DECKS / deck)
     ground = measure.read_wrdata(folder / "network_vg.dat")
     inputs = measure.read_wrdata(folder / "network_in.dat")
     outputs = measure.read_wrdata(folder / "network_out.dat")
+    switches = measure.read_wrdata(folder / "network_dac.dat") if held else ground
     frequency = ground["frequency"]
-    for data in (inputs, outputs):
+    for data in (inputs, outputs, switches):
         if not np.array_equal(frequency, data["frequency"]):
             raise measure.MeasureError("the network's AC runs have different frequencies")
-    return passives(frequency, complex_columns(ground, "yvv"), complex_columns(inputs, "yvu"),
-                    complex_columns(outputs, "yvo"), feedback_resistor=deck == "network_hd2.sp")
+    values = passives(frequency, complex_columns(ground, "yvv"), complex_columns(inputs, "yvu"),
+                      complex_columns(outputs, "yvo"), feedback_resistor=not held)
+    if held:
+        values["c_dac"] = charge_path(frequency, complex_columns(switches, "yvs"), values["r_dac"])
+        if not abs(values["c_dac"]) < values["c_vg"]:
+            raise measure.MeasureError(f"Cdac = {values['c_dac']:g} F is more than the virtual ground's "
+                                       f"{values['c_vg']:g} F, which holds it")
+    return values
 
 
 def transfer(corner, a0):
@@ -196,6 +274,15 @@ def dac_delays(corner):
     return switch_delays(time, clock, q, swp - swn)
 
 
+def aperture(corner):
+    """Rising edge at the clock port to the instant at which the comparator samples, from step runs."""
+    def measure_at(arrival):
+        folder, _ = corner.simulate(DECKS / "aperture.sp", tarrive=f"{arrival:.6e}")
+        return aperture_reading(measure.read_wrdata(folder / "aperture.dat"))
+
+    return find_aperture(measure_at, *APERTURE_BRACKET, APERTURE_STEPS)
+
+
 def parameters(corner):
     """The model at CORNER from its block decks, and the figures that check them."""
     values = ota(corner)
@@ -205,6 +292,7 @@ def parameters(corner):
     values.update(noise(corner))
     values["comparator_offset"], hysteresis = offsets.comparator_offset(corner)
     values["dac_delay_rise"], values["dac_delay_fall"] = dac_delays(corner)
+    values["sampling_delay"] = aperture(corner)
     p = model.Parameters(corner=corner.name, temp_c=corner.temp_c, dac_level=DAC_LEVEL, **values)
     return p, dict(dc_gain=dc_gain, hysteresis=hysteresis)
 
@@ -223,6 +311,7 @@ def report(p, extra):
     print(f"r_dac_kohm = {p.r_dac / 1e3:.4f}")
     print(f"c_f_pf = {p.c_f * 1e12:.4f}")
     print(f"c_vg_pf = {p.c_vg * 1e12:.4f}")
+    print(f"c_dac_ff = {p.c_dac * 1e15:.3f}")
     print(f"tau_ns = {p.r_in * p.c_f * 1e9:.3f}")
     print(f"offset_mv = {p.offset * 1e3:.4f}")
     print(f"k2_per_v = {p.k2:.5g}")
@@ -235,3 +324,4 @@ def report(p, extra):
     print(f"comparator_hysteresis_mv = {extra['hysteresis'] * 1e3:.3f}")
     print(f"dac_delay_rise_ns = {p.dac_delay_rise * 1e9:.3f}")
     print(f"dac_delay_fall_ns = {p.dac_delay_fall * 1e9:.3f}")
+    print(f"sampling_delay_ns = {p.sampling_delay * 1e9:.4f}")

@@ -142,6 +142,14 @@ def applies(row, corner):
 
 
 
+def least(values):
+    """The least of the figures by crossing and where it falls, or None when a crossing gave none."""
+    if not values or any(value is None for value in values.values()):
+        return None
+    name = min(values, key=values.get)
+    return values[name], name
+
+
 def describe(corner):
     return f"{corner['process']}, {corner['res']} passives, {corner['temp']:g} C, {corner['vdd']:g} V"
 
@@ -272,6 +280,15 @@ def write(run, jobs, output):
             line.append("failed" if value is None else number(value))
         lines.append(line)
     text += table(["crossing"] + [heading for _, _, heading in UNJUDGED], lines)
+    slack = {name: run.extra("comparator", name, "slack_ns") for name in corners}
+    found = least(slack)
+    if found is None:
+        missing = sum(value is None for value in slack.values())
+        text += paragraph(f"The least slack to the falling edge is not known, because {missing} of {count}",
+                          "crossings gave no slack_ns.")
+    else:
+        text += paragraph(f"The least slack to the falling edge over the {count} crossings is {number(found[0])} ns,",
+                          f"at {found[1]} ({describe(corners[found[1]])}).")
 
     # The phase section is written by jonri/phases.py from runs of its own, so it is kept.
     kept = ""

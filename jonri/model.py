@@ -43,6 +43,8 @@ class Parameters:
     dac_delay_rise: float = 0.0      # falling clock edge to DAC switched, q going high, s
     dac_delay_fall: float = 0.0      # the same, q going low
     dac_level: float = 0.2           # refp - refn, V
+    sampling_delay: float = 0.0      # rising clock edge to the instant the comparator samples, s
+    c_dac: float = 0.0               # across each DAC resistor, F, also part of c_vg
 
     @property
     def a0(self):
@@ -106,17 +108,27 @@ def closed_loop_gain(p, frequency):
 E, Y, G, SINE, COSINE, S, D, N = range(8)
 
 
-def system_matrix(p, u_peak, frequency):
-    """F such that dx/dt = F x. Inputs are states that do not move between events."""
-    check_pole(p)
-    r1 = p.r_in + p.r_source
-    g_feedback = conductance(p.r_feedback)
+def mass_matrix(p):
+    """The capacitances that take the currents into the virtual ground and the output, for e and y."""
     c_cross = p.c_gd + p.c_f
     c_input, c_output = p.c_vg + p.c_gs, p.c_load + p.c_out
     if not c_input * c_output + c_cross * (c_input + c_output) > 0:
         raise ValueError("the capacitances leave e and y without a mass matrix: "
                          "give the virtual ground or the output a capacitance to ground")
-    mass = np.array([[c_input + c_cross, c_cross], [c_cross, c_output + c_cross]])
+    return np.array([[c_input + c_cross, c_cross], [c_cross, c_output + c_cross]])
+
+
+def charge_step(p):
+    """The jump of e and y for each volt that the DAC level steps, from the charge across the DAC resistors."""
+    return np.linalg.solve(mass_matrix(p), [p.c_dac, 0.0])
+
+
+def system_matrix(p, u_peak, frequency):
+    """F such that dx/dt = F x. Inputs are states that do not move between events."""
+    check_pole(p)
+    r1 = p.r_in + p.r_source
+    g_feedback = conductance(p.r_feedback)
+    mass = mass_matrix(p)
     currents = np.zeros((2, 8))
 
     # virtual ground: (u - e)/R1 + (s - e)/Rdac - (e + y)/Rfb + i_n
@@ -208,64 +220,102 @@ class StateRecord:
     clock_period: float
     edges: np.ndarray     # y at each rising edge and at the end, V
     q_start: int = 0      # q when the record starts, 1 for high
+    sampled: np.ndarray = None   # y at each sampling instant, V
+
+
+@dataclasses.dataclass
+class Replay:
+    edges: np.ndarray     # y at each rising edge and at the end, V
+    sampled: np.ndarray   # y at each sampling instant, V
 
 
 class Loop:
-    """Propagators of one clock: rising edge, falling edge at half a clock, DAC switched after its delay."""
+    """Propagators of one clock: rising edge, sampling instant, falling edge, DAC switched after its delay.
+
+    Each clock takes 2 SUBSTEPS steps: those up to the sampling instant, the rest of the first half
+    clock, then half a clock from the falling edge, each piece split at the DAC's switching.
+    """
 
     def __init__(self, p, u_peak, frequency, clock_period, substeps):
         self.p, self.clock_period, self.substeps = p, clock_period, substeps
         self.f = system_matrix(p, u_peak, frequency)
-        half = clock_period / 2
-        held = (half, propagators(self.f, half / substeps, substeps))
-        self.pieces = {None: (held, held)}
+        self.jump = charge_step(p)
+        half, sample = clock_period / 2, p.sampling_delay
+        if not 0 <= sample < half:
+            raise ValueError(f"sampling delay {sample:g} s does not fall in the first half clock")
+        before = min(max(1, round(substeps * sample / half)), substeps - 1) if sample > 0 else 0
+        if before == 0 and sample > 0:
+            raise ValueError(f"{substeps} sub-steps leave no step before the sampling instant")
+        self.before = (sample, self.stack(sample, before)) if before else None
+        after = substeps - before
+        held = half - sample
+        self.pieces = {None: ((held, self.stack(held, after)), (half, self.stack(half, substeps)))}
         for going_high, delay in ((True, p.dac_delay_rise), (False, p.dac_delay_fall)):
-            first, second = half + delay, half - delay
-            if not 0 < second < clock_period:
-                raise ValueError(f"DAC delay {delay:g} s does not fit in half a clock")
-            self.pieces[going_high] = ((first, propagators(self.f, first / substeps, substeps)),
-                                       (second, propagators(self.f, second / substeps, substeps)))
+            first, second = held + delay, half - delay
+            if not (0 < first and 0 < second < clock_period):
+                raise ValueError(f"DAC delay {delay:g} s does not fit between the sampling instant and the next edge")
+            self.pieces[going_high] = ((first, self.stack(first, after)), (second, self.stack(second, substeps)))
+
+    def stack(self, length, count):
+        return propagators(self.f, length / count, count)
+
+    def step(self, x, piece, start, flicker_index, noise, times, states):
+        length, stack = piece
+        x[D] = disturbance(self.p, x[Y])
+        if noise is not None:
+            rng, flicker = noise
+            voltage, x[N] = noise_sample(self.p, rng, length)
+            x[D] += voltage + flicker[flicker_index]
+        trajectory = stack @ x
+        times.append(start + length * np.arange(1, len(stack) + 1) / len(stack))
+        states.append(trajectory[:, Y])
+        return trajectory[-1], start + length
 
     def run(self, x, q, decide, clocks, first=0, noise=None):
-        """CLOCKS clocks from rising edge FIRST. decide(k, y) is the q that the flip-flop takes after edge k.
+        """CLOCKS clocks from rising edge FIRST. decide(k, y) is the q that the flip-flop takes after edge k,
+        from y at the sampling instant.
 
-        Returns the state and q at the end, the decisions, and y with its times from the first edge on.
+        Returns the state and q at the end, the decisions, y with its times from the first edge on, and y
+        at each sampling instant.
         """
         x = x.copy()
-        times, states, bits = [np.array([first * self.clock_period])], [np.array([x[Y]])], []
+        times, states, bits, sampled = [np.array([first * self.clock_period])], [np.array([x[Y]])], [], []
         for clock in range(first, first + clocks):
+            start = clock * self.clock_period
+            if self.before:
+                x, start = self.step(x, self.before, start, 2 * clock, noise, times, states)
+            sampled.append(x[Y])
             decision = bool(decide(clock, x[Y]))
             bits.append(int(decision))
-            start = clock * self.clock_period
-            for index, (length, stack) in enumerate(self.pieces[decision if decision != q else None]):
+            for index, piece in enumerate(self.pieces[decision if decision != q else None]):
                 if index == 1:
                     q = decision
-                    x[S] = dac(self.p, q)
-                x[D] = disturbance(self.p, x[Y])
-                if noise is not None:
-                    rng, flicker = noise
-                    voltage, x[N] = noise_sample(self.p, rng, length)
-                    x[D] += voltage + flicker[2 * clock + index]
-                trajectory = stack @ x
-                x = trajectory[-1]
-                times.append(start + length * np.arange(1, self.substeps + 1) / self.substeps)
-                states.append(trajectory[:, Y])
-                start += length
-        return x, q, np.array(bits, dtype=int), np.concatenate(times), np.concatenate(states)
+                    level = dac(self.p, q)
+                    x[[E, Y]] += self.jump * (level - x[S])
+                    x[S] = level
+                x, start = self.step(x, piece, start, 2 * clock + index, noise, times, states)
+        return (x, q, np.array(bits, dtype=int), np.concatenate(times), np.concatenate(states),
+                np.array(sampled))
 
-    def start(self, y, q, sine, cosine):
-        """A state at a rising edge from y alone.
+    def start(self, y, q, sine, cosine, e=None):
+        """A state at a rising edge from y, or from y and e.
 
-        e and i_g are set so that the OTA's fast modes are at rest. They have died out by a rising
-        edge, half a clock less the DAC delay after the DAC last switched.
+        The states left unknown (e and i_g, or i_g alone) are set so that as many of the OTA's fastest
+        modes are at rest. From y alone that assumes they have died out by the rising edge, half a clock
+        less the DAC delay after the DAC last switched.
         """
         x = np.zeros(8)
         x[Y], x[S], x[SINE], x[COSINE] = y, dac(self.p, q), sine, cosine
         x[D] = disturbance(self.p, y)
-        unknown = [E, G] if self.p.tau_gm > 0 else [E]
-        values, left = np.linalg.eig(self.f.T)
-        fast = left[:, np.argsort(values.real)[:len(unknown)]].T
-        x[unknown] = np.linalg.solve(fast[:, unknown], -fast @ x).real
+        unknown = [E] if e is None else []
+        if e is not None:
+            x[E] = e
+        if self.p.tau_gm > 0:
+            unknown.append(G)
+        if unknown:
+            values, left = np.linalg.eig(self.f.T)
+            fast = left[:, np.argsort(values.real)[:len(unknown)]].T
+            x[unknown] = np.linalg.solve(fast[:, unknown], -fast @ x).real
         return x
 
 
@@ -290,20 +340,22 @@ def run_slice(p, clocks, u_peak=0.1, frequency=2e6, clock_period=5e-9, substeps=
     x = np.zeros(8)
     x[S] = dac(p, False)
     x[SINE] = 1.0
-    x, q, _, _, _ = held.run(x, False, decide, settle, 0, chance)
+    x, q, *_ = held.run(x, False, decide, settle, 0, chance)
     if frequency > 0:
         x[SINE], x[COSINE] = math.sin(angle), math.cos(angle)
-    _, _, bits, times, states = loop.run(x, q, decide, clocks, settle, chance)
-    return StateRecord(times, states, bits, clock_period, states[::2 * substeps], int(q))
+    _, _, bits, times, states, sampled = loop.run(x, q, decide, clocks, settle, chance)
+    return StateRecord(times, states, bits, clock_period, states[::2 * substeps], int(q), sampled)
 
 
-def replay(p, q_bits, y_start, q_start, u_peak=0.1, frequency=2e6, clock_period=5e-9,
-           phase_time=0.0, substeps=10):
-    """y at each rising edge with the DAC driven by Q_BITS instead of the model's own decisions.
+def replay_record(p, q_bits, y_start, q_start, u_peak=0.1, frequency=2e6, clock_period=5e-9,
+                  phase_time=0.0, substeps=10, e_start=None):
+    """y at each rising edge and at each sampling instant, the DAC driven by Q_BITS instead of the
+    model's own decisions.
 
     The replay starts at a rising edge with the state Y_START and the flip-flop at Q_START, and
     q_bits[k] is the q taken on the falling edge after rising edge k. PHASE_TIME is the time from the
-    input sine's zero phase to the first edge. Returns len(q_bits) + 1 states, the first being Y_START.
+    input sine's zero phase to the first edge. E_START, when given, is the virtual ground's difference
+    at that edge, and only the transconductor's current is then solved for.
     """
     loop = Loop(p, u_peak, frequency, clock_period, substeps)
     omega = 2 * math.pi * frequency
@@ -311,10 +363,28 @@ def replay(p, q_bits, y_start, q_start, u_peak=0.1, frequency=2e6, clock_period=
         sine, cosine = 1.0, 0.0
     else:
         sine, cosine = math.sin(omega * phase_time), math.cos(omega * phase_time)
-    x = loop.start(y_start, bool(q_start), sine, cosine)
+    x = loop.start(y_start, bool(q_start), sine, cosine, e_start)
     bits = np.asarray(q_bits, dtype=bool)
-    _, _, _, _, states = loop.run(x, bool(q_start), lambda clock, y: bits[clock], len(bits))
-    return states[::2 * substeps]
+    _, _, _, _, states, sampled = loop.run(x, bool(q_start), lambda clock, y: bits[clock], len(bits))
+    return Replay(states[::2 * substeps], sampled)
+
+
+def replay(p, q_bits, y_start, q_start, u_peak=0.1, frequency=2e6, clock_period=5e-9,
+           phase_time=0.0, substeps=10, e_start=None):
+    """y at each rising edge with the DAC driven by Q_BITS, as replay_record: len(q_bits) + 1 states,
+    the first being Y_START."""
+    return replay_record(p, q_bits, y_start, q_start, u_peak, frequency, clock_period, phase_time, substeps,
+                         e_start).edges
+
+
+def decision_misses(p, sampled, bits, margin=4e-3):
+    """Clocks at which the model's decision on SAMPLED disagrees with BITS and y is more than MARGIN
+    from the comparator's offset."""
+    sampled, bits = np.asarray(sampled, dtype=float), np.asarray(bits, dtype=bool)
+    if sampled.shape != bits.shape:
+        raise ValueError(f"{sampled.size} sampled states for {bits.size} bits")
+    wrong = (sampled > p.comparator_offset) != bits
+    return np.nonzero(wrong & (np.abs(sampled - p.comparator_offset) > margin))[0]
 
 
 def peak(record, clocks=None):

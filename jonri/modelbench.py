@@ -22,6 +22,9 @@ INPUT_PEAK = 0.1
 INPUT_FREQUENCY = 2e6
 HD2_FREQUENCY = 1e6
 
+# A decision with the state within this of the comparator's offset may go either way.
+DECISION_MARGIN = 4e-3
+
 
 # the transistors' side of each comparison
 
@@ -69,12 +72,42 @@ def slice_edges(data, start, clocks, clock_period):
     return rises, state, taken.astype(int), first
 
 
-def replay_error(p, rises, state, taken, first, start, clock_period):
+@dataclasses.dataclass
+class SliceRecord:
+    rises: np.ndarray     # rising clock edges, s
+    state: np.ndarray     # y at each, V
+    taken: np.ndarray     # q taken after each, 1 for high
+    first: bool           # q at the first edge
+    e_first: float        # vgp - vgn at the first edge, V
+
+
+def slice_record(data, start, clocks, clock_period):
+    """slice_edges, and the virtual ground's difference at the first edge."""
+    for name in ("v(xdut.vgp)", "v(xdut.vgn)"):
+        if name not in data:
+            raise measure.MeasureError(f"the slice record holds no {name}")
+    rises, state, taken, first = slice_edges(data, start, clocks, clock_period)
+    e_first = float(np.interp(rises[0], data["time"], data["v(xdut.vgp)"] - data["v(xdut.vgn)"]))
+    return SliceRecord(rises, state, taken, first, e_first)
+
+
+def replay_error(p, rises, state, taken, first, start, clock_period, e_start=None):
     """Worst difference between the model's state and the transistors' at the rising edges, replaying their q."""
     replayed = model.replay(p, taken, state[0], first, u_peak=INPUT_PEAK, frequency=INPUT_FREQUENCY,
-                            clock_period=clock_period, phase_time=rises[0] - start)
+                            clock_period=clock_period, phase_time=rises[0] - start, e_start=e_start)
     replayed = np.asarray(replayed)[:len(state)]
     return float(np.max(np.abs(replayed - state))), replayed
+
+
+def record_replay(p, record, start, clock_period):
+    """The transistors' record replayed from their own y and e: the worst state error at the rising edges,
+    and the clocks at which the model's own decision would have differed beyond the margin."""
+    replayed = model.replay_record(p, record.taken, record.state[0], record.first, u_peak=INPUT_PEAK,
+                                   frequency=INPUT_FREQUENCY, clock_period=clock_period,
+                                   phase_time=record.rises[0] - start, e_start=record.e_first)
+    error = float(np.max(np.abs(replayed.edges[:len(record.state)] - record.state)))
+    misses = model.decision_misses(p, replayed.sampled, record.taken, DECISION_MARGIN)
+    return error, misses, replayed
 
 
 def closed_loop_figures(corner, p):
@@ -101,10 +134,16 @@ def agreement(args):
 
     # The state testbench itself, replayed through the model's DAC with the transistors' own q
     folder, log = corner.simulate(STATE_DECK)
-    rises, state, taken, first = slice_edges(measure.read_wrdata(folder / "state.dat"), RECORD_START,
-                                             RECORD_CLOCKS, CLOCK_PERIOD)
-    error, _ = replay_error(p, rises, state, taken, first, RECORD_START, CLOCK_PERIOD)
+    record = slice_record(measure.read_wrdata(folder / "state.dat"), RECORD_START, RECORD_CLOCKS, CLOCK_PERIOD)
+    error, misses, replayed = record_replay(p, record, RECORD_START, CLOCK_PERIOD)
+    nearest = np.min(np.abs(replayed.sampled - p.comparator_offset))
+    print(f"e_first_mv = {record.e_first * 1e3:.4f}")
     print(f"replay_error_mv = {error * 1e3:.3f}")
+    print(f"decision_misses = {len(misses)}")
+    print(f"decision_nearest_mv = {nearest * 1e3:.3f}")
+    for clock in misses:
+        print(f"decision missed at clock {clock}: model state {replayed.sampled[clock] * 1e3:.3f} mV, "
+              f"transistors' q {record.taken[clock]}")
     closed = model.run_slice(p, RECORD_CLOCKS, u_peak=INPUT_PEAK, frequency=INPUT_FREQUENCY,
                              settle=round(RECORD_START / CLOCK_PERIOD))
     transistor_peak = printed(log, "state_pk_mv")

@@ -1,14 +1,15 @@
-"""The state bench over input phases at the bcs cold crossings, and the model over many more phases."""
+"""The state bench over input phases at the bcs cold crossings, and the model over a whole turn of phases."""
 
 import argparse
 import dataclasses
+import datetime
 import json
 import pathlib
+import subprocess
 import sys
 import tomllib
 
 import numpy as np
-import scipy.optimize
 
 from jonri import blocks, crossings, measure, model, modelbench
 from jonri.decks import BenchError, Corner
@@ -32,9 +33,17 @@ INPUT_FREQUENCY = modelbench.INPUT_FREQUENCY
 SETTLE = round(RECORD_START / CLOCK_PERIOD)
 RESET = 3
 
-MODEL_PHASES = 72
+# The model's run time is set by these counts alone: phases, clocks of each record and sub-steps
+# of each half clock.
+MODEL_PHASES = 360
 SUBSTEPS = 40
-SHIFTS_NS = [-0.3, -0.2, -0.1, 0.0, 0.1, 0.2]
+
+# splits of the sampling delay and the charge path, around the parameters at each crossing
+SAMPLING_SHIFTS_NS = [-0.3, -0.2, -0.1, 0.0]
+CHARGE_PATHS_FF = [0, 50, 100, 150, 200, 300]
+
+MODEL_KEYS = ("worst_mv", "worst_phase_deg", "phases", "at_runs_mv", "replay_worst_mv", "replay_rms_mv",
+              "decision_misses", "edges", "parameters")
 
 
 # the configuration
@@ -133,13 +142,17 @@ class Run:
                 except (RunError, OSError) as error:
                     self.failures.append((name, str(error)))
 
-    def worst(self, crossing):
-        """The largest peak over the phases of a crossing and its phase, or None when a phase failed."""
+    def at_phases(self, crossing):
+        """Peaks of a crossing by phase, or None when a phase gave no figure."""
         phases = grouped(self.corners)[crossing]
         if any(name not in self.peaks for name in phases.values()):
             return None
-        phase = max(phases, key=lambda phase: self.peaks[phases[phase]])
-        return self.peaks[phases[phase]], phase
+        return {phase: self.peaks[name] for phase, name in phases.items()}
+
+    def worst(self, crossing):
+        """The largest peak over the phases of a crossing and its phase, or None when a phase failed."""
+        peaks = self.at_phases(crossing)
+        return None if peaks is None else worst(peaks)
 
 
 # the model
@@ -190,93 +203,135 @@ def worst(peaks):
     return peaks[phase], phase
 
 
-def edges(run, name):
-    """Rising edges, state at each, q taken after each, and the first q, from a phase run's record."""
+def gaps(model_peaks, transistor_peaks):
+    """Model minus transistors at the phases both ran: at their worst peaks, and the least and greatest
+    at a single phase."""
+    shared = sorted(set(model_peaks) & set(transistor_peaks))
+    if not shared:
+        raise RunError("the model and the transistors share no phase")
+    each = [model_peaks[phase] - transistor_peaks[phase] for phase in shared]
+    at_worst = worst({phase: model_peaks[phase] for phase in shared})[0] - \
+        worst({phase: transistor_peaks[phase] for phase in shared})[0]
+    return at_worst, min(each), max(each)
+
+
+def record_of(run, name):
+    """A phase run's record at its rising edges, with the virtual ground's difference at the first."""
     data = measure.read_wrdata(run_folder(run, BENCH, name) / "state.dat")
-    return modelbench.slice_edges(data, RECORD_START, RECORD_CLOCKS, CLOCK_PERIOD)
+    return modelbench.slice_record(data, RECORD_START, RECORD_CLOCKS, CLOCK_PERIOD)
 
 
-def replay_errors(p, records):
-    """Model minus transistors at every rising edge, replaying their own q.
-
-    RECORDS holds (phase, rises, state, taken, first) for each run.
-    """
-    out = []
-    for phase, rises, state, taken, first in records:
-        phase_time = rises[0] - RECORD_START + phase / 360 / INPUT_FREQUENCY
-        replayed = model.replay(p, taken, state[0], first, u_peak=INPUT_PEAK, frequency=INPUT_FREQUENCY,
-                                clock_period=CLOCK_PERIOD, phase_time=phase_time)
-        out.append(np.asarray(replayed)[:len(state)] - state)
-    return np.concatenate(out)
+def replayed(p, phase, record):
+    """The model driven by a phase run's own q from its own y and e at the first edge."""
+    phase_time = record.rises[0] - RECORD_START + phase / 360 / INPUT_FREQUENCY
+    return model.replay_record(p, record.taken, record.state[0], record.first, u_peak=INPUT_PEAK,
+                               frequency=INPUT_FREQUENCY, clock_period=CLOCK_PERIOD, phase_time=phase_time,
+                               e_start=record.e_first)
 
 
-def with_delays(p, rise, fall):
-    return dataclasses.replace(p, dac_delay_rise=rise, dac_delay_fall=fall)
+def replay_figures(p, records):
+    """Worst and RMS state error at the rising edges, and the decisions missed beyond the margin, over
+    every phase run. RECORDS maps phase to record."""
+    errors, misses = [], 0
+    for phase, record in records.items():
+        replay = replayed(p, phase, record)
+        errors.append(np.asarray(replay.edges)[:len(record.state)] - record.state)
+        misses += len(model.decision_misses(p, replay.sampled, record.taken, modelbench.DECISION_MARGIN))
+    errors = np.concatenate(errors)
+    return float(np.max(np.abs(errors))), float(np.sqrt(np.mean(errors ** 2))), misses, int(errors.size)
 
 
-def fit_delays(p, records, low=0.05e-9, high=1.5e-9, step=0.05e-9):
-    """DAC delays for which the replay best matches the transistors, by RMS over every edge of RECORDS.
-
-    A grid finds the basin, then a simplex refines it to a picosecond.
-    """
-    def rms(delays_ns):
-        errors = replay_errors(with_delays(p, delays_ns[0] * 1e-9, delays_ns[1] * 1e-9), records)
-        return float(np.sqrt(np.mean(errors ** 2)))
-
-    grid = np.arange(low, high + step / 2, step) * 1e9
-    start = min(((rise, fall) for rise in grid for fall in grid), key=rms)
-    found = scipy.optimize.minimize(rms, start, method="Nelder-Mead",
-                                    options=dict(xatol=1e-3, fatol=1e-6, initial_simplex=[
-                                        start, (start[0] + 0.05, start[1]), (start[0], start[1] + 0.05)]))
-    rise, fall = (float(value) * 1e-9 for value in found.x)
-    errors = replay_errors(with_delays(p, rise, fall), records)
-    return rise, fall, float(np.sqrt(np.mean(errors ** 2))), float(np.max(np.abs(errors)))
-
-
-def analyse(p, records, transistor_phases):
-    """Delay fit, the model's phase sweep and its delay sensitivity at one crossing."""
-    rise, fall, rms, largest = fit_delays(p, records)
-    fitted = with_delays(p, rise, fall)
-    peaks = sweep(fitted)
+def analyse(p, records):
+    """The model at one crossing: its sweep over a turn, its peaks at the runs' phases and its replay."""
+    peaks = sweep(p)
     peak, phase = worst(peaks)
-    shifts = {}
-    for shift in SHIFTS_NS:
-        shifted = worst(sweep(with_delays(p, rise + shift * 1e-9, fall + shift * 1e-9)))
-        shifts[f"{shift:+.1f}"] = dict(peak_mv=shifted[0] * 1e3, phase_deg=shifted[1])
-    return dict(
-        dac_delay_rise_ns=rise * 1e9, dac_delay_fall_ns=fall * 1e9,
-        replay_rms_mv=rms * 1e3, replay_worst_mv=largest * 1e3, edges=int(sum(len(r[1]) for r in records)),
-        phases=len(peaks), worst_mv=peak * 1e3, worst_phase_deg=phase,
-        at_runs_mv={f"{phase:g}": closed_loop(fitted, phase) * 1e3 for phase in transistor_phases},
-        shifts=shifts)
+    largest, rms, misses, edges = replay_figures(p, records)
+    return dict(worst_mv=peak * 1e3, worst_phase_deg=phase, phases=len(peaks),
+                at_runs_mv={f"{phase:g}": closed_loop(p, phase) * 1e3 for phase in records},
+                replay_worst_mv=largest * 1e3, replay_rms_mv=rms * 1e3, decision_misses=misses, edges=edges,
+                parameters=dataclasses.asdict(p))
+
+
+def tree():
+    """The commit and changed files of the tree that the model runs in, as the make targets record them."""
+    def git(*args):
+        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+
+    try:
+        head = git("rev-parse", "--short", "HEAD").strip()
+        changed = [line.split()[-1] for line in
+                   git("status", "--porcelain", "--", "circuits", "benches", "layout", "signoff", "sweeps",
+                       "jonri").splitlines() if line.strip()]
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RunError(f"the model's commit cannot be read: {error}") from None
+    return head + (" with uncommitted changes to " + ", ".join(changed) if changed else "")
 
 
 def model_run(run, corners):
-    """The model at every crossing of the phase runs, into RUN/model.json."""
+    """The model at every crossing of the phase runs, into RUN/model.json. A crossing whose block decks or
+    records fail is written with its error, and the step fails."""
     run = pathlib.Path(run)
     settings = {c["name"]: c for c in crossings.crossings()}
-    result = {"points": {}}
+    result = {"commit": tree(), "points": {}}
     for crossing, phases in grouped(corners).items():
-        first = next(iter(phases.values()))
-        corner = corner_of(run, crossing, first, float(settings[crossing]["temp"]))
-        p, _ = blocks.parameters(corner)
-        records = [(phase, *edges(run, name)) for phase, name in phases.items()]
-        found = analyse(p, records, list(phases))
-        found["parameters"] = dataclasses.asdict(p)
+        try:
+            first = next(iter(phases.values()))
+            corner = corner_of(run, crossing, first, float(settings[crossing]["temp"]))
+            p, _ = blocks.parameters(corner)
+            records = {phase: record_of(run, name) for phase, name in phases.items()}
+            found = analyse(p, records)
+        except (BenchError, RunError, measure.MeasureError, ValueError, OSError) as error:
+            found = {"error": str(error).splitlines()[0]}
         result["points"][crossing] = found
         report(crossing, found)
+    result["finished"] = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
     (run / "model.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
 
 
 def report(crossing, found):
-    print(f"{crossing}: DAC delays {found['dac_delay_rise_ns']:.3f} ns rising, {found['dac_delay_fall_ns']:.3f} ns "
-          f"falling; replay {found['replay_rms_mv']:.2f} mV RMS, {found['replay_worst_mv']:.2f} mV worst "
-          f"over {found['edges']} edges")
+    if "error" in found:
+        print(f"{crossing}: failed: {found['error']}")
+        return
+    p = found["parameters"]
+    print(f"{crossing}: sampling delay {p['sampling_delay'] * 1e9:.3f} ns, Cdac {p['c_dac'] * 1e15:.1f} fF, "
+          f"DAC delays {p['dac_delay_rise'] * 1e9:.3f} and {p['dac_delay_fall'] * 1e9:.3f} ns")
+    print(f"{crossing}: replay {found['replay_rms_mv']:.2f} mV RMS, {found['replay_worst_mv']:.2f} mV worst over "
+          f"{found['edges']} edges, {found['decision_misses']} decisions missed")
     print(f"{crossing}: model worst {found['worst_mv']:.2f} mV at {found['worst_phase_deg']:g} deg "
           f"over {found['phases']} phases")
-    for shift, value in found["shifts"].items():
-        print(f"{crossing}: delays {shift} ns: worst {value['peak_mv']:.2f} mV at {value['phase_deg']:g} deg")
+
+
+# splits of the sampling delay and the charge path
+
+def split(p, shift_ns, c_dac):
+    """P with its sampling delay moved by SHIFT_NS and C_DAC across each DAC resistor in place of its own.
+
+    The network deck counts the charge path in the virtual ground's capacitance, so that moves with it.
+    """
+    return dataclasses.replace(p, sampling_delay=max(0.0, p.sampling_delay + shift_ns * 1e-9), c_dac=c_dac,
+                               c_vg=p.c_vg - p.c_dac + c_dac)
+
+
+def splits_run(run, corners):
+    """The model's worst over a turn of phases for every split, into RUN/splits.json."""
+    run = pathlib.Path(run)
+    found = read_model(run, corners)
+    result = {"commit": tree(), "model_commit": found["commit"], "points": {}}
+    for crossing, point in found["points"].items():
+        p = model.Parameters(**point["parameters"])
+        figures = {}
+        for shift in SAMPLING_SHIFTS_NS:
+            for c_dac in CHARGE_PATHS_FF:
+                peak, phase = worst(sweep(split(p, shift, c_dac * 1e-15)))
+                figures[f"{shift:+.1f} {c_dac}"] = dict(peak_mv=peak * 1e3, phase_deg=phase)
+                print(f"{crossing}: sampling delay {shift:+.1f} ns, Cdac {c_dac} fF: worst {peak * 1e3:.1f} mV "
+                      f"at {phase:g} deg")
+        result["points"][crossing] = dict(sampling_delay_ns=p.sampling_delay * 1e9, c_dac_ff=p.c_dac * 1e15,
+                                          splits=figures)
+    result["finished"] = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
+    (run / "splits.json").write_text(json.dumps(result, indent=1) + "\n")
+    return result
 
 
 # the section of doc/crossings.rst
@@ -286,10 +341,31 @@ def limit_mv():
     return rows[ROW]["max"]
 
 
+def verdict(run, found, limit):
+    """The row's verdict over the phase runs and the model's turn, with its figures and reasons."""
+    points = grouped(run.corners)
+    reasons = []
+    for crossing in points:
+        transistors = run.worst(crossing)
+        point = (found or {}).get("points", {}).get(crossing)
+        if transistors is None:
+            reasons.append(f"a transistor run at {crossing} gave no figure")
+        elif transistors[0] > limit:
+            reasons.append(f"the transistors reach {transistors[0]:.1f} mV at {crossing}, {transistors[1]:g} deg")
+        if point is None or "error" in point:
+            reasons.append(f"the model gave no figure at {crossing}")
+        elif point["worst_mv"] > limit:
+            reasons.append(f"the model reaches {point['worst_mv']:.1f} mV at {crossing}, "
+                           f"{point['worst_phase_deg']:g} deg")
+    if not reasons:
+        return "met", reasons
+    failed = any("no figure" in reason for reason in reasons)
+    return ("failed" if failed else "missed"), reasons
+
+
 def section(run, jobs, found):
     """The section's lines, from a finished transistor run and the model's figures (None when missing)."""
-    corners = run.corners
-    points = grouped(corners)
+    points = grouped(run.corners)
     phases = sorted({phase for by_phase in points.values() for phase in by_phase})
     wall, finished = wall_time(run.folder)
     limit = limit_mv()
@@ -298,20 +374,22 @@ def section(run, jobs, found):
     text = [MARK, "", HEADING, "-" * len(HEADING), ""]
     text += paragraph(
         "A peak over 100 clocks depends on the loop's trajectory, and so on the phase of the input against",
-        "the clock. At the three crossings with bcs passives, -20 C and 1.26 V, where the crossing runs",
-        f"miss the specification's {limit:g} mV on state_swing, the state bench runs at {len(phases)} input phases. The",
-        "phase parameter of benches/state.sp gives the input's phase in degrees at the start of the record,",
-        "and the source holds its value at that phase before then. Every other run leaves it at 0.")
+        "the clock. At the six crossings with bcs passives and -20 C, where R Cf is shortest and the state",
+        f"highest, the state bench runs at {len(phases)} input phases at both supplies and is held to the",
+        f"specification's {limit:g} mV on state_swing. The phase parameter of benches/state.sp gives the",
+        "input's phase in degrees at the start of the record, and the source holds its value at that",
+        "phase before then. Every other run leaves it at 0.")
     text += paragraph(
         "jonri/phases.py wrote this section from the run of ``make phases`` (``signoff sim`` on",
         f"sweeps/phases.toml) at commit {commit(run.folder)}, which finished on {finished:%Y-%m-%d %H:%M} UTC",
         f"after {wall / 60:.0f} minutes of wall time with {jobs} simulations at a time. The netlists that",
-        f"signoff supplied were {netlists or 'not recorded'}. The figures are state_pk_mv in mV.")
+        f"signoff supplied were {netlists or 'not recorded'}. The figures are state_pk_mv in mV from the",
+        "transistors.")
 
     lines = []
     for phase in phases:
         line = [f"{phase:g}"]
-        for crossing, by_phase in points.items():
+        for by_phase in points.values():
             name = by_phase.get(phase)
             value = run.peaks.get(name) if name else None
             line.append("" if name is None else ("failed" if value is None else f"{value:.1f}"))
@@ -335,45 +413,55 @@ def section(run, jobs, found):
 
     text += ["Model over the phases", "^" * len("Model over the phases"), ""]
     if found is None:
-        text += paragraph("The model has not been run on these records, so it gives no figure here.")
+        text += paragraph("The model has not been run on these records, so it gives no figure here, and the row",
+                          "has no verdict.")
         return text
     text += paragraph(
-        "The model (jonri/model.py) takes its parameters at each crossing from the block simulations of",
-        "jonri/blocks.py with the corner header of these runs. Its two DAC delays are then fitted to the transistors. The model",
-        "replays the transistors' own q and is compared with their state at each rising edge of the",
-        f"{len(phases)} runs, and the delays with the smallest RMS difference are kept. With those delays it runs the",
-        f"state bench's record at {MODEL_PHASES} phases, {360 / MODEL_PHASES:g} degrees apart. The figures are the model's.")
+        "The model (jonri/model.py) takes every parameter at each crossing from the block decks of",
+        "jonri/blocks.py under the corner header of these runs, its sampling delay and charge path",
+        "included, and nothing is fitted to the transistors. It runs the state bench's record at",
+        f"{MODEL_PHASES} phases, {360 / MODEL_PHASES:g} degrees apart, with {SUBSTEPS} steps in each half",
+        f"clock. The model's figures come from ``make phases-model`` at {found['commit']}, which finished",
+        f"on {found['finished']} UTC.")
     text += paragraph(
-        "At a single phase the model's peak does not follow the transistors', because one decision near",
-        "zero that goes the other way moves the rest of the trajectory. The worst peaks over many phases",
-        "are what the two share, so the tables compare those.")
+        "At a single phase the model's peak need not follow the transistors', because one decision near",
+        "zero that goes the other way moves the rest of the trajectory. The gap is therefore given at the",
+        "worst of the runs' phases and as its range over them. The replay drives the model with each",
+        "run's own q from its y and e at the first edge and compares the state at every rising edge, as",
+        "model_state_replay does in CI.")
     lines = []
-    for crossing in points:
+    for crossing, by_phase in points.items():
         point = found["points"].get(crossing)
-        if point is None:
-            lines.append([crossing] + ["failed"] * 6)
+        transistors = run.at_phases(crossing)
+        if point is None or "error" in point:
+            lines.append([crossing, "failed", "failed", "failed", "failed", "failed", "failed"])
             continue
-        transistors = run.worst(crossing)
-        lines.append([crossing, f"{point['dac_delay_rise_ns']:.3f}, {point['dac_delay_fall_ns']:.3f}",
-                      f"{point['replay_rms_mv']:.2f}, {point['replay_worst_mv']:.2f}",
-                      f"{point['worst_mv']:.1f} at {point['worst_phase_deg']:g} deg",
-                      "failed" if transistors is None else f"{transistors[0]:.1f} at {transistors[1]:g} deg",
-                      f"{max(point['at_runs_mv'].values()):.1f}"])
-    text += table(["crossing", "DAC delay, rising and falling q (ns)", "replay RMS and worst (mV)",
-                   f"model over {MODEL_PHASES} phases (mV)", "transistors over the runs (mV)",
-                   "model, worst of the runs' phases (mV)"], lines)
-    text += paragraph(
-        "Both fitted delays are then moved together, and the worst phase is found again for each shift.",
-        "The table gives the model's worst peak and its phase.")
-    lines = []
-    for shift in SHIFTS_NS:
-        key = f"{shift:+.1f}"
-        line = [key]
-        for crossing in points:
-            value = found["points"].get(crossing, {}).get("shifts", {}).get(key)
-            line.append("failed" if value is None else f"{value['peak_mv']:.1f} at {value['phase_deg']:g} deg")
-        lines.append(line)
-    text += table(["delay shift (ns)"] + list(points), lines)
+        model_peaks = {float(phase): value for phase, value in point["at_runs_mv"].items()}
+        if transistors is None:
+            gap, spread = "failed", "failed"
+        else:
+            at_worst, least, greatest = gaps(model_peaks, transistors)
+            gap, spread = f"{at_worst:+.1f}", f"{least:+.1f} to {greatest:+.1f}"
+        found_worst = run.worst(crossing)
+        if found_worst is None:
+            judged = "failed"
+        else:
+            judged = "met" if max(found_worst[0], point["worst_mv"]) <= limit else "missed"
+        lines.append([crossing, "failed" if found_worst is None else f"{found_worst[0]:.1f} at {found_worst[1]:g} deg",
+                      f"{point['worst_mv']:.1f} at {point['worst_phase_deg']:g} deg", judged, gap, spread,
+                      f"{point['replay_worst_mv']:.2f} ({point['decision_misses']})"])
+    text += table(["crossing", f"transistors, {len(phases)} phases (mV)", f"model, {MODEL_PHASES} phases (mV)",
+                   f"{limit:g} mV", "model - transistors at the worst (mV)", "model - transistors at each phase (mV)",
+                   "replay, worst (mV), and decisions missed"], lines)
+
+    status, reasons = verdict(run, found, limit)
+    if status == "met":
+        text += paragraph(
+            f"state_swing is met at the bcs, -20 C crossings. The transistors stay within {limit:g} mV at",
+            f"every phase run, and the model's worst over {MODEL_PHASES} phases is under it at all six.")
+    else:
+        text += paragraph(f"state_swing is {status} at the bcs, -20 C crossings, because " +
+                          "; ".join(reasons[:-1]) + (" and " if len(reasons) > 1 else "") + reasons[-1] + ".")
     return text
 
 
@@ -389,7 +477,7 @@ def write(run, jobs, found, output=DOC):
 
 
 def read_model(run, corners):
-    """The model's figures of a run, checked for every crossing and shift."""
+    """The model's figures of a run, checked for every crossing."""
     path = pathlib.Path(run) / "model.json"
     try:
         found = json.loads(path.read_text())
@@ -397,19 +485,21 @@ def read_model(run, corners):
         raise RunError(f"{path} was not written: run the model step") from None
     except json.JSONDecodeError as error:
         raise RunError(f"{path} is not JSON: {error}") from None
-    keys = ("dac_delay_rise_ns", "dac_delay_fall_ns", "replay_rms_mv", "replay_worst_mv", "worst_mv",
-            "worst_phase_deg", "at_runs_mv", "shifts")
-    for crossing in grouped(corners):
+    for key in ("commit", "finished"):
+        if not isinstance(found.get(key), str):
+            raise RunError(f"{path} does not say the model's {key}")
+    for crossing, phases in grouped(corners).items():
         point = found.get("points", {}).get(crossing)
         if point is None:
             raise RunError(f"{path} has no figures for {crossing}")
-        missing = [key for key in keys if key not in point]
-        missing += [f"shift {shift:+.1f}" for shift in SHIFTS_NS if f"{shift:+.1f}" not in point.get("shifts", {})]
+        if "error" in point:
+            raise RunError(f"{path}: the model failed at {crossing}: {point['error']}")
+        missing = [key for key in MODEL_KEYS if key not in point]
+        missing += [f"the peak at {phase:g} deg" for phase in phases if f"{phase:g}" not in point.get("at_runs_mv", {})]
         if missing:
             raise RunError(f"{path}: {crossing} lacks {', '.join(missing)}")
-        if point.get("phases", 0) < MODEL_PHASES:
-            raise RunError(f"{path}: {crossing} was swept over {point.get('phases', 0)} phases, "
-                           f"fewer than {MODEL_PHASES}")
+        if point["phases"] < MODEL_PHASES:
+            raise RunError(f"{path}: {crossing} was swept over {point['phases']} phases, fewer than {MODEL_PHASES}")
     return found
 
 
@@ -418,7 +508,9 @@ def main(argv=None):
     parser.add_argument("--config", type=pathlib.Path, default=CONFIG)
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("corners", help="print the phase corners for signoff sim --corner")
-    command = commands.add_parser("model", help="fit the model's DAC delays and sweep it over the phases")
+    command = commands.add_parser("model", help="the model at each crossing from its block decks, over a turn of phases")
+    command.add_argument("--run", type=pathlib.Path, default=RUN)
+    command = commands.add_parser("splits", help="the model's worst phase for splits of sampling delay and charge path")
     command.add_argument("--run", type=pathlib.Path, default=RUN)
     command = commands.add_parser("table", help="write the section of doc/crossings.rst from a finished run")
     command.add_argument("--run", type=pathlib.Path, default=RUN)
@@ -432,7 +524,10 @@ def main(argv=None):
             print(",".join(corners))
             return 0
         if args.command == "model":
-            model_run(args.run, corners)
+            found = model_run(args.run, corners)
+            return 1 if any("error" in point for point in found["points"].values()) else 0
+        if args.command == "splits":
+            splits_run(args.run, corners)
             return 0
         run = Run(args.run, corners)
         try:
@@ -445,10 +540,12 @@ def main(argv=None):
         print(f"error: {error}")
         return 1
 
+    status, reasons = verdict(run, found, limit_mv())
     for crossing in grouped(corners):
         worst_found = run.worst(crossing)
         print(f"{crossing}: " + ("failed" if worst_found is None else
-                                 f"worst {worst_found[0]:.1f} mV at {worst_found[1]:g} deg"))
+                                 f"transistors worst {worst_found[0]:.1f} mV at {worst_found[1]:g} deg"))
+    print(f"state_swing: {status}" + (f" ({'; '.join(reasons)})" if reasons else ""))
     print(f"{args.output}: {len(run.failures)} failed runs")
 
     # The section stands with its failures in it, but the target fails when a run gave no figure.

@@ -5,6 +5,8 @@ import os
 import pathlib
 import sys
 
+import numpy as np
+
 from jonri import measure
 
 
@@ -50,13 +52,21 @@ def dc(args):
 
 def slice_startup(args):
     data = measure.read_wrdata(args.dir / "slice_startup.dat")
-    if len(data) < 4:
-        raise measure.MeasureError(f"slice_startup.dat holds {len(data)} columns, expected time, rst_b, outp, outn")
-    time, reset, plus, minus = (data[name] for name in list(data)[:4])
+    if len(data) < 5:
+        raise measure.MeasureError(f"slice_startup.dat holds {len(data)} columns, expected time, rst_b, outp, outn, vcm")
+    time, reset, plus, minus, common = (data[name] for name in list(data)[:5])
     releases = measure.crossings(time, reset, midpoint(reset), "rise")
     if len(releases) != 1:
         raise measure.MeasureError(f"rst_b rises {len(releases)} times in slice_startup.dat, expected once")
     settle = measure.settle_time(time, plus - minus, args.band_mv * 1e-3, releases[0], args.hold_ns * 1e-9)
+
+    # Two outputs stuck at one rail have no differential state, so the common mode is held too.
+    hold = time >= time[-1] - args.hold_ns * 1e-9
+    error = float(np.max(np.abs((plus[hold] + minus[hold]) / 2 - common[hold])))
+    print(f"cm_error_mv = {error * 1e3:.2f}")
+    if error > args.cm_band_mv * 1e-3:
+        raise measure.MeasureError(f"the output common mode is {error * 1e3:.1f} mV from vcm over the hold, "
+                                   f"more than {args.cm_band_mv:g} mV")
     print(f"settle_ns = {settle * 1e9:.2f}")
 
 
@@ -89,6 +99,7 @@ def main(argv=None):
     command = commands.add_parser("slice_startup")
     command.add_argument("--band-mv", type=float, required=True)
     command.add_argument("--hold-ns", type=float, required=True)
+    command.add_argument("--cm-band-mv", type=float, default=50.0)
     command.set_defaults(action=slice_startup)
     command = commands.add_parser("bits", help="print the bitstream of a state run")
     command.set_defaults(action=bits)

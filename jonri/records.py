@@ -1,10 +1,15 @@
-"""Long records of the Python model outside CI: the run plan for signoff sim, and doc/records.rst."""
+"""Long records of the Python model outside CI: the run plan for signoff sim, the DC and mismatch records
+that run under it, and doc/records.rst."""
 
 import argparse
+import dataclasses
+import json
 import pathlib
 import sys
 
-from jonri import corners, crossings
+import numpy as np
+
+from jonri import blocks, corners, crossings, decks, measure, model, modelbench
 from jonri.runs import (ROOT, RunError, commit, log_lines, number, paragraph, printed, run_folder,
                         sim_status, table, wall_time)
 
@@ -18,6 +23,23 @@ LINEARITY_SAMPLES = 25
 STATE_SAMPLE_CORNERS = ["tt", "ss", "ff"]
 STATE_SAMPLES = 8
 WORST_SHOWN = 3
+
+# the DC record: transistors and model over 400 clocks at a held input
+DC_CORNER = "tt"
+DC_INPUT = 0.12
+DC_CLOCKS = 400
+REPLAY_AIM_MV = 4.0
+TRANSFER_AIM = 0.002
+
+# The ff mismatch sample with the largest comparator offset, run as a transistor record beside the model.
+FF_SAMPLE_SEED = 5
+SAMPLE_CORNER = "ff"
+SAMPLE_CLOCKS = 10000
+
+CLOCK_PERIOD = modelbench.CLOCK_PERIOD
+RECORD_START = modelbench.RECORD_START
+SETTLE = round(RECORD_START / CLOCK_PERIOD)
+RESET = 3
 
 # HD2 gaps are compared where the transistors' HD2 stands within 20 dB of the -60 dBc row, because
 # below that the second harmonic of 200 mV is under 20 uV.
@@ -44,7 +66,75 @@ def plan():
         ("state", transistor_points(), 0),
         ("state_record_samples", STATE_SAMPLE_CORNERS, STATE_SAMPLES),
         ("linearity_record", LINEARITY_CORNERS, LINEARITY_SAMPLES),
+        ("dc_record", [DC_CORNER], 0),
+        ("state_sample", [SAMPLE_CORNER], 0),
     ]
+
+
+# the runs under signoff
+
+def dc_figures(transistor_bits, model_bits, dac_level, input_v, errors):
+    """The DC transfer of both from their bitstreams, their ratio, and the replay's worst error over the
+    first 100 clocks and over the record. ERRORS is model minus transistors at each rising edge."""
+    errors = np.abs(np.asarray(errors, dtype=float))
+    if len(transistor_bits) != len(model_bits) or errors.size != len(transistor_bits):
+        raise measure.MeasureError(f"{len(transistor_bits)} transistor bits, {len(model_bits)} model bits and "
+                                   f"{errors.size} replayed edges")
+    transistors = measure.dc_estimate_mv(transistor_bits, dac_level * 1e3)
+    own = measure.dc_estimate_mv(model_bits, dac_level * 1e3)
+    return dict(dc_input_mv=input_v * 1e3, dc_clocks=len(transistor_bits),
+                transistor_mean=measure.bitstream_mean(transistor_bits), model_mean=measure.bitstream_mean(model_bits),
+                transistor_estimate_mv=transistors, model_estimate_mv=own,
+                transistor_transfer=transistors / (input_v * 1e3), model_transfer=own / (input_v * 1e3),
+                transfer_ratio=own / transistors,
+                replay_error_100_mv=float(np.max(errors[:100])) * 1e3, replay_error_mv=float(np.max(errors)) * 1e3)
+
+
+def save_parameters(corner, p):
+    (corner.folder / "parameters.json").write_text(json.dumps(dataclasses.asdict(p), indent=1) + "\n")
+
+
+def dc_record(corner, input_v=DC_INPUT, clocks=DC_CLOCKS):
+    """The state bench with a DC input and no sine over CLOCKS clocks, replayed through the model from the
+    transistors' own y and e, and the model's own closed loop at the same input."""
+    p, extra = blocks.parameters(corner)
+    blocks.report(p, extra)
+    save_parameters(corner, p)
+    stop = RECORD_START + clocks * CLOCK_PERIOD
+    folder, _ = corner.simulate(modelbench.STATE_DECK, upk="0", udc=f"{input_v:.6g}", tstop=f"{stop:.6g}")
+    record = modelbench.slice_record(measure.read_wrdata(folder / "state.dat"), RECORD_START, clocks, CLOCK_PERIOD)
+    replay = model.replay_record(p, record.taken, record.state[0], record.first, u_peak=input_v, frequency=0.0,
+                                 clock_period=CLOCK_PERIOD, e_start=record.e_first)
+    errors = np.asarray(replay.edges)[:len(record.state)] - record.state
+    misses = model.decision_misses(p, replay.sampled, record.taken, modelbench.DECISION_MARGIN)
+    closed = model.run_slice(p, clocks, u_peak=input_v, frequency=0.0, clock_period=CLOCK_PERIOD, settle=SETTLE,
+                             reset=RESET)
+    figures = dc_figures(record.taken, closed.bits, blocks.DAC_LEVEL, input_v, errors)
+    figures["decision_misses"] = len(misses)
+    figures["e_first_mv"] = record.e_first * 1e3
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def sample_record(corner, seed=FF_SAMPLE_SEED, clocks=SAMPLE_CLOCKS):
+    """The state bench under one mismatch sample beside the model with that sample's parameters."""
+    sampled = corner.sample(seed)
+    p, extra = blocks.parameters(sampled)
+    blocks.report(p, extra)
+    save_parameters(sampled, p)
+    folder, log = sampled.simulate(modelbench.STATE_DECK)
+    record = modelbench.slice_record(measure.read_wrdata(folder / "state.dat"), RECORD_START,
+                                     modelbench.RECORD_CLOCKS, CLOCK_PERIOD)
+    error, misses, _ = modelbench.record_replay(p, record, RECORD_START, CLOCK_PERIOD)
+    closed = model.run_slice(p, clocks, u_peak=modelbench.INPUT_PEAK, frequency=modelbench.INPUT_FREQUENCY,
+                             clock_period=CLOCK_PERIOD, settle=SETTLE, reset=RESET)
+    print(f"sample_seed = {seed}")
+    print(f"state_pk_transistor_mv = {decks.printed(log, 'state_pk_mv'):.2f}")
+    print(f"replay_error_mv = {error * 1e3:.3f}")
+    print(f"decision_misses = {len(misses)}")
+    print(f"model_state_pk_100_mv = {model.peak(closed, modelbench.RECORD_CLOCKS) * 1e3:.2f}")
+    print(f"model_clocks = {clocks}")
+    print(f"model_state_pk_mv = {model.peak(closed) * 1e3:.2f}")
 
 
 class Bench:
@@ -231,6 +321,64 @@ def linearity_section(run):
     return text, bench.failures
 
 
+def dc_section(run):
+    bench = Bench(run, "dc_record")
+    names = ("transistor_mean", "model_mean", "transistor_estimate_mv", "model_estimate_mv", "transistor_transfer",
+             "model_transfer", "transfer_ratio", "replay_error_100_mv", "replay_error_mv", "decision_misses",
+             "dc_input_mv", "dc_clocks")
+    found = {name: bench.figure(DC_CORNER, name) for name in names}
+    step = 2 / DC_CLOCKS * blocks.DAC_LEVEL * 1e3
+    text = ["DC record", "---------", ""]
+    text += paragraph(
+        f"The state bench runs at {DC_CORNER} with a held differential input of {DC_INPUT * 1e3:+g} mV and no sine",
+        f"(udc = {DC_INPUT * 1e3:g}m, upk = 0) for 150 ns of settling and {DC_CLOCKS} clocks. The model replays the",
+        "transistors' own q from their y and e at the first rising edge, with its parameters from the block",
+        f"decks at {DC_CORNER} in the same run, and its own closed loop runs the same {DC_CLOCKS} clocks at the same",
+        "input. The DC transfer is the mean of the bitstream as +-1 times the 200 mV DAC level, over the input.",
+        f"One decision in {DC_CLOCKS} moves that product by {step:g} mV, {step / (DC_INPUT * 1e3):.2%} of the input,",
+        f"so two transfers within {TRANSFER_AIM:.1%} of each other hold the same count of high decisions.")
+    lines = [
+        ["bitstream mean", number(found["transistor_mean"]), number(found["model_mean"])],
+        ["mean times the DAC level (mV)", number(found["transistor_estimate_mv"]), number(found["model_estimate_mv"])],
+        ["DC transfer", number(found["transistor_transfer"]), number(found["model_transfer"])],
+        ["replayed state, worst error over the first 100 clocks (mV)", "", number(found["replay_error_100_mv"])],
+        [f"replayed state, worst error over {DC_CLOCKS} clocks (mV)", "", number(found["replay_error_mv"])],
+        ["decisions missed on the replayed state", "", number(found["decision_misses"])],
+    ]
+    text += table(["figure", "transistors", "model"], lines)
+    ratio, replay = found["transfer_ratio"], found["replay_error_mv"]
+    if ratio is None or replay is None:
+        text += paragraph("The record gave no figure, so neither aim is judged.")
+    else:
+        text += paragraph(
+            f"The model's transfer is {ratio:.5f} times the transistors', {abs(ratio - 1):.2%} apart against an",
+            f"aim of {TRANSFER_AIM:.1%}, which is {'met' if abs(ratio - 1) <= TRANSFER_AIM else 'missed'}. The replay's",
+            f"worst error over the record is {replay:.2f} mV against an aim of {REPLAY_AIM_MV:g} mV, which is",
+            f"{'met' if replay <= REPLAY_AIM_MV else 'missed'}.")
+    return text, bench.failures
+
+
+def sample_section(run):
+    bench = Bench(run, "state_sample")
+    names = ("comparator_offset_mv", "offset_mv", "state_pk_transistor_mv", "model_state_pk_100_mv", "replay_error_mv",
+             "decision_misses", "model_state_pk_mv")
+    found = {name: bench.figure(SAMPLE_CORNER, name) for name in names}
+    text = [f"Mismatch sample at {SAMPLE_CORNER}", "-" * len(f"Mismatch sample at {SAMPLE_CORNER}"), ""]
+    text += paragraph(
+        f"The state bench runs once under the {SAMPLE_CORNER} mismatch sample with the largest comparator offset,",
+        f"seed {FF_SAMPLE_SEED}, and the model runs beside it with every parameter from the block decks under the",
+        "same seed. The model replays the transistors' own q from their y and e at the first edge, and its",
+        f"own closed loop runs the state bench's 100 clocks and then {SAMPLE_CLOCKS:,} clocks. The comparator",
+        "leads its own deck but follows the OTA and the network in the slice, so the kit draws its mismatch",
+        "differently in the two, and the model's comparator offset is that of its own deck.")
+    lines = [[SAMPLE_CORNER, str(FF_SAMPLE_SEED)] + [number(found[name]) for name in names]
+             + [verdict(found["state_pk_transistor_mv"]), verdict(found["model_state_pk_mv"])]]
+    text += table(["corner", "seed", "comparator offset (mV)", "OTA offset (mV)", "transistors, 100 clocks (mV)",
+                   "model, 100 clocks (mV)", "replay, worst (mV)", "decisions missed",
+                   f"model, {SAMPLE_CLOCKS // 1000}k clocks (mV)", "transistors, 350 mV", "model, 350 mV"], lines)
+    return text, bench.failures
+
+
 def write(run, output):
     wall, finished = wall_time(run)
     text = [f".. Generated by ``python3 -m jonri.records table`` (make records) from the run of "
@@ -243,8 +391,10 @@ def write(run, output):
     state_text, state_failures = state_section(run)
     samples_text, samples_failures = samples_section(run)
     linearity_text, linearity_failures = linearity_section(run)
-    text += state_text + samples_text + linearity_text
-    failures = state_failures + samples_failures + linearity_failures
+    dc_text, dc_failures = dc_section(run)
+    sample_text, sample_failures = sample_section(run)
+    text += state_text + dc_text + samples_text + sample_text + linearity_text
+    failures = state_failures + dc_failures + samples_failures + sample_failures + linearity_failures
     text += ["Failed runs", "-----------", ""]
     if failures:
         text += table(["run", "reason"], [[where, reason.replace("\n", " ")] for where, reason in failures])
@@ -258,6 +408,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("plan", help="print the runs for the make target")
+    command = commands.add_parser("dc", help="the DC record, transistors and model, under signoff")
+    command.add_argument("--input-mv", type=float, default=DC_INPUT * 1e3)
+    command.add_argument("--clocks", type=int, default=DC_CLOCKS)
+    command = commands.add_parser("sample", help="the state bench under one mismatch sample beside the model")
+    command.add_argument("--seed", type=int, default=FF_SAMPLE_SEED)
+    command.add_argument("--clocks", type=int, default=SAMPLE_CLOCKS)
     command = commands.add_parser("table", help="write doc/records.rst from a finished run")
     command.add_argument("--run", type=pathlib.Path, default=RUN)
     command.add_argument("--output", type=pathlib.Path, default=DOC)
@@ -266,6 +422,17 @@ def main(argv=None):
     if args.command == "plan":
         for bench, names, samples in plan():
             print(bench, ",".join(names), samples)
+        return 0
+    if args.command in ("dc", "sample"):
+        try:
+            corner = decks.Corner.from_environment()
+            if args.command == "dc":
+                dc_record(corner, args.input_mv * 1e-3, args.clocks)
+            else:
+                sample_record(corner, args.seed, args.clocks)
+        except (decks.BenchError, measure.MeasureError, ValueError, OSError) as error:
+            print(f"error: {error}")
+            return 1
         return 0
     try:
         failures = write(args.run, args.output)

@@ -203,3 +203,89 @@ def test_missing_or_garbled_ota_output_fails(tmp_path):
     files["ota_outputs.dat"] = two_port_files(rows=slice(0, 30))["ota_outputs.dat"]
     with pytest.raises(measure.MeasureError):
         blocks.ota(WrittenCorner(tmp_path / "short", files))
+
+
+# comparator sampling instant
+def aperture_text(tarrive, flip, period=5e-9, step=5e-12):
+    """An aperture record whose decision is high when the step arrives before FLIP after the clock port's edge."""
+    time = np.arange(1.2 * period, 1.98 * period, step)
+    edge = 1.5 * period
+    clock = np.clip((time - edge) / 50e-12, 0, 1) * 1.2
+    start = edge + tarrive
+    difference = np.where(time < start, -0.01, 0.01 - 0.02 * np.exp(-(time - start) / 50e-12))
+    arrival = start + 50e-12 * np.log(2) - (edge + 25e-12)
+    decision = np.where(time < edge + 0.7e-9, 1.2, 1.2 if arrival < flip else 0.0)
+    lines = ["time v(clk) v(d) v(outp) v(outn)"]
+    lines += [f"{row[0]:.12e} {row[1]:.9e} {row[2]:.9e} {row[3]:.9e} {row[4]:.9e}"
+              for row in zip(time, clock, decision, 0.6 + difference / 2, 0.6 - difference / 2)]
+    return "\n".join(lines) + "\n"
+
+
+class ApertureCorner:
+    """A corner whose aperture runs leave synthetic records, garbled or missing from run SPOIL on."""
+
+    def __init__(self, folder, flip, spoil=None, how="garbled"):
+        self.folder, self.flip, self.spoil, self.how, self.runs = folder, flip, spoil, how, 0
+
+    def simulate(self, deck, tarrive):
+        folder = self.folder / deck.stem
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / "aperture.dat"
+        path.unlink(missing_ok=True)
+        text = aperture_text(float(tarrive), self.flip)
+        self.runs += 1
+        if self.spoil is not None and self.runs >= self.spoil:
+            if self.how == "missing":
+                return folder, ""
+            text = text.replace("e-09", "e-O9", 1) if self.how == "garbled" else "\n".join(text.splitlines()[:2])
+        path.write_text(text)
+        return folder, ""
+
+
+@pytest.mark.parametrize("flip", [0.3137e-9, 0.6e-9, 1.2e-9])
+def test_aperture_finds_a_known_flip(tmp_path, flip):
+    corner = ApertureCorner(tmp_path, flip)
+    found = blocks.aperture(corner)
+    assert found == pytest.approx(flip, abs=3e-12)
+    assert corner.runs == blocks.APERTURE_STEPS + 2
+
+
+@pytest.mark.parametrize("how", ["garbled", "missing", "short"])
+@pytest.mark.parametrize("spoil", [1, 5])
+def test_aperture_fails_on_a_spoiled_record(tmp_path, how, spoil):
+    with pytest.raises(measure.MeasureError):
+        blocks.aperture(ApertureCorner(tmp_path, 0.5e-9, spoil, how))
+
+
+def test_aperture_fails_without_a_flip_in_the_bracket(tmp_path):
+    for flip in (-1e-9, 3e-9):
+        with pytest.raises(measure.MeasureError):
+            blocks.aperture(ApertureCorner(tmp_path / f"{flip:g}", flip))
+
+
+def test_aperture_reading_refuses_a_stale_first_decision():
+    lines = aperture_text(0.2e-9, 0.5e-9).splitlines()
+    names, rows = lines[0].split(), [[float(value) for value in line.split()] for line in lines[1:]]
+    data = {name: np.array([row[index] for row in rows]) for index, name in enumerate(names)}
+    assert blocks.aperture_reading(data) == (pytest.approx(0.2e-9 + 50e-12 * np.log(2) - 25e-12, abs=1e-13), True)
+    data["v(d)"] = np.where(data["time"] < 8.3e-9, 0.0, data["v(d)"])
+    with pytest.raises(measure.MeasureError):
+        blocks.aperture_reading(data)
+
+
+# charge path across the DAC resistors
+def test_charge_path_is_the_step_charge_beyond_the_resistor():
+    # through the switch's 100 Ohm, Cdac shows as Cdac (Rdac / (Ron + Rdac))^2 to the first order in s
+    s = 1j * OMEGA
+    y_vs = -1 / (100 + 4.98e3 / (1 + s * 4.98e3 * 0.1e-12))
+    found = blocks.charge_path(FREQUENCY, y_vs, 5.08e3)
+    assert found == pytest.approx(0.1e-12 * (4.98 / 5.08) ** 2, rel=1e-3)
+
+
+def test_charge_path_refuses_a_wrong_drive():
+    s = 1j * OMEGA
+    y_vs = -(1 / 5.08e3 + s * 0.1e-12)
+    with pytest.raises(measure.MeasureError):
+        blocks.charge_path(FREQUENCY, -y_vs, 5.08e3)
+    with pytest.raises(measure.MeasureError):
+        blocks.charge_path(FREQUENCY, y_vs, 4.5e3)

@@ -47,3 +47,10 @@ def test_two_sided_margin(value, met):
 def test_negative_limit_margin():
     assert crossings.margin(rows()["hd2"], -62.0) == pytest.approx(2.0)
     assert crossings.margin(rows()["hd2"], -58.0) < 0
+
+
+def test_least_slack_and_where():
+    assert crossings.least({"tt_wcs_cold_low": 1.9, "ss_wcs_cold_low": 1.81, "ff_bcs_hot_high": 2.1}) == \
+        (1.81, "ss_wcs_cold_low")
+    assert crossings.least({"tt_wcs_cold_low": 1.9, "ss_wcs_cold_low": None}) is None
+    assert crossings.least({}) is None

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy as np
@@ -164,6 +165,33 @@ def test_replay_of_the_loop_own_bits(frequency):
         assert np.max(np.abs(states - record.edges[start:])) < 0.5e-3
 
 
+# The tt parameter table of a model bench run (uncommitted tree at 13614ac), rounded
+TYPICAL = dict(gm=3.9626e-3, g_out=18.934e-6, tau_gm=113.75e-12, c_gs=1.4074e-12, c_gd=57.27e-15,
+               c_out=0.48786e-12, r_in=4998.2, r_dac=5082.8, c_f=1.69983e-12, c_vg=0.20191e-12,
+               c_load=0.54644e-12, c_dac=95.0e-15, k3=0.010189, k5=0.16367, dac_delay_rise=0.472e-9,
+               dac_delay_fall=0.449e-9, sampling_delay=0.491e-9)
+
+
+@pytest.mark.parametrize("first", [5, 37, 61])
+def test_replay_from_y_and_e_follows_the_loop_own_record(first):
+    # The replay knows y and e at the edge and solves i_g alone, so the mode that outlives the
+    # half clock (0.66 ns at tt) starts where the loop left it.
+    p = model.Parameters(corner="tt", temp_c=27, **TYPICAL)
+    loop = model.Loop(p, 0.1, 2e6, 5e-9, 10)
+
+    def decide(clock, y):
+        return y > p.comparator_offset
+
+    x, q, *_ = loop.run(loop.start(0.0, False, 0.0, 1.0), False, decide, first)
+    _, _, bits, _, states, sampled = loop.run(x, q, decide, 60, first)
+    replayed = model.replay_record(p, bits, x[model.Y], q, 0.1, 2e6, phase_time=first * 5e-9, e_start=x[model.E])
+    assert len(replayed.edges) == 61 and len(replayed.sampled) == 60
+    assert np.max(np.abs(replayed.edges - states[::20])) < 0.1e-3
+    assert np.max(np.abs(replayed.sampled - sampled)) < 0.1e-3
+    assert np.array_equal(model.replay(p, bits, x[model.Y], q, 0.1, 2e6, phase_time=first * 5e-9,
+                                       e_start=x[model.E]), replayed.edges)
+
+
 def test_flipped_bit_moves_the_state_by_the_dac_step():
     # q high for one clock more takes 2 level / Rdac off the virtual ground from that falling edge
     # plus the DAC delay to the next, and Cf holds the charge
@@ -180,6 +208,70 @@ def test_flipped_bit_moves_the_state_by_the_dac_step():
     assert np.max(np.abs(moved[:flip + 1])) < 1e-9
     assert moved[flip + 1] == pytest.approx(-step * (2.5e-9 - 0.3e-9) / 5e-9, rel=1e-3)
     assert moved[flip + 2:] == pytest.approx(-step * np.ones(len(moved) - flip - 2), rel=1e-3)
+
+
+def test_charge_path_advances_the_dac_step():
+    # The charge c_dac ds lands at the switching, so a flipped bit moves the next edge as if the DAC
+    # had switched Rdac c_dac earlier, and Cf holds the same charge from then on.
+    p = ideal(dac_delay_rise=0.3e-9, dac_delay_fall=0.3e-9, c_dac=0.1e-12, c_vg=0.1e-12)
+    record = model.run_slice(p, 60, u_peak=0.05, frequency=2e6)
+    bits = record.bits[10:]
+    base = model.replay(p, bits, record.edges[10], record.bits[9], 0.05, 2e6, phase_time=50e-9)
+    flip = 10 + int(np.argmin(bits[10:]))
+    flipped = bits.copy()
+    flipped[flip] = 1
+    moved = model.replay(p, flipped, record.edges[10], record.bits[9], 0.05, 2e6, phase_time=50e-9) - base
+    step = 2 * 0.2 * 5e-9 / (5e3 * 1.75e-12)
+    assert moved[flip + 1] == pytest.approx(-step * (2.2e-9 + 5e3 * 0.1e-12) / 5e-9, rel=1e-3)
+    assert moved[flip + 2:] == pytest.approx(-step * np.ones(len(moved) - flip - 2), rel=1e-3)
+
+
+def held_state(comparator_offset, state, sampling_delay=0.4e-9):
+    """A lossy integrator with the DAC open, settled at STATE by a DC input, and the model's bits on it."""
+    p = ideal(r_dac=1e18, r_feedback=5e3, comparator_offset=comparator_offset, sampling_delay=sampling_delay,
+              dac_delay_rise=0.3e-9, dac_delay_fall=0.3e-9)
+    gain = model.closed_loop_gain(p, 1e-3).real
+    return model.run_slice(p, 8, u_peak=state / gain, frequency=0.0, settle=60, reset=0)
+
+
+@pytest.mark.parametrize("comparator_offset", [2e-3, -2e-3])
+@pytest.mark.parametrize("order", [1, -1])
+def test_dc_state_about_the_offset_pins_the_decision(comparator_offset, order):
+    # The states 1.5 and -1.5 mV lie on the far side of zero from their decisions, so neither the sign
+    # of the state nor the offset's sign alone gives the answer.
+    for margin in (0.5e-3 * order, -0.5e-3 * order):
+        record = held_state(comparator_offset, comparator_offset + margin)
+        assert record.sampled == pytest.approx(comparator_offset + margin, abs=1e-6)
+        assert np.all(record.bits == (1 if margin > 0 else 0))
+
+
+def test_decision_is_taken_at_the_sampling_instant():
+    # DAC open and a DC input, so y rises by 57 mV a clock, 4.6 mV of it in the 0.4 ns between the
+    # rising edge and the sample
+    p = ideal(r_dac=1e18, sampling_delay=0.4e-9, dac_delay_rise=0.3e-9, dac_delay_fall=0.3e-9)
+    ramp = model.run_slice(p, 12, u_peak=0.1, frequency=0.0, settle=0, reset=0)
+    slope = 0.1 / (5e3 * 1.75e-12)
+    assert np.diff(ramp.edges) == pytest.approx(slope * 5e-9, rel=1e-4)
+    assert ramp.sampled - ramp.edges[:-1] == pytest.approx(slope * 0.4e-9, rel=1e-4)
+    between = (ramp.edges[6] + ramp.sampled[6]) / 2
+    record = model.run_slice(dataclasses.replace(p, comparator_offset=between), 12, u_peak=0.1, frequency=0.0,
+                             settle=0, reset=0)
+    assert list(record.bits) == [0] * 6 + [1] * 6
+
+
+def test_sampling_instant_must_fall_in_the_first_half():
+    for delay in (-0.1e-9, 2.5e-9):
+        with pytest.raises(ValueError):
+            model.run_slice(parameters(sampling_delay=delay), 10)
+
+
+def test_decision_misses_count_only_clear_states():
+    p = parameters(comparator_offset=1e-3)
+    sampled = np.array([6e-3, 4.5e-3, -3.5e-3, -2.5e-3, 0.0])
+    assert list(model.decision_misses(p, sampled, [0, 0, 1, 1, 1])) == [0, 2]
+    assert len(model.decision_misses(p, sampled, [1, 1, 0, 0, 0])) == 0
+    with pytest.raises(ValueError):
+        model.decision_misses(p, sampled, [1, 0])
 
 
 def test_delay_must_fit_half_a_clock():

@@ -68,3 +68,17 @@ def test_slice_edges_refuses_a_wrong_clock():
     data, _, _ = slice_record()
     with pytest.raises(measure.MeasureError):
         modelbench.slice_edges(data, 150e-9, 100, 4e-9)
+
+
+def test_slice_record_reads_the_virtual_ground_at_the_first_edge():
+    data, edges, bits = slice_record()
+    e = 2e-3 * np.cos(2 * np.pi * 3e6 * data["time"])
+    data["v(xdut.vgp)"], data["v(xdut.vgn)"] = 0.55 + e / 2, 0.55 - e / 2
+    record = modelbench.slice_record(data, 150e-9, 100, 5e-9)
+    rises, state, taken, first = modelbench.slice_edges(data, 150e-9, 100, 5e-9)
+    assert np.array_equal(record.rises, rises) and np.array_equal(record.state, state)
+    assert list(record.taken) == list(taken) and record.first == first
+    assert record.e_first == pytest.approx(2e-3 * np.cos(2 * np.pi * 3e6 * rises[0]), abs=1e-7)
+    del data["v(xdut.vgn)"]
+    with pytest.raises(measure.MeasureError):
+        modelbench.slice_record(data, 150e-9, 100, 5e-9)

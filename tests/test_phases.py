@@ -1,9 +1,10 @@
+import dataclasses
 import json
 
 import numpy as np
 import pytest
 
-from jonri import model, phases
+from jonri import model, modelbench, phases
 from jonri.runs import RunError
 
 CORNERS = {"tt_bcs_cold_high_000": ("tt_bcs_cold_high", 0.0), "tt_bcs_cold_high_180": ("tt_bcs_cold_high", 180.0),
@@ -32,18 +33,19 @@ def fake_run(tmp_path, status="0", peaks=PEAKS, log=None, printed=None):
     return phases.Run(tmp_path, CORNERS)
 
 
-def model_figures(crossings=("tt_bcs_cold_high", "ff_bcs_cold_high")):
-    shifts = {f"{shift:+.1f}": {"peak_mv": 350 + 30 * shift, "phase_deg": 90.0} for shift in phases.SHIFTS_NS}
-    point = dict(dac_delay_rise_ns=0.41, dac_delay_fall_ns=0.39, replay_rms_mv=1.2, replay_worst_mv=3.4, edges=200,
-                 phases=72, worst_mv=352.0, worst_phase_deg=95.0, at_runs_mv={"0": 340.0, "180": 345.0}, shifts=shifts)
-    return {"points": {crossing: dict(point) for crossing in crossings}}
+def model_figures(crossings=("tt_bcs_cold_high", "ff_bcs_cold_high"), worst_mv=348.0):
+    point = dict(worst_mv=worst_mv, worst_phase_deg=95.0, phases=360, at_runs_mv={"0": 340.0, "180": 345.0},
+                 replay_worst_mv=2.4, replay_rms_mv=0.8, decision_misses=0, edges=200,
+                 parameters=dataclasses.asdict(parameters()))
+    return {"commit": "13614ac", "finished": "2027-01-02 10:00", "points": {crossing: dict(point) for crossing in crossings}}
 
 
 # the configuration
-def test_configuration_has_eight_phases_at_three_crossings():
+def test_configuration_has_eight_phases_at_six_crossings():
     corners = phases.phase_corners()
     points = phases.grouped(corners)
-    assert sorted(points) == ["ff_bcs_cold_high", "sf_bcs_cold_high", "tt_bcs_cold_high"]
+    assert sorted(points) == sorted(f"{process}_bcs_cold_{supply}" for process in ("tt", "ff", "sf")
+                                    for supply in ("high", "low"))
     for by_phase in points.values():
         assert sorted(by_phase) == [45.0 * k for k in range(8)]
 
@@ -108,7 +110,41 @@ def test_section_replaces_its_earlier_copy(tmp_path):
     assert text.startswith("Crossing runs\n=============\n\nEarlier text.\n\n" + phases.MARK)
     assert text.count(phases.HEADING) == 1
     assert "353.4 at 0 deg" in text and "356.1 at 180 deg" in text
-    assert "352.0 at 95 deg" in text
+    assert "348.0 at 95 deg" in text
+    assert "13614ac" in text and "2027-01-02 10:00" in text
+
+
+def test_gaps_at_the_shared_phases():
+    # model 340 and 345, transistors 353.4 and 349.0: worst against worst, and each phase
+    at_worst, least, greatest = phases.gaps({0.0: 340.0, 180.0: 345.0, 90.0: 500.0}, {0.0: 353.4, 180.0: 349.0})
+    assert at_worst == pytest.approx(345.0 - 353.4)
+    assert (least, greatest) == (pytest.approx(-13.4), pytest.approx(-4.0))
+    with pytest.raises(RunError):
+        phases.gaps({90.0: 1.0}, {0.0: 1.0})
+
+
+def test_section_gives_the_gap_and_the_verdict(tmp_path):
+    run = fake_run(tmp_path / "run")
+    doc = tmp_path / "crossings.rst"
+    phases.write(run, 3, model_figures(), doc)
+    text = " ".join(doc.read_text().split())
+    assert "-8.4" in text and "-13.4 to -4.0" in text
+    assert "state_swing is missed" in text
+    assert "the transistors reach 353.4 mV at tt_bcs_cold_high, 0 deg" in text
+    assert "the model reaches" not in text
+
+
+def test_verdict_met_only_when_both_are_under_the_limit(tmp_path):
+    peaks = {name: 340.0 for name in PEAKS}
+    run = fake_run(tmp_path / "a", peaks=peaks)
+    assert phases.verdict(run, model_figures(), 350) == ("met", [])
+    status, reasons = phases.verdict(run, model_figures(worst_mv=351.0), 350)
+    assert status == "missed" and len(reasons) == 2 and "model reaches 351.0 mV" in reasons[0]
+    status, reasons = phases.verdict(run, None, 350)
+    assert status == "failed"
+    figures = model_figures()
+    figures["points"]["ff_bcs_cold_high"] = {"error": "aperture.sp failed"}
+    assert phases.verdict(run, figures, 350)[0] == "failed"
 
 
 def test_section_shows_failed_runs(tmp_path):
@@ -136,13 +172,28 @@ def test_model_figures_are_checked(tmp_path):
     with pytest.raises(RunError, match="not JSON"):
         phases.read_model(tmp_path, CORNERS)
     figures = model_figures()
-    del figures["points"]["ff_bcs_cold_high"]["shifts"]["-0.3"]
+    del figures["points"]["ff_bcs_cold_high"]["at_runs_mv"]["180"]
     (tmp_path / "model.json").write_text(json.dumps(figures))
-    with pytest.raises(RunError, match="shift -0.3"):
+    with pytest.raises(RunError, match="the peak at 180 deg"):
         phases.read_model(tmp_path, CORNERS)
     figures = model_figures(["tt_bcs_cold_high"])
     (tmp_path / "model.json").write_text(json.dumps(figures))
     with pytest.raises(RunError, match="no figures for ff_bcs_cold_high"):
+        phases.read_model(tmp_path, CORNERS)
+    figures = model_figures()
+    figures["points"]["tt_bcs_cold_high"]["phases"] = 72
+    (tmp_path / "model.json").write_text(json.dumps(figures))
+    with pytest.raises(RunError, match="fewer than 360"):
+        phases.read_model(tmp_path, CORNERS)
+    figures = model_figures()
+    del figures["commit"]
+    (tmp_path / "model.json").write_text(json.dumps(figures))
+    with pytest.raises(RunError, match="commit"):
+        phases.read_model(tmp_path, CORNERS)
+    figures = model_figures()
+    figures["points"]["ff_bcs_cold_high"] = {"error": "aperture.sp failed"}
+    (tmp_path / "model.json").write_text(json.dumps(figures))
+    with pytest.raises(RunError, match="model failed at ff_bcs_cold_high"):
         phases.read_model(tmp_path, CORNERS)
 
 
@@ -180,18 +231,42 @@ def test_input_holds_its_starting_value():
     assert slope == pytest.approx(0.1 / (p.r_in + p.r_source) / p.c_f, rel=0.01)
 
 
-def test_delay_fit_finds_the_delays_that_made_the_record():
-    truth = parameters(dac_delay_rise=0.45e-9, dac_delay_fall=0.35e-9)
-    records = []
-    for phase in (0, 135):
-        q, bits, _, states = phases.trajectory(truth, phase)
-        edges = states[::2 * phases.SUBSTEPS][:phases.RECORD_CLOCKS]
+def first_edge(p, phase):
+    """e and y of the model's own loop at the record's first edge, settled as run_slice settles."""
+    angle = np.radians(phase)
+    held = model.Loop(p, phases.INPUT_PEAK * np.sin(angle), 0.0, phases.CLOCK_PERIOD, phases.SUBSTEPS)
+    x = np.zeros(8)
+    x[model.S] = model.dac(p, False)
+    x[model.SINE] = 1.0
+    x, *_ = held.run(x, False, lambda clock, y: clock >= phases.RESET and y > p.comparator_offset, phases.SETTLE)
+    return x[model.E], x[model.Y]
+
+
+def test_replay_of_the_model_own_record():
+    # The model's own closed loop, replayed with its own bits from its own e and y, comes back to its state.
+    p = parameters(sampling_delay=0.3e-9, c_dac=100e-15, c_vg=105e-15)
+    records = {}
+    for phase in (0.0, 135.0):
+        record = model.run_slice(p, phases.RECORD_CLOCKS, phases.INPUT_PEAK, phases.INPUT_FREQUENCY,
+                                 phases.CLOCK_PERIOD, phases.SUBSTEPS, settle=phases.SETTLE, reset=phases.RESET,
+                                 phase=phase)
+        e_first, y_first = first_edge(p, phase)
         rises = phases.RECORD_START + phases.CLOCK_PERIOD * np.arange(phases.RECORD_CLOCKS)
-        records.append((phase, rises, edges, bits, q))
-    rise, fall, rms, _ = phases.fit_delays(parameters(), records, low=0.3e-9, high=0.5e-9, step=0.1e-9)
-    assert rise == pytest.approx(0.45e-9, abs=5e-12)
-    assert fall == pytest.approx(0.35e-9, abs=5e-12)
-    assert rms < 1e-3
+        state = record.state[::2 * phases.SUBSTEPS][:phases.RECORD_CLOCKS]
+        assert state[0] == pytest.approx(y_first, abs=1e-12)
+        records[phase] = modelbench.SliceRecord(rises, state, record.bits, bool(record.q_start), e_first)
+    largest, rms, misses, edges = phases.replay_figures(p, records)
+    assert edges == 2 * phases.RECORD_CLOCKS
+    assert misses == 0
+    assert largest < 0.2e-3
+
+
+def test_split_moves_the_charge_path_out_of_the_virtual_ground():
+    p = parameters(sampling_delay=0.5e-9, c_dac=100e-15, c_vg=105e-15)
+    moved = phases.split(p, -0.3, 200e-15)
+    assert moved.sampling_delay == pytest.approx(0.2e-9)
+    assert moved.c_dac == pytest.approx(200e-15) and moved.c_vg == pytest.approx(205e-15)
+    assert phases.split(p, -0.6, 0.0).sampling_delay == 0.0
 
 
 def test_worst_phase():

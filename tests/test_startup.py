@@ -7,15 +7,16 @@ STEP = 0.1e-9
 RELEASE = 100e-9
 
 
-def record(state, end=1.2e-6, release=RELEASE):
-    """rst_b, outp and outn for a differential state given as a function of time."""
+def record(state, end=1.2e-6, release=RELEASE, common=0.6):
+    """rst_b, outp, outn and vcm for a differential state and an output common mode given as functions of time."""
     time = np.arange(0, end + STEP / 2, STEP)
     reset = 1.2 * np.clip((time - release) / STEP + 0.5, 0, 1)
     difference = state(time)
-    return time, reset, 0.6 + difference / 2, 0.6 - difference / 2
+    middle = common(time) if callable(common) else common + 0 * time
+    return time, reset, middle + difference / 2, middle - difference / 2, 0.6 + 0 * time
 
 
-def write(path, columns, names=("time", "v(rst_b)", "v(outp)", "v(outn)")):
+def write(path, columns, names=("time", "v(rst_b)", "v(outp)", "v(outn)", "v(vcm)")):
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
         for row in zip(*columns):
@@ -59,7 +60,7 @@ def test_band_scales_the_answer(tmp_path, capsys):
 
 
 def test_in_band_at_release_is_zero():
-    time, _, plus, minus = record(lambda time: 0.2 * np.sin(2 * np.pi * time / 10e-9))
+    time, _, plus, minus, _ = record(lambda time: 0.2 * np.sin(2 * np.pi * time / 10e-9))
     assert measure.settle_time(time, plus - minus, 0.35, RELEASE, 500e-9) == 0
 
 
@@ -100,7 +101,7 @@ def test_limit_cycle_never_settles(tmp_path, capsys):
 
 def test_state_outside_the_band_before_release_only():
     # a record that begins after the release cannot say when the state settled
-    time, _, plus, minus = record(railed())
+    time, _, plus, minus, _ = record(railed())
     with pytest.raises(measure.MeasureError):
         measure.settle_time(time[2000:], (plus - minus)[2000:], 0.35, RELEASE, 500e-9)
 
@@ -127,7 +128,38 @@ def test_garbled_file_fails(tmp_path, capsys):
 
 
 def test_too_few_columns_fail(tmp_path, capsys):
-    time, reset, plus, _ = record(railed())
-    write(tmp_path / "slice_startup.dat", (time, reset, plus), names=("time", "v(rst_b)", "v(outp)"))
+    time, reset, plus, minus, _ = record(railed())
+    write(tmp_path / "slice_startup.dat", (time, reset, plus, minus), names=("time", "v(rst_b)", "v(outp)", "v(outn)"))
     assert post.main(["--dir", str(tmp_path), "slice_startup", "--band-mv", "350", "--hold-ns", "500"]) == 1
     assert "columns" in capsys.readouterr().out
+
+
+def common_mode(out):
+    lines = [line for line in out.splitlines() if line.startswith("cm_error_mv = ")]
+    assert len(lines) == 1
+    return float(lines[0].split("=")[1])
+
+
+def test_common_mode_known_answer(tmp_path, capsys):
+    # 30 mV above vcm over the hold, 200 mV off before it
+    status, out = run(tmp_path, capsys, record(railed(), common=lambda time: 0.6 + np.where(time < 500e-9, 0.2, 0.03)))
+    assert status == 0
+    assert common_mode(out) == pytest.approx(30.0, abs=0.01)
+    assert figure(out) == pytest.approx(22.5, abs=0.01)
+
+
+@pytest.mark.parametrize("rail", [0.0, 1.2])
+def test_outputs_stuck_at_one_rail_fail(tmp_path, capsys, rail):
+    # no differential state at all, so only the common mode tells
+    status, out = run(tmp_path, capsys, record(lambda time: 0 * time, common=rail))
+    assert status == 1
+    assert "common mode" in out
+    assert "settle_ns" not in out
+
+
+@pytest.mark.parametrize("offset", [0.06, -0.06])
+def test_common_mode_just_outside_fails(tmp_path, capsys, offset):
+    status, out = run(tmp_path, capsys, record(railed(), common=0.6 + offset))
+    assert status == 1
+    assert common_mode(out) == pytest.approx(60.0, abs=0.01)
+    assert "settle_ns" not in out

@@ -3,8 +3,8 @@ Admittances of the integrator's network and the held DAC, without the OTA, for t
 .include ../../circuits/dac.spice
 
 vsupply vdd 0 {vdd}
-vrefp refp 0 {vdd/2+0.1}
-vrefn refn 0 {vdd/2-0.1}
+vrefp refp 0 dc {vdd/2+0.1} ac 0
+vrefn refn 0 dc {vdd/2-0.1} ac 0
 
 * every pin of the network at vcm, each from a source whose current is read
 vup up 0 dc {vdd/2} ac 0
@@ -71,5 +71,18 @@ let yvo_im = imag(yvo)
 let yoo_re = real(yoo)
 let yoo_im = imag(yoo)
 wrdata network_out.dat yvo_re yvo_im yoo_re yoo_im
+
+* DAC references driven, refn reaching vgp, so that the switch nodes move by +-0.5 V. Beyond the
+* resistors' conductance, the current into the virtual grounds carries the charge path across them.
+alter @voutp[acmag] = 0
+alter @voutn[acmag] = 0
+alter @vrefn[acmag] = 0.5
+alter @vrefp[acmag] = 0.5
+alter @vrefp[acphase] = 180
+ac dec 20 1meg 1g
+let yvs = i(vvgn) - i(vvgp)
+let yvs_re = real(yvs)
+let yvs_im = imag(yvs)
+wrdata network_dac.dat yvs_re yvs_im
 .endc
 .end

@@ -21,10 +21,13 @@ rsourcen sourcen outn 100
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 
-* clock through the slice's clock buffer
+* clock through the slice's delay cell and buffer
 vclk sclk 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
 rclk sclk clk 50
-xclkbuf clkc clk vdd 0 sg13g2_buf_2
+xclkdly clkd clk vdd 0 sg13g2_dlygate4sd3_1
+xclkbuf clkc clkd vdd 0 sg13g2_buf_2
+cwclkd clkd 0 2f
+cwclkc clkc 0 2f
 xcmp outp outn clkc d db vdd 0 comparator
 cloadd d 0 5f
 cloaddb db 0 5f
