@@ -112,7 +112,10 @@ def charge_path(frequency, y_vs, r_dac):
     if not y_low.real < 0:
         raise measure.MeasureError(f"Re Yvs = {-y_low.real:g} S: the DAC reference does not drive the virtual ground")
     r_transfer = -1 / float(y_low.real)
-    if abs(r_transfer / r_dac - 1) > 0.02:
+    # The switch carries the DAC's DC current, so its small-signal resistance seen from the reference
+    # is not that seen from the virtual ground: 37 Ohm (0.7%) less at tt, 241 Ohm (4.8%) at ss, where
+    # the switch is weakest. A wrong path, such as the other resistor or two in series, is far beyond.
+    if abs(r_transfer / r_dac - 1) > 0.1:
         raise measure.MeasureError(f"the DAC reference reaches the virtual ground through {r_transfer:.1f} Ohm, "
                                    f"and the virtual ground's own admittance gives {r_dac:.1f} Ohm")
     c_dac = -float(y_low.imag) / omega

@@ -259,13 +259,41 @@ def provenance(corners_at):
     return sentences
 
 
-def table(args):
+def read_records(folders):
     records = []
-    for folder in args.folders:
+    for folder in folders:
         path = pathlib.Path(folder) / "offsets.json"
         if not path.is_file():
             raise BenchError(f"{path} is missing")
         records.append((json.loads(path.read_text()), stamp(folder)))
+    return records
+
+
+def spread(record):
+    """Sigma (n - 1) of a corner's sample offsets, and the worst sample's offset and seed."""
+    offsets = [offset for offset, _ in record["samples"]]
+    worst = max(range(len(offsets)), key=lambda index: abs(offsets[index]))
+    return sample_sigma(offsets), offsets[worst], record["seeds"][worst]
+
+
+def comparison(before, after):
+    """Rows of sigma and worst offset by corner, before and after, for corners run with the same seeds."""
+    earlier = {record["corner"]: record for record, _ in before}
+    rows = []
+    for record, _ in after:
+        corner = record["corner"]
+        if corner not in earlier:
+            raise BenchError(f"no earlier run at {corner}")
+        if earlier[corner]["seeds"] != record["seeds"]:
+            raise BenchError(f"the runs at {corner} drew different seeds")
+        old, new = spread(earlier[corner]), spread(record)
+        rows.append([corner, millivolts(old[0]), millivolts(new[0]), f"{millivolts(old[1])} ({old[2]})",
+                     f"{millivolts(new[1])} ({new[2]})"])
+    return rows
+
+
+def table(args):
+    records = read_records(args.folders)
 
     rows = []
     sigmas = []
@@ -287,7 +315,8 @@ def table(args):
             "Comparator offset", "-----------------", ""]
     text += runs.paragraph(
         "The model takes the comparator offset from offset.sp, where the comparator is clocked through",
-        "the slice's clock buffer and its differential input ramps slowly up and back down. A coarse ramp",
+        "the slice's delay cell and clock buffer and its differential input ramps slowly up and back down.",
+        "A coarse ramp",
         f"of {COARSE.step * 1e3:.2f} mV a clock from {-COARSE.span / 2 * 1e3:.0f} to {COARSE.span / 2 * 1e3:.0f} mV",
         f"finds the flip, and a fine ramp of {FINE.step * 1e3:.2f} mV a clock over {FINE.span * 1e3:.0f} mV",
         "about it gives the figures. The offset is the mean of the upward and downward flips, and the",
@@ -300,12 +329,25 @@ def table(args):
         "-14.6 mV, too near the end of that ramp.")
     text += runs.paragraph(
         "Every figure below is from the comparator schematic (circuits/comparator.spice) with the kit's",
-        "sg13g2_buf_2 as clock buffer, at the corner headers of the locked corners with signoff's solver",
+        "sg13g2_dlygate4sd3_1 and sg13g2_buf_2 as its clock path, at the corner headers of the locked",
+        "corners with signoff's solver",
         "options. The commands were", runs_list(commands) + ",", "one corner after the other, and they",
         f"finished between {finished[0]} and {finished[-1]}.", *provenance(corners_at), *args.note,
         "Offsets are in mV, worst is the sample with the largest magnitude, and sigma is the sample",
         "standard deviation (n - 1).")
     text += runs.table(["corner", "nominal", "samples", "mean", "sigma", "worst", "worst seed", "hysteresis"], rows)
+    if args.before:
+        before = read_records(args.before)
+        text += runs.paragraph(
+            "The latch PMOS XM5/XM6 were 2/0.13 um before they became 2/0.4 um. The kit draws each device's",
+            "length with an absolute sigma of 2 nm, which at 0.13 um is three times the relative error that it",
+            "is at 0.4 um. The same commands on an earlier tree whose comparator has the latch PMOS at",
+            "2/0.13 um give the spread before. Those runs finished between",
+            f"{min(record['finished'] for record, _ in before)} and {max(record['finished'] for record, _ in before)}.",
+            *provenance({record["corner"]: commit for record, commit in before}),
+            "Offsets are in mV, with the seed of the worst sample in brackets.")
+        text += runs.table(["corner", "sigma, 2/0.13 um", "sigma, 2/0.4 um", "worst, 2/0.13 um", "worst, 2/0.4 um"],
+                           comparison(before, records))
     widest = max(abs(value) for record, _ in records for _, value in record["samples"] + [record["nominal"]])
     if widest <= FINE.step * 1.05:
         text += runs.paragraph("The hysteresis of every sample and of every nominal comparator is within one fine",
@@ -360,6 +402,7 @@ def main(argv=None):
     command = commands.add_parser("table", help="the Comparator offset section of doc/mismatch.rst")
     command.add_argument("folders", nargs="+", help="run folders of 'run'")
     command.add_argument("--note", action="append", default=[], help="a sentence on the runs, added as given")
+    command.add_argument("--before", nargs="+", default=[], help="run folders of the same corners before a change")
     command.set_defaults(action=table)
     args = parser.parse_args(argv)
     args.argv = argv

@@ -31,8 +31,9 @@ DC_CLOCKS = 400
 REPLAY_AIM_MV = 4.0
 TRANSFER_AIM = 0.002
 
-# The ff mismatch sample with the largest comparator offset, run as a transistor record beside the model.
-FF_SAMPLE_SEED = 5
+# The ff mismatch sample with the largest comparator offset in offset.sp (-8.525 mV of 16 seeds, with
+# the latch PMOS at 2/0.4 um, doc/mismatch.rst), run as a transistor record beside the model.
+FF_SAMPLE_SEED = 11
 SAMPLE_CORNER = "ff"
 SAMPLE_CLOCKS = 10000
 

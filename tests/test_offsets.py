@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from jonri import measure, offsets
+from jonri.decks import BenchError
 from jonri.offsets import COARSE, FINE, Ramp
 
 PERIOD = 5e-9
@@ -182,3 +183,26 @@ def test_seed_lists():
     for text in ("3-1", "1,1", "", "a-b"):
         with pytest.raises(argparse.ArgumentTypeError):
             offsets.seed_list(text)
+
+
+def offset_record(corner, offsets, seeds=None):
+    seeds = list(range(1, len(offsets) + 1)) if seeds is None else seeds
+    return {"corner": corner, "seeds": seeds, "samples": [[value, 0.0] for value in offsets]}, ("abc1234", {})
+
+
+def test_comparison_gives_sigma_and_worst_before_and_after():
+    before = [offset_record("ff", [-14.425e-3, 2e-3, 4e-3]), offset_record("tt", [1e-3, -1e-3, 3e-3])]
+    after = [offset_record("tt", [0.5e-3, -0.5e-3, 1e-3]), offset_record("ff", [-5e-3, 1e-3, 2e-3])]
+    rows = offsets.comparison(before, after)
+    assert [row[0] for row in rows] == ["tt", "ff"]
+    assert rows[1][1] == offsets.millivolts(offsets.sample_sigma([-14.425e-3, 2e-3, 4e-3]))
+    assert rows[1][3] == "-14.425 (1)"
+    assert rows[1][4] == "-5.000 (1)"
+    assert rows[0][4] == "1.000 (3)"
+
+
+def test_comparison_refuses_other_seeds_or_a_missing_corner():
+    with pytest.raises(BenchError, match="different seeds"):
+        offsets.comparison([offset_record("tt", [1e-3, 2e-3], [1, 2])], [offset_record("tt", [1e-3, 2e-3], [1, 3])])
+    with pytest.raises(BenchError, match="no earlier run at ff"):
+        offsets.comparison([offset_record("tt", [1e-3, 2e-3])], [offset_record("ff", [1e-3, 2e-3])])

@@ -44,16 +44,18 @@ cwqb qb 0 2f
 cwvgp vgp 0 2f
 cwvgn vgn 0 2f
 
-* The DAC drives the integrator's network, and an ideal transconductor of 1 S into 10 kOhm (80 dB)
+* The DAC drives the integrator's network, and an ideal transconductor of 40 mS into 25 kOhm (60 dB)
 * holds its virtual grounds, so the switch nodes carry the charge path and the resistors' load as in
 * the slice. The input resistors sit at vcm, and the amplifier's outputs see the next stage only.
+* With 1 S the loop crossed near 300 GHz, and ngspice stopped at its first steps at tt, bcs, -20 C.
+* 40 mS gives the same delays at tt to 1 ps.
 rinp vcm inp 100
 rinn vcm inn 100
 xnetwork inp inn vgp vgn intp intn 0 integrator_rc
-gintp vcm intp vgp vgn 1
-gintn vcm intn vgn vgp 1
-rintp intp vcm 10k
-rintn intn vcm 10k
+gintp vcm intp vgp vgn 40m
+gintn vcm intn vgn vgp 40m
+rintp intp vcm 25k
+rintn intn vcm 25k
 cloadintp intp 0 0.5p
 cloadintn intn 0 0.5p
 
