@@ -344,7 +344,7 @@ def table(args):
             "is at 0.4 um. The same commands on an earlier tree whose comparator has the latch PMOS at",
             "2/0.13 um give the spread before. Those runs finished between",
             f"{min(record['finished'] for record, _ in before)} and {max(record['finished'] for record, _ in before)}.",
-            *provenance({record["corner"]: commit for record, commit in before}),
+            *provenance({record["corner"]: commit for record, commit in before}), *args.before_note,
             "Offsets are in mV, with the seed of the worst sample in brackets.")
         text += runs.table(["corner", "sigma, 2/0.13 um", "sigma, 2/0.4 um", "worst, 2/0.13 um", "worst, 2/0.4 um"],
                            comparison(before, records))
@@ -403,6 +403,7 @@ def main(argv=None):
     command.add_argument("folders", nargs="+", help="run folders of 'run'")
     command.add_argument("--note", action="append", default=[], help="a sentence on the runs, added as given")
     command.add_argument("--before", nargs="+", default=[], help="run folders of the same corners before a change")
+    command.add_argument("--before-note", action="append", default=[], help="a sentence on the earlier runs, added as given")
     command.set_defaults(action=table)
     args = parser.parse_args(argv)
     args.argv = argv
