@@ -461,9 +461,12 @@ capacitances Cgs and Cgd, the network's own capacitance Cvg, Rin from the input 
 resistor with its switches. The two node equations hold the currents through Cf and Cgd in both
 directions, so the model's gain in place follows the transistors' above 50 MHz, where the old
 single-pole model did not. Static terms up to the fifth order, referred to the OTA input, carry the
-offset, HD2 and HD3. The comparator decides on the rising edge with its offset, and the DAC switches
-on the falling edge after the measured delay. Between those events the loop is linear, so the model
-steps it exactly with one matrix exponential per interval. OTA noise (white and flicker) and the
+offset, HD2 and HD3. The comparator decides on the state at its sampling instant, a measured delay
+after the rising edge, against its offset, and the DAC switches after the falling edge with the
+measured delay. When it switches, the capacitor across each DAC resistor moves its charge onto the
+virtual ground at once, which the model takes as a step of the virtual ground and the state through
+the node capacitances. Between those events the loop is linear, so the model steps it exactly with
+one matrix exponential per interval. OTA noise (white and flicker) and the
 4kTR noise of the resistors enter as seeded samples. ngspice has no periodic noise analysis, so this
 noise is an estimate from .noise.
 
@@ -485,8 +488,10 @@ a closed loop.
        imaginary part of Y21 up to 100 MHz, Cload from the current into the 0.5 pF and the
        comparator (held in evaluation, latch decided)
    * - network.sp
-     - integrator_rc and the DAC held at q high, every pin driven by a source at vcm
-     - Rin, Rdac with its switches, Cf and Cvg
+     - integrator_rc and the DAC held at q high, every pin driven by a source at vcm, then the two
+       references driven in opposite phase
+     - Rin, Rdac with its switches, Cf and Cvg, and Cdac from the current that the references drive
+       into the virtual grounds beyond the resistors' own
    * - network_hd2.sp
      - the same network in the hd2 setup (DAC resistors at vcm, 20 kOhm across each Cf)
      - the same, and Rfb, for the linearity record only
@@ -498,11 +503,16 @@ a closed loop.
      - the OTA alone with its loads, .noise from 1 kHz to 100 MHz
      - white and flicker terms of the input noise
    * - offset.sp
-     - the comparator through the slice's clock buffer, a coarse ramp and then a fine ramp of
-       0.05 mV a clock each way
+     - the comparator through the slice's delay cell and clock buffer, a coarse ramp and then a fine
+       ramp of 0.05 mV a clock each way
      - comparator offset
+   * - aperture.sp
+     - the comparator through the same clock path, loaded as in the slice, with a 20 mV step whose
+       arrival about the rising edge is bisected ten times
+     - sampling delay, the arrival at which the decision flips
    * - edges.sp
-     - the decision path (clock buffer, comparator, flip-flop, DAC) with a square input
+     - the decision path (delay cell, clock buffer, comparator, flip-flop, DAC) with a square input,
+       the DAC's ports held at vcm, so that the switch nodes carry the resistors and their charge path
      - DAC delay each way, the worst switch
    * - loop.sp
      - the closed-loop integrator with the DAC held

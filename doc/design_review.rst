@@ -7,7 +7,8 @@ what was changed and the run that now covers it. A second reading of the plan ad
 which was then simulated. Cases 10 to 12 came from reading the first transistor build and running
 its benches at the crossings of the specification's ranges, and case 13 from building the model.
 Cases 14 to 17 came from a reading of the benches, and cases 18 to 22 from a reading of the
-model bench.
+model bench. Cases 23 to 30 came from a reading of the comparator's mismatch, the model's
+comparisons and the phase records at the bcs, -20 C crossings.
 
 .. list-table::
    :header-rows: 1
@@ -214,3 +215,81 @@ model bench.
        and the resistor noise current, each within 10% and each shown to fail at a factor of two,
        and of every block fit.
      - tests/test_model.py and tests/test_blocks.py in CI
+   * - 23
+     - The comparator's offset at ff came from its minimum-length latch PMOS XM5/XM6 (2/0.13 um).
+       The kit draws each device's length with an absolute 2 nm sigma, and in ff sample 5 the two
+       drew 131.2 and 124.0 nm, for -14.4 mV of offset. doc/mismatch.rst did not name the device.
+     - moderate
+     - XM5/XM6 are now 2/0.4 um in two fingers, so a 2 nm length draw is 0.5% of the length instead
+       of 1.5%. The precharge PMOS stay short, since their length draw acts only through the charge
+       released at the clock edge. doc/mismatch.rst gives the spread over the 16 fixed seeds before
+       and after at the five corners and names the device.
+     - ``python3 -m jonri.offsets`` at five corners (its table in doc/mismatch.rst);
+       comparator_alone_slack at tt, ss and ff
+   * - 24
+     - The replay set e and the transconductor's current from y alone, assuming the OTA's fast modes
+       had died out by the rising edge. At tt 3.7% of a 0.62 ns mode is left, so the start put e
+       1.1 mV from the loop's own, and the model's own bits replayed with the tt parameters were
+       1.9 mV off from the first clock. The test of the model's own bits used capacitances that
+       hid it.
+     - moderate
+     - benches/state.sp writes vgp and vgn, and the replay starts from the transistors' y and e at
+       the first edge, solving only the transconductor's current.
+     - model_state_replay (at most 4 mV) at five corners; the test that replays the model's own
+       bits with the tt parameter table within 0.1 mV, in tests/test_model.py
+   * - 25
+     - The model's rows passed errors as large as the crossing's margin: gm 1.2 times too large
+       moves the closed-loop gain by 0.31 dB over the band, and Cgd twice too large by 0.26 dB,
+       both under the 0.3 dB of model_agreement_band (model at the tt parameter table).
+     - serious
+     - model_agreement_band is held to 0.05 dB and model_state_replay to 4 mV, each a gate once met.
+     - model_agreement_band and model_state_replay at five corners
+   * - 26
+     - The comparator side of the model was never compared. The replay ran on the transistors'
+       bits, so the comparator offset and the sign of the decision did not enter any figure, and
+       the model decided at the clock edge where the circuit samples behind its clock path.
+     - serious
+     - An aperture deck (benches/model/aperture.sp) bisects the arrival of a 20 mV step about the
+       clock edge through the slice's clock path and gives the model its sampling delay. The loop
+       decides on y at that instant, and the new row model_decisions counts the model's own
+       decisions on the replayed state that differ from the transistors' q where the state is more
+       than 4 mV from the offset. A copy of jonri/model.py with the decision's sign flipped fails
+       five tests of tests/test_model.py (one-off run on a copy).
+     - model_decisions at five corners; tests of the decision's sign about a positive and a
+       negative offset, of the sampling instant and of the aperture on synthetic records
+   * - 27
+     - The phase analysis judged the model's worst phase 1.1 to 1.9 mV over the limit as a finding
+       about the circuit, where the model's worst differed from the transistors' by -3.6 to
+       +5.0 mV at the phases both ran, and its model figures named no run.
+     - moderate
+     - The phase section gives the model's gap to the transistors at their worst phase and at each
+       phase beside every model verdict, and names the commit and date of the model's run. The row
+       is met only when both the transistors at every phase run and the model over 360 phases stay
+       under 350 mV.
+     - ``make phases`` and its section of doc/crossings.rst, outside CI
+   * - 28
+     - The 1.14 V bcs, -20 C crossings were judged at phase 0 only, 8.8 to 16.8 mV under the limit,
+       where the worst phase at 1.26 V was up to 4.3 mV above phase 0 on the transistors.
+     - moderate
+     - sweeps/phases.toml runs eight phases at all six bcs, -20 C crossings, at both supplies.
+     - ``make phases``, outside CI
+   * - 29
+     - ``make sim`` and ``make crossings`` did not build the layout that they simulate;
+       slice_startup_settle judged only outp - outn, so both outputs stuck at one rail would pass;
+       comparator_alone_slack came from a bench without the clock buffer; the plan's current table
+       gave the CMFB 0.06 mA against the 0.27 mA it takes.
+     - moderate
+     - Both targets depend on the layout. slice_startup's post step also holds (outp + outn)/2
+       within 50 mV of vcm over the hold. benches/comparator.sp drives the comparator through the
+       slice's delay cell and buf_2. ``make currents`` measures the supply of each block in the
+       slice, and doc/sizing.rst gives the table and the margin.
+     - slice_startup_settle at five corners and tests/test_startup.py; comparator_alone_slack at
+       tt, ss and ff; ``make currents``, outside CI
+   * - 30
+     - Over 300 to 400 clocks the replay drifted to 4.1 to 8.6 mV, and the model's DC transfer was
+       0.9% smaller than the transistors', which the 100-clock replay row cannot see.
+     - moderate
+     - ``make records`` runs the state bench for 400 clocks with a +120 mV DC input at tt, replays it
+       through the model from the transistors' state, and compares both DC transfers; and one
+       transistor record under the ff sample with the largest comparator offset beside the model.
+     - doc/records.rst, "DC record" and "Mismatch sample at ff", outside CI

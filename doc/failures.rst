@@ -25,6 +25,16 @@ Offset with short latch devices
    With minimum-length latch NMOS the input-referred offset had a sigma of 6.2 mV over 30 seeds at
    tt. Lengthening them to 0.4 um gives 4.4 mV over 10 seeds, at the cost of 12 uA more at ff.
 
+Offset at ff from the short latch PMOS
+   With the latch PMOS XM5/XM6 at 2/0.13 um, the comparator's offset over 16 fixed seeds had a
+   sigma of 6.57 mV at ff, and the worst sample was -14.43 mV (doc/mismatch.rst as of commit 13614ac,
+   offset.sp with buf_2 alone). The kit draws each device's length with an absolute sigma of 2 nm,
+   which is 1.5% of 0.13 um and 0.5% of 0.4 um. XM5/XM6 are now 2/0.4 um in two fingers. offset.sp now clocks the comparator
+   through the slice's delay cell and buf_2, which changes the order in which the kit draws, so both
+   latches were run on that deck with the same 16 seeds: at ff the sigma goes from 6.55 to 4.55 mV
+   and the worst sample from 13.70 to -8.53 mV (doc/mismatch.rst, "Comparator offset", which names
+   the runs). The slack to the falling edge fell from 1.276 to 1.172 ns at ss (doc/sizing.rst).
+
 OTA
 ---
 
@@ -365,3 +375,27 @@ No DAC switch under a 14 mV comparator offset
    state record under that sample failed with one DAC switch found (first ``make records``,
    2026-12-24). The square wave is now 40 mV. The DAC delays at ss are unchanged at 0.645 and
    0.607 ns, and the sample gives 0.332 and 0.318 ns.
+
+Decision-path deck stopping at 'timestep too small'
+   The decision-path deck was first given the integrator's network with an ideal transconductor
+   holding the virtual grounds, so that the switch nodes would carry the charge path as in the
+   slice. With 1 S into 10 kOhm the loop crossed near 300 GHz, and at tt, bcs passives, -20 C,
+   1.26 V ngspice stopped at 7e-17 s on vgp (the model step of ``make phases``, run on its first
+   records). With 40 mS into 25 kOhm it still stopped at 3 of the 45 points of ``make records``
+   (tt bcs 85 C 1.26 V, ss wcs -20 C 1.26 V, ff bcs -20 C 1.14 V), after gmin stepping at the
+   operating point. The DAC cell holds the charge-path capacitors, so with its ports held at vcm
+   the switch nodes still carry them and the resistors. That deck gives 0.4719 and 0.4490 ns at tt
+   and 0.7015 and 0.6614 ns at ss, against 0.4717 and 0.4487 ns and 0.7014 and 0.6610 ns with the
+   40 mS amplifier, and runs at the three points where the amplifier stopped (plain runs of both
+   decks under the model bench's headers, 2026-12-25). The deck holds the ports at vcm.
+
+Replay from a state that had not settled
+   The replay set e and the transconductor's current from y alone, on the assumption that the OTA's
+   fast modes had died out by the rising edge. At tt the loop has a 0.62 ns mode, of which 3.7% is
+   left 2.06 ns after the DAC switches, so the start put e 1.1 mV from where the loop had it, and the
+   replay carried that error on. model_state_replay gave 1.2 to 3.4 mV at the five corners (sign-off
+   run at 39c5141). The state bench now writes vgp and vgn, and the replay starts from the
+   transistors' own y and e at the first edge and solves only for the transconductor's current.
+   With that and the sampling delay and charge path in the model, it gives 1.14 (ff) to 2.11 mV
+   (tt) (``signoff sim signoff/jonri.toml model`` at each corner, 2026-12-25, commits 76c98cb and
+   a3071f5, OTA extracted, rest schematic), under the new 4 mV.

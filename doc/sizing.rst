@@ -270,6 +270,59 @@ All four gates have the same size. A first cut made the refn-path gates NMOS-hea
 refp-path gates PMOS-heavy, and the unequal charge from the gq and gqb edges kicked swp - swn to
 0.86 V at each switch. With equal gates the kicks cancel.
 
+Comparator latch and clock path
+-------------------------------
+
+The latch PMOS XM5/XM6 set the comparator's offset under mismatch at ff: the kit draws each
+device's length with an absolute sigma of 2 nm, which is 1.5% of 0.13 um and 0.5% of 0.4 um. They
+are now 2/0.4 um in two fingers. The longer devices regenerate more slowly, and the comparator
+now samples later, so the length and width were chosen on the slack to the falling edge, from
+plain runs of benches/comparator.sp with the clock path (uncommitted tree at 13614ac,
+2026-12-25, schematic):
+
+.. list-table:: Latch PMOS against the comparator's slack to the falling edge (ns)
+   :header-rows: 1
+
+   * - XM5/XM6
+     - tt
+     - ss
+     - ff
+   * - 2/0.13 um
+     - 1.608
+     - 1.276
+     - 1.680
+   * - 2/0.4 um
+     - 1.206
+     - 1.172
+     - 1.349
+   * - 4/0.4 um
+     -
+     - 1.087
+     -
+   * - 6/0.4 um
+     -
+     - 0.994
+     -
+
+Wider latch PMOS load ya and yb and cost slack, so they stay at 2 um. With 2/0.4 um the
+comparator decides a 1 mV input 1.294 ns (tt), 1.328 ns (ss) and 1.151 ns (ff) after the clock
+port's edge, and draws 31.8, 21.5 and 40.7 uA.
+
+The comparator's clock passes the kit's delay cell sg13g2_dlygate4sd3_1 ahead of its buf_2, so
+that it samples later and the loop delay from the sample to the DAC's switching is shorter. The
+kit's liberty tables give the pair, with the buffer loaded by 22 fF and the delay cell by the
+buffer and 2 fF from a 50 ps input, 0.473 ns rising and 0.489 ns falling at typical (1.2 V,
+25 C), 0.737 and 0.768 ns at slow (1.08 V, 125 C) and 0.327 and 0.334 ns at fast (1.32 V,
+-40 C). The comparator's sampling instant, which the model bench bisects with a 20 mV step
+through the same path (benches/model/aperture.sp), is APERTURE. The DAC switches DACDELAY
+after the falling edge, measured with the DAC resistors and their charge path on the switch nodes
+(benches/model/edges.sp). Both come from the sign-off run named in the datasheet's model section.
+
+Each 5 kOhm DAC resistor has a 100 fF cap_cmim across it (8.17 um square). When the switch
+node steps by 200 mV it moves 20 fC straight onto the virtual ground, which the resistor alone
+would carry over about 0.5 ns, so the feedback reaches the state earlier. The network deck
+measures 95.0 fF across each resistor at tt, and the model steps that charge exactly.
+
 Supply current
 --------------
 

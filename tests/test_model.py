@@ -165,7 +165,7 @@ def test_replay_of_the_loop_own_bits(frequency):
         assert np.max(np.abs(states - record.edges[start:])) < 0.5e-3
 
 
-# The tt parameter table of a model bench run (uncommitted tree at 13614ac), rounded
+# The tt parameter table of the model bench (signoff sim at tt, commit 76c98cb), rounded
 TYPICAL = dict(gm=3.9626e-3, g_out=18.934e-6, tau_gm=113.75e-12, c_gs=1.4074e-12, c_gd=57.27e-15,
                c_out=0.48786e-12, r_in=4998.2, r_dac=5082.8, c_f=1.69983e-12, c_vg=0.20191e-12,
                c_load=0.54644e-12, c_dac=95.0e-15, k3=0.010189, k5=0.16367, dac_delay_rise=0.472e-9,

@@ -1,5 +1,4 @@
-Falling clock edge to DAC switched, on the slice's decision path into the integrator's network
-.include ../../circuits/integrator.spice
+Falling clock edge to DAC switched, on the slice's decision path with the DAC's charge path
 .include ../../circuits/comparator.spice
 .include ../../circuits/dac.spice
 
@@ -13,7 +12,7 @@ vrefp refp 0 {vdd/2+0.1}
 vrefn refn 0 {vdd/2-0.1}
 
 * 40 mV differential, changing while the comparator resets. It is well above the comparator's
-* offset under mismatch (14.4 mV in the worst of 16 samples at ff), so every sample switches.
+* offset under mismatch (8.5 mV in the worst of 16 samples at ff), so every sample switches.
 vsquare sourcep vcm pulse(-20m 20m {2.75*tclk} 50p 50p {2*tclk-50p} {4*tclk})
 esquare sourcen vcm sourcep vcm -1
 rsourcep sourcep outp 100
@@ -41,28 +40,13 @@ cwd d 0 2f
 cwdb db 0 2f
 cwq q 0 2f
 cwqb qb 0 2f
-cwvgp vgp 0 2f
-cwvgn vgn 0 2f
 
-* The DAC drives the integrator's network, and an ideal transconductor of 40 mS into 25 kOhm (60 dB)
-* holds its virtual grounds, so the switch nodes carry the charge path and the resistors' load as in
-* the slice. The input resistors sit at vcm, and the amplifier's outputs see the next stage only.
-* With 1 S the loop crossed near 300 GHz, and ngspice stopped at its first steps at tt, bcs, -20 C.
-* 40 mS gives the same delays at tt to 1 ps.
-rinp vcm inp 100
-rinn vcm inn 100
-xnetwork inp inn vgp vgn intp intn 0 integrator_rc
-gintp vcm intp vgp vgn 40m
-gintn vcm intn vgn vgp 40m
-rintp intp vcm 25k
-rintn intn vcm 25k
-cloadintp intp 0 0.5p
-cloadintn intn 0 0.5p
-
-* Cf is open at DC, so these hold the operating point. Over the 70 ns run their currents move by
-* well under 1% of the DAC current.
-ldcp intp vgn 100m
-ldcn intn vgp 100m
+* The virtual grounds are held at vcm, so the switch nodes carry the DAC resistors and the charge
+* path across them, as in the slice. An ideal amplifier holding them through the integrator's network
+* moved the delays by under 1 ps at tt and ss and stopped with 'timestep too small' at 3 of the 45
+* crossings, so it is not used.
+vvgp vgp vcm 0
+vvgn vgn vcm 0
 
 .control
 save v(clk) v(q) v(outp) v(outn) v(xdac.swp) v(xdac.swn) v(vgp) v(vgn)
