@@ -39,7 +39,7 @@ MODEL_PHASES = 360
 SUBSTEPS = 40
 
 # splits of the sampling delay and the charge path, around the parameters at each crossing
-SAMPLING_SHIFTS_NS = [-0.3, -0.2, -0.1, 0.0]
+SAMPLING_SHIFTS_NS = [-0.4, -0.3, -0.2, -0.1, 0.0]
 CHARGE_PATHS_FF = [0, 50, 100, 150, 200, 300]
 
 MODEL_KEYS = ("worst_mv", "worst_phase_deg", "phases", "at_runs_mv", "replay_worst_mv", "replay_rms_mv",
@@ -420,7 +420,7 @@ def section(run, jobs, found):
         "The model (jonri/model.py) takes every parameter at each crossing from the block decks of",
         "jonri/blocks.py under the corner header of these runs, its sampling delay and charge path",
         "included, and nothing is fitted to the transistors. It runs the state bench's record at",
-        f"{MODEL_PHASES} phases, {360 / MODEL_PHASES:g} degrees apart, with {SUBSTEPS} steps in each half",
+        f"{MODEL_PHASES} phases evenly over a turn, with {SUBSTEPS} steps in each half",
         f"clock. The model's figures come from ``make phases-model`` at {found['commit']}, which finished",
         f"on {found['finished']} UTC.")
     text += paragraph(
