@@ -98,9 +98,13 @@ The state is x = v(outp) - v(outn). It integrates the input plus the DAC level w
 constant Rin Cf, which is 8.5 ns at tt, 9.1 ns at ss and 7.8 ns at ff (the state testbench's
 replica in the sign-off run at c23be86, schematic passives), because rsil has a temperature
 coefficient of 3100 ppm/K and the passives move with their corners. The StrongARM
-evaluates while clk is high, and its SR latch holds the decision while it resets. The kit
+evaluates while its clock is high, and its SR latch holds the decision while it resets. Its clock
+passes a kit delay cell and buf_2, so it samples the state about 0.5 ns after clk rises, which
+shortens the loop delay from the sample to the DAC. The kit
 flip-flop sg13g2_dfrbp_1 captures the decision on the falling edge. q high connects refn to the
-positive DAC resistor and refp to the negative one, so a positive state is pulled back.
+positive DAC resistor and refp to the negative one, so a positive state is pulled back. A 100 fF
+capacitor across each DAC resistor moves 20 fC onto the virtual ground as soon as the switch node
+steps, which brings the DAC's effect forward by about Rdac Cdac = 0.5 ns.
 
 For example, a 50 mV DC input at tt gives a bitstream whose mean is 0.25, since the mean times
 the 200 mV DAC level balances the input. In the sign-off run at c23be86 the dc testbench recovered
@@ -112,18 +116,24 @@ the input from 400 clocks of q with no error at the printed digit (OTA extracted
    * - event
      - figure
      - source
-   * - rising edge to SR latch set, 1 mV input
-     - 0.32 to 0.69 ns
-     - comparator characterisation at the 40 crossings (doc/crossings.rst), schematic
+   * - clk to the comparator's clock, through sg13g2_dlygate4sd3_1 and sg13g2_buf_2
+     - 0.47 to 0.49 ns typical (1.2 V, 25 C), at most 0.77 ns slow (1.08 V, 125 C)
+     - the kit's liberty tables, buffer loaded by 22 fF
+   * - rising edge at clk to the comparator's sampling instant
+     - @SD@
+     - the model bench's aperture deck (benches/model/aperture.sp), @RUN@
+   * - rising edge at clk to SR latch set, 1 mV input
+     - 0.945 to 1.834 ns
+     - comparator characterisation at the 40 crossings (doc/crossings.rst), schematic, commit 76c98cb
    * - decision ahead of the falling edge
-     - 1.81 ns or more
+     - 0.666 ns or more (ss, 85 C, 1.14 V)
      - the same runs
    * - falling edge to DAC switched
-     - 0.35 to 0.70 ns
-     - state testbench at the 40 crossings, OTA extracted
+     - 0.356 to 0.731 ns
+     - state testbench at the 40 crossings, OTA extracted, commit 76c98cb
    * - falling edge to DAC switched, q rising and q falling
-     - 0.443 and 0.420 ns at tt, 0.645 and 0.607 ns at ss, 0.327 and 0.318 ns at ff
-     - the model bench's decision-path deck (benches/model/edges.sp), sign-off run
+     - @DD@
+     - the model bench's decision-path deck (benches/model/edges.sp), @RUN@
    * - rst_b released to the state held within +-350 mV, after a 1 us supply ramp, zero input
      - 29.6 ns at tt, 33.4 at ss, 24.2 at ff, 29.5 at sf, 28.9 at fs (row slice_startup_settle, at
        most 60 ns)
@@ -777,7 +787,7 @@ Mismatch
 
 Sign-off holds the net output conductance under 10 fixed-seed mismatch samples and HD2 under 5 at
 every corner. ``make mismatch`` takes more samples outside CI and doc/mismatch.rst records them
-(its run of 2026-12-24, OTA extracted, the rest schematic). Every sample meets its row.
+(its run of 2026-12-25 at commit e0b5dcc, OTA extracted, the rest schematic). Every sample meets its row.
 
 .. list-table::
    :header-rows: 1
@@ -953,9 +963,15 @@ signoff/pending holds what is not met. It is printed by every sign-off run.
    * - item
      - figure
      - reason
-   * - crossing_state_bcs_cold
-     - state_swing 353.4 mV (tt, ff) and 353.0 mV (sf) at zero input phase, and 357.7 mV (tt),
-       355.0 mV (ff) and 356.2 mV (sf) at the worst of eight phases, against 350 mV, bcs passives,
-       -20 C, 1.26 V, transistors with the OTA extracted
-     - Rin Cf is 5.62 ns there, and the specification fixes Rin, Cf, the DAC levels and the
-       retiming. The locked corners all hold (257.9 mV at worst, ff).
+   * - comparator_layout
+     - none yet
+     - The comparator is still schematic in every run. Its drawing, signoff/comparator.toml and the
+       locked comparator_alone_slack row come with it.
+   * - integrator_rc_layout
+     - none yet
+     - The input resistors and feedback capacitors are still schematic in every run. Their drawing,
+       signoff/integrator_rc.toml and the locked rc_alone_tau row come with it.
+
+The state at the bcs, -20 C crossings meets 350 mV at every input phase run at both supplies, and
+the model's worst over 360 phases is under it (doc/crossings.rst, "Input phase at the bcs cold
+crossings").

@@ -174,8 +174,11 @@ State swing of 353 mV at bcs passives and -20 C
    of its own (signoff sim of sweeps/phases.toml, OTA extracted, 2026-12-24), first at the two
    worst phases of each crossing. The model column uses DAC delays refitted to each attempt's own
    runs, less the clock delay of attempt 1 where it applies, over 360 phases. These model figures,
-   and those for gm above, come from one-off runs of the model with the parameters and fits of
-   ``make phases``, written in the run folder and not kept in the project.
+   and those for gm above, come from one-off runs of the model at the uncommitted tree at 8795d7d
+   on 2026-12-24, with the parameters and fits of ``make phases``, written in the run folder and
+   not kept in the project. At the eight phases that the transistors ran without any change, that
+   model's peaks differed from theirs by -3.6 to +5.0 mV, and that gap stands beside each model
+   figure below.
 
    .. list-table::
       :header-rows: 1
@@ -201,19 +204,44 @@ State swing of 353 mV at bcs passives and -20 C
    reads the state at the clock's rising edge, so the closed-loop model would need a sampling
    delay of its own. The delay cell takes 0.28 to 0.31 ns from the comparator's 2.11 to 2.18 ns of
    slack to the falling edge at these crossings. The kit's slow liberty (1.08 V, 125 C) gives the
-   cell about 0.7 ns, and the least slack over all 40 crossings is 1.81 ns (ss, wcs, -20 C, 1.14 V).
+   cell about 0.7 ns, and the least slack over all 40 crossings was then 1.81 ns (ss, wcs, -20 C,
+   1.14 V), on the comparator bench of that time, which had neither the delay cell nor buf_2.
 
-   Attempt 1 keeps all 24 of its runs below 350 mV, the worst being 346.5 mV (ff, 180 degrees), but
-   the model puts its worst phase over 360 phases at 351.1 to 351.9 mV, so it meets the eight
-   phases run and not the phases between them.
+   Attempt 1 keeps all 24 of its runs below 350 mV, the worst being 346.5 mV (ff, 180 degrees). The
+   model put its worst phase over 360 phases at 351.1 to 351.9 mV, but that is 1.1 to 1.9 mV over
+   the limit, well within the model's -3.6 to +5.0 mV gap to the transistors, so it shows neither a
+   miss nor a pass between the phases run. An earlier version of this note read it as a miss
+   between the phases, and that reading is withdrawn. No transistor run was made at the model's
+   worst phases of attempt 1.
 
    Attempt 3 keeps all 24 runs at or below 340.6 mV, and the model puts its worst phase at 338.1 to
-   339.1 mV, so it meets 350 mV at the three crossings with about 10 mV to spare. Its loop is about
-   0.6 ns shorter, and the model with both DAC delays 0.6 ns shorter gives 337.4 to 339.4 mV. It
-   is not in circuits/, because none of the other rows has been run with it yet. The delay cell
-   moves the comparator's timing at every corner, the capacitors change the DAC that
-   model_state_replay compares, and the start-up, current, dc and sign-off corner rows would all
-   have to be rerun. Until then the row stays in signoff/pending.
+   339.1 mV, 11 mV under the limit and beyond the model's gap, so it was taken into circuits/
+   together with the long latch PMOS. The delay cell and its buf_2 also drive
+   benches/comparator.sp, and every row was run again with them.
+
+   ``make phases`` then ran the state bench at eight phases at all six bcs, -20 C crossings, both
+   supplies included (doc/crossings.rst, "Input phase at the bcs cold crossings", transistor runs
+   at 76c98cb finished 2026-12-25 07:20 UTC, model at 53d9987 finished 07:34 UTC, OTA extracted).
+   The transistors peak at 337.4 (tt), 340.5 (ff) and 337.4 mV (sf) at 1.26 V and at 329.7, 333.3
+   and 328.3 mV at 1.14 V. The model now takes every parameter from the block decks at each
+   crossing, its sampling delay and charge path included, with no delay fitted to the transistors,
+   and its worst over 360 phases is 327.9 to 337.9 mV. At the transistors' worst phase it reads 2.7
+   to 14.5 mV low, and at single phases it differs by -36.7 to +34.9 mV, because one decision near
+   zero moves the rest of the trajectory. Adding the model's rise from its worst at the eight
+   phases to its worst over 360 onto the transistors' worst gives at most 342.4 mV (tt at both
+   supplies), so about 8 mV of margin is left between the phases run. The row is met, and
+   crossing_state_bcs_cold has left signoff/pending.
+
+   The model also ran the splits of the two changes at each of the six crossings (``python3 -m
+   jonri.phases splits`` on the same run at 7fad373, 2026-12-25 07:48 UTC, 360 phases each). The
+   charge path is given as the capacitance that the network deck measures, which is 81 to 86 fF
+   at bcs for the 100 fF drawn. With the delay cell alone the worst phase is 337.7 to 347.8 mV.
+   Without the delay cell, modelled as a sample 0.3 ns earlier, the best charge path (100 to
+   150 fF) gives 338.0 to 350.5 mV, and 0.4 ns earlier 340.4 to 353.7 mV. With both, a charge path
+   of 100 to 150 fF gains at most 2.2 mV over the drawn one. No split reaches the margin of both
+   changes at a lower timing cost, so both stay as drawn. The delay cell costs the comparator about
+   0.4 ns of slack, and the least slack over the 40 crossings is 0.666 ns (ss, wcs, 85 C, 1.14 V,
+   ``make crossings`` at 76c98cb).
 
 DAC and retiming
 ----------------

@@ -328,7 +328,7 @@ Supply current
 
 The slice draws 1.351 mA from vdd at tt with a 50 mV input, which leaves 49 uA under the 1.4 mA
 row. The split below comes from ``make currents`` (sweeps/currents.sp, the slice's netlist with one
-supply per block, the OTA as its schematic, uncommitted tree at 13614ac, 2026-12-25). The DAC
+supply per block, the OTA as its schematic, commit 53d9987, 2026-12-25). The DAC
 references and vcm are bench sources and are not counted. The OTA's share is split further by the
 plain run with device probes above.
 

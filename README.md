@@ -3,9 +3,10 @@
 JONRI is the first integrator slice of a leapfrog control-bounded ADC on IHP SG13G2. It is built
 from sg13_lv devices on a 1.14 to 1.26 V rail for -20 to 85 C, and it delivers the slice's control
 bitstream at 200 MHz. An active-RC integrator around a Nauta inverter OTA turns the differential
-input into a state voltage. A StrongARM comparator reads the sign of the state on each rising clock
-edge, a kit flip-flop retimes the decision on the falling edge, and a 5 kOhm resistor DAC feeds it
-back so that the state stays bounded. The clock, the DAC references and vcm come from the bench.
+input into a state voltage. A StrongARM comparator reads the sign of the state about 0.5 ns after
+each rising clock edge, its clock delayed by a kit delay cell, a kit flip-flop retimes the decision
+on the falling edge, and a 5 kOhm resistor DAC, with 100 fF across each resistor, feeds it back so
+that the state stays bounded. The clock, the DAC references and vcm come from the bench.
 
 ```
             Rin 5k (rsil)        Cf 1.7p (cap_cmim)
@@ -79,8 +80,11 @@ ss devices and wcs passives at 1.14 V and 85 C, where the OTA is slowest.
 Every binding row is met at every corner. model_agreement and model_agreement_band compare the
 Python model with the transistors on the integrator's closed-loop gain, at 20 MHz and from 1 to
 100 MHz, with parameters from decks of each block alone at the same corner. model_state_replay
-drives the model's DAC with the transistors' own q from the state testbench and compares the state
-at each rising edge. cmfb_unheld is the project's own row: the CMFB bench must not have needed its
+drives the model's DAC with the transistors' own q from the state testbench, starts it from their
+y and e at the first edge, and compares the state at each rising edge. model_decisions counts the
+decisions that the model would take on that replayed state at its own sampling instant and
+comparator offset, where they differ from the transistors' q with the state more than 4 mV from
+the offset. cmfb_unheld is the project's own row: the CMFB bench must not have needed its
 common-mode hold. slice_startup_settle is the time from the release of rst_b, after a 1 us supply
 ramp, until the state stays within +-350 mV. The 46 dB stretch gain is missed at ss, ff and fs.
 
@@ -113,14 +117,14 @@ each names its run.
 
 ## Open items
 
-signoff/pending holds three items. One is a crossing that misses a binding row. With bcs passives,
--20 C and 1.26 V, Rin Cf is 5.62 ns and the state peaks at 353.4 mV (tt and ff) and 353.0 mV (sf)
-against the 350 mV row at zero input phase, and at up to 357.7 mV over eight input phases (make
-phases), with the OTA extracted. The specification fixes Rin, Cf, the DAC levels and the retiming,
-and doc/failures.rst has the phase analysis and three attempts. Every other binding row is met at
-all 40 crossings (doc/crossings.rst), ota_ugf_hot included. The other two items are the comparator
-and the integrator's network, which are still schematic and have locked limits for their drawn
-cells.
+signoff/pending holds two items, the comparator and the integrator's network, which are still
+schematic and have locked limits for their drawn cells. Every binding row is met at all 40
+crossings of the specification's ranges (doc/crossings.rst, `make crossings` at commit 76c98cb),
+ota_ugf_hot included. At the six bcs, -20 C crossings, where Rin Cf is 5.62 ns and the state is
+highest, the state bench runs at eight input phases at both supplies and peaks at 340.5 mV at
+worst (ff, 1.26 V), and the model's worst over 360 phases is 337.9 mV (`make phases`). That took a
+later comparator sample and a charge path across each DAC resistor, and doc/failures.rst has the
+analysis and the attempts.
 
 ## Tools
 
@@ -143,13 +147,14 @@ pending list.
 | `make layout` | draws the OTA in batch Magic into build/layout/ota.gds |
 | `make layout-png` | draws doc/ota_layout.png from that GDS |
 | `make sweeps` | device gm/ID sweep, g_net table, transmission-gate R_on sweep and comparator characterisation at the locked corners, outside sign-off |
+| `make currents` | the slice's supply current by block at tt and ff (sweeps/currents.sp, the OTA as its schematic), outside sign-off and part of `make sweeps` |
 | `make crossings` | runs every block's shortest bench and the comparator characterisation at the 40 crossings of the specification's ranges, outside CI, and writes doc/crossings.rst (40 minutes with the default `CROSSING_JOBS=3`) |
 | `make crossings-table` | writes doc/crossings.rst again from the last crossing run, without simulating |
-| `make mismatch` | draws the OTA, then runs ota_ac with 50 mismatch samples at each locked corner and hd2 with 25 at ss and ff, outside CI, and writes doc/mismatch.rst (7 minutes) |
+| `make mismatch` | draws the OTA, then runs ota_ac with 50 mismatch samples at each locked corner and hd2 with 25 at ss and ff, outside CI, and writes doc/mismatch.rst (8 minutes with 4 simulations at a time) |
 | `make mismatch-table` | writes doc/mismatch.rst again from the last mismatch run, without simulating |
-| `make records` | draws the OTA, then runs the Python model's long records (state over 100,000 clocks at the locked corners and the 40 crossings, noise off and on, state over 10,000 clocks for 8 mismatch samples at tt, ss and ff, and HD2 and HD3 against amplitude for 25 mismatch samples at ss and ff) with the transistor runs they are compared with, outside CI, and writes doc/records.rst |
+| `make records` | draws the OTA, then runs the Python model's long records (state over 100,000 clocks at the locked corners and the 40 crossings, noise off and on, state over 10,000 clocks for 8 mismatch samples at tt, ss and ff, HD2 and HD3 against amplitude for 25 mismatch samples at ss and ff, a 400-clock DC record at tt and the state under the ff sample with the largest comparator offset) with the transistor runs they are compared with, outside CI, and writes doc/records.rst |
 | `make records-table` | writes doc/records.rst again from the last records run, without simulating |
-| `make phases` | draws the OTA, then runs the state bench at eight input phases at the three bcs, -20 C, 1.26 V crossings and the model over 72 phases there, outside CI, and writes its section of doc/crossings.rst |
+| `make phases` | draws the OTA, then runs the state bench at eight input phases at the six bcs, -20 C crossings (1.14 and 1.26 V) and the model over 360 phases there, its parameters from the block decks at each crossing, outside CI, and writes its section of doc/crossings.rst |
 | `make dac-switching` | runs sweeps/dac_switching.sp, the DAC's reference current at each transition, at the locked corners, outside CI |
 | `python3 -m jonri.offsets run` | the comparator offset under fixed-seed mismatch samples at one corner, outside CI, for the table in doc/mismatch.rst |
 | `make plots` | draws the OTA, then runs its own benches and draws the datasheet plots in doc/ (5 minutes) |
