@@ -91,14 +91,6 @@ def slice_record(data, start, clocks, clock_period):
     return SliceRecord(rises, state, taken, first, e_first)
 
 
-def replay_error(p, rises, state, taken, first, start, clock_period, e_start=None):
-    """Worst difference between the model's state and the transistors' at the rising edges, replaying their q."""
-    replayed = model.replay(p, taken, state[0], first, u_peak=INPUT_PEAK, frequency=INPUT_FREQUENCY,
-                            clock_period=clock_period, phase_time=rises[0] - start, e_start=e_start)
-    replayed = np.asarray(replayed)[:len(state)]
-    return float(np.max(np.abs(replayed - state))), replayed
-
-
 def record_replay(p, record, start, clock_period):
     """The transistors' record replayed from their own y and e: the worst state error at the rising edges,
     and the clocks at which the model's own decision would have differed beyond the margin."""
