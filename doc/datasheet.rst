@@ -753,26 +753,33 @@ Long records
 ------------
 
 ``make records`` runs the model's long records outside CI and doc/records.rst keeps them with the
-transistor runs they are compared with (its run of 2026-12-25 00:51 UTC at commit 25f7687, 1620 s
+transistor runs they are compared with (its run of 2026-12-25 08:22 UTC at commit 53d9987, 3491 s
 of wall time, OTA extracted, rest schematic).
 
 **State swing.** The model runs the slice for 100,000 clocks with the 2 MHz, 100 mV input at the
 five corners and the 40 crossings, with its noise off and on, and the state testbench runs beside
 it at the five corners and the ten bcs, -20 C crossings. Over the first 100 clocks the model's
-peak lies from 37.0 mV below to 22.4 mV above the transistors', because a decision near zero that
-goes the other way moves the rest of the trajectory. Over 100,000 clocks the peak rises by up to
-40.4 mV over the 100-clock figure, and noise adds up to 7.8 mV more. At the locked corners the
-model's 100,000-clock peak with noise is at most 262.6 mV (ff). Over 100 clocks the two disagree at
-tt and sf devices with bcs passives, -20 C and 1.26 V, where the transistors give 353.4 and
-353.0 mV and the model 347.9 and 347.0 mV. Over 100,000 clocks the model misses at that crossing
-with every process but ss (353.4 to 361.6 mV without noise), and at ff with bcs passives, -20 C and
-1.14 V (352.5 mV), where the transistors' 100 clocks give 341.2 mV. So the crossing miss in
-signoff/pending is not an artefact of one trajectory.
+peak lies from 24.6 mV below to 16.4 mV above the transistors', because a decision near zero that
+goes the other way moves the rest of the trajectory, and the two give the same verdict on 350 mV
+at every point. Over 100,000 clocks with noise the model peaks at 338.1 mV at worst (ff, bcs
+passives, -20 C, 1.26 V), and it meets 350 mV at every point.
+
+**DC record.** The state testbench runs 400 clocks at tt with a held +120 mV input, and the model
+replays the transistors' own q from their y and e at the first edge. The replayed state is within
+1.34 mV of the transistors' over the first 100 clocks and 2.66 mV over all 400, and no decision of
+the model differs. Both bitstreams have a mean of 0.6, so both give 120 mV as the mean times the
+DAC level, the same count of high decisions.
 
 **Mismatch.** Under 8 fixed-seed samples at tt, ss and ff every block deck, the comparator's ramp
-included, takes the sample, and the model runs 10,000 clocks. The comparator's offset spans
--14.4 to 6.4 mV at ff, and the highest peak with noise is 275.3 mV (ff, sample 5, the -14.4 mV
-comparator).
+included, takes the sample, and the model runs 10,000 clocks. The comparator's offset spans -4.9
+to 7.1 mV at ff, and the highest peak with noise is 258.0 mV (ff, sample 4, the 7.1 mV
+comparator). The state testbench also runs under ff sample 11, whose comparator has the largest
+offset in offset.sp (-8.5 mV). The model replays it within 2.19 mV, but 4 of its decisions differ
+from the transistors', at states of -3.3 to +2.2 mV. The kit draws the comparator's mismatch in
+another order in the slice than in offset.sp, and in this record the slice decided low up to
++2.23 mV and high from +4.15 mV, so its comparator flips near +3 mV where the model's flips at
+-8.5 mV (the record replayed again from its run folder with the sample's parameters). The
+transistors peak at 235.7 mV and the model at 232.8 mV over 100 clocks.
 
 **Linearity.** In the hd2 setup the model gives HD2 and HD3 against the output peak for 25
 mismatch samples at ss and at ff, and the hd2 testbench runs at the same samples. The OTA is the
