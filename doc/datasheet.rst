@@ -88,7 +88,7 @@ Operating conditions
    * - load
      - 0.5 pF on each of outp and outn, 5 fF on q and qb
    * - supply current
-     - 1.337 mA at tt, clock and references excluded (dc testbench, sign-off run at c23be86, OTA
+     - 1.347 mA at tt, clock and references excluded (dc testbench, sign-off run at 89d5872, OTA
        extracted, rest schematic)
 
 Operation
@@ -120,8 +120,8 @@ the input from 400 clocks of q with no error at the printed digit (OTA extracted
      - 0.47 to 0.49 ns typical (1.2 V, 25 C), at most 0.77 ns slow (1.08 V, 125 C)
      - the kit's liberty tables, buffer loaded by 22 fF
    * - rising edge at clk to the comparator's sampling instant
-     - @SD@
-     - the model bench's aperture deck (benches/model/aperture.sp), @RUN@
+     - 0.491 ns at tt, 0.599 at ss, 0.430 at ff, 0.498 at sf, 0.486 at fs
+     - the model bench's aperture deck (benches/model/aperture.sp), sign-off run at 89d5872
    * - rising edge at clk to SR latch set, 1 mV input
      - 0.945 to 1.834 ns
      - comparator characterisation at the 40 crossings (doc/crossings.rst), schematic, commit 76c98cb
@@ -132,13 +132,12 @@ the input from 400 clocks of q with no error at the printed digit (OTA extracted
      - 0.356 to 0.731 ns
      - state testbench at the 40 crossings, OTA extracted, commit 76c98cb
    * - falling edge to DAC switched, q rising and q falling
-     - @DD@
-     - the model bench's decision-path deck (benches/model/edges.sp), @RUN@
+     - 0.472 and 0.449 ns at tt, 0.701 and 0.661 ns at ss, 0.347 and 0.338 ns at ff
+     - the model bench's decision-path deck (benches/model/edges.sp), sign-off run at 89d5872
    * - rst_b released to the state held within +-350 mV, after a 1 us supply ramp, zero input
-     - 29.6 ns at tt, 33.4 at ss, 24.2 at ff, 29.5 at sf, 28.9 at fs (row slice_startup_settle, at
-       most 60 ns)
-     - ``signoff sim signoff/jonri.toml slice_startup --corner X`` at each corner, 2026-12-24,
-       uncommitted tree at 8795d7d, OTA extracted, rest schematic
+     - 29.4 ns at tt, 33.2 at ss, 24.0 at ff, 29.2 at sf, 28.6 at fs (row slice_startup_settle, at
+       most 60 ns, with the output common mode within 50 mV of vcm)
+     - sign-off run at 89d5872, OTA extracted, rest schematic
 
 DAC reference current
 ~~~~~~~~~~~~~~~~~~~~~
@@ -206,11 +205,11 @@ Performance
 
 Every row of the specification is held by ``signoff run`` at the five corners, and rows with
 mismatch samples show the worst sample. The figures below come from the whole runs of
-signoff/jonri.toml and signoff/ota.toml at commit 39c5141 (``make test`` in a clone of main,
+signoff/jonri.toml and signoff/ota.toml at commit 89d5872 (``make test`` in a clone of main,
 2026-12-25), which both ended in SIGNOFF PASS, and doc/results.py printed the table from their
 spec/values.csv. "from" names what was simulated. The OTA is always its extraction, and
-model_agreement, model_agreement_band and model_state_replay compare the Python model with the
-transistors (see Python model). ota_ugf_hot is taken with ss
+model_agreement, model_agreement_band, model_state_replay and model_decisions compare the Python
+model with the transistors (see Python model). ota_ugf_hot is taken with ss
 devices and wcs passives at 1.14 V and 85 C, where the OTA is slowest. cmfb_unheld is our own row
 (the CMFB testbench must not have needed its common-mode hold), and ota_alone_gain is the drawn
 OTA alone with 0.5 pF on each output.
@@ -346,11 +345,11 @@ OTA alone with 0.5 pF on each output.
      - signoff/jonri.toml
    * - state_swing
      - <= 350 mV
-     - 219.6
-     - 210
-     - 257.9
-     - 233.3
-     - 227.6
+     - 215.1
+     - 210.4
+     - 250.5
+     - 230.5
+     - 225.5
      - ota extracted, rest schematic
      - signoff/jonri.toml
    * - dc_function
@@ -364,7 +363,7 @@ OTA alone with 0.5 pF on each output.
      - signoff/jonri.toml
    * - supply_current
      - <= 1.4 mA
-     - 1.337
+     - 1.347
      -
      -
      -
@@ -374,19 +373,19 @@ OTA alone with 0.5 pF on each output.
    * - model_agreement
      - <= 0.3 dB
      - 0.0005
-     - 0.0005
+     - 0.0007
      - 0.0003
      - 0.0004
-     - 0.0004
+     - 0.0005
      - model against transistors (ota extracted, rest schematic)
      - signoff/jonri.toml
    * - slice_startup_settle
      - <= 60 ns
-     - 29.59
-     - 33.41
-     - 24.22
-     - 29.47
-     - 28.91
+     - 29.36
+     - 33.21
+     - 23.95
+     - 29.17
+     - 28.64
      - ota extracted, rest schematic
      - signoff/jonri.toml
    * - cmfb_unheld
@@ -399,21 +398,30 @@ OTA alone with 0.5 pF on each output.
      - ota extracted, rest schematic
      - signoff/jonri.toml
    * - model_agreement_band
-     - <= 0.3 dB
+     - <= 0.05 dB
+     - 0.0026
+     - 0.003
      - 0.0028
-     - 0.0043
      - 0.0027
-     - 0.0029
-     - 0.0032
+     - 0.003
      - model against transistors (ota extracted, rest schematic)
      - signoff/jonri.toml
    * - model_state_replay
-     - <= 10 mV
-     - 2.537
-     - 3.398
-     - 1.213
-     - 1.712
-     - 3.361
+     - <= 4 mV
+     - 2.133
+     - 1.775
+     - 1.132
+     - 1.505
+     - 2.1
+     - model against transistors (ota extracted, rest schematic)
+     - signoff/jonri.toml
+   * - model_decisions
+     - <= 0 count
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
      - model against transistors (ota extracted, rest schematic)
      - signoff/jonri.toml
    * - ota_alone_gain
@@ -533,7 +541,7 @@ describe: a transconductance that leads its input, a real part of Y21 that moves
 below 100 MHz, a negative capacitance, a conductance across Cf where the network has none, or a DC
 gain that differs from gm/g_out by more than a factor of two.
 
-.. list-table:: Parameters and agreement at the corners (model bench in the sign-off run at commit 39c5141, OTA extracted, rest schematic)
+.. list-table:: Parameters and agreement at the corners (model bench in the sign-off run at commit 89d5872, OTA extracted, rest schematic, printed by doc/results.py --model)
    :header-rows: 1
 
    * - parameter
@@ -620,13 +628,20 @@ gain that differs from gm/g_out by more than a factor of two.
      - 1.531
      - 1.7
      - 1.7
-   * - Cvg (pF)
+   * - Cvg, Cdac included (pF)
      - network.sp
-     - 0.1038
-     - 0.1042
-     - 0.1038
-     - 0.1038
-     - 0.1038
+     - 0.2019
+     - 0.2065
+     - 0.1936
+     - 0.202
+     - 0.2018
+   * - Cdac across each DAC resistor (fF)
+     - network.sp
+     - 95
+     - 98.32
+     - 87.85
+     - 95.1
+     - 94.87
    * - Rin Cf (ns)
      - network.sp
      - 8.496
@@ -671,81 +686,103 @@ gain that differs from gm/g_out by more than a factor of two.
      - 5.387
    * - comparator offset (mV)
      - offset.sp
-     - 0
+     - -0
      - 0
      - 0
      - -0
-     - 0
+     - -0
+   * - sampling delay after the rising edge at clk (ns)
+     - aperture.sp
+     - 0.491
+     - 0.5985
+     - 0.43
+     - 0.4984
+     - 0.4862
    * - DAC delay, q rising (ns)
      - edges.sp
-     - 0.443
-     - 0.645
-     - 0.327
-     - 0.431
-     - 0.456
+     - 0.472
+     - 0.701
+     - 0.347
+     - 0.458
+     - 0.488
    * - DAC delay, q falling (ns)
      - edges.sp
-     - 0.42
-     - 0.607
-     - 0.318
-     - 0.416
-     - 0.429
+     - 0.449
+     - 0.661
+     - 0.338
+     - 0.443
+     - 0.46
    * - transistors at 20 MHz (dB)
      - loop.sp
-     - -2.208
-     - -2.99
-     - -1.463
-     - -2.177
-     - -2.244
+     - -2.213
+     - -2.996
+     - -1.469
+     - -2.182
+     - -2.25
    * - model at 20 MHz (dB)
      - model
-     - -2.208
-     - -2.989
-     - -1.463
-     - -2.177
-     - -2.244
+     - -2.212
+     - -2.995
+     - -1.468
+     - -2.182
+     - -2.249
    * - error at 20 MHz (dB)
      - model_agreement
      - 0.0005
-     - 0.0005
+     - 0.0007
      - 0.0003
      - 0.0004
-     - 0.0004
+     - 0.0005
    * - worst error, 1 to 100 MHz (dB)
      - model_agreement_band
+     - 0.0026
+     - 0.003
      - 0.0028
-     - 0.0043
      - 0.0027
-     - 0.0029
-     - 0.0032
+     - 0.003
    * - worst phase error, 1 to 100 MHz (deg)
      - printed
-     - 0.235
-     - 0.319
-     - 0.201
-     - 0.236
-     - 0.24
+     - 0.242
+     - 0.331
+     - 0.206
+     - 0.243
+     - 0.247
    * - state on the transistors' bits, worst (mV)
      - model_state_replay
-     - 2.537
-     - 3.398
-     - 1.213
-     - 1.712
-     - 3.361
+     - 2.133
+     - 1.775
+     - 1.132
+     - 1.505
+     - 2.1
+   * - decisions missed on the replayed state
+     - model_decisions
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - replayed state nearest the offset at a sampling instant (mV)
+     - printed
+     - 0.607
+     - 0.729
+     - 0.279
+     - 2.669
+     - 0.849
    * - 100-clock peak, model - transistors (mV)
      - printed
-     - -8.98
-     - 1.74
-     - -0.25
-     - -18.69
-     - -18.31
+     - 0.49
+     - -2.85
+     - -6.64
+     - -9.92
+     - -12.36
 
 The agreement is close because each part of the loop is described where it matters: the input
 resistor and the DAC resistor carry the low frequencies, Cf and Rin set the integrator's slope, and
 above 50 MHz the OTA's finite gm, its delay and the feedforward through Cgd and Cf take over. The
 transconductance delay of 110 to 128 ps (tau_gm) is what the old single pole lacked. The model's
-state on the transistors' own bits stays within a few millivolts over the 100 clocks of the state
-testbench. Its closed-loop 100-clock peak can still differ by tens of millivolts, because one
+state on the transistors' own bits, started from their y and e, stays within 2.2 mV over the 100
+clocks of the state testbench, and none of its own decisions on that state differs from theirs
+where the state is more than 4 mV from the offset. Its closed-loop 100-clock peak can still differ by tens of millivolts, because one
 decision near zero that goes the other way moves the rest of the trajectory, so that figure is
 printed and gates nothing.
 

@@ -188,15 +188,15 @@ comparisons and the phase records at the bcs, -20 C crossings.
      - serious
      - The OTA is now a transconductor into its output node, with its two-port's capacitances, its
        load and a delay of 110 to 128 ps in gm, all from ota.sp.
-     - model_agreement_band (1 to 100 MHz, at most 0.3 dB) at five corners, with the phase error
-       printed beside it
+     - model_agreement_band (1 to 100 MHz, at most 0.05 dB since case 25) at five corners, with
+       the phase error printed beside it
    * - 20
      - The long state records were biased both ways, from 45.7 mV below to 15.2 mV above the
        transistors over 100 clocks, and called two crossings met that the transistors missed.
      - serious
      - The model bench runs the state bench itself and drives the model's DAC with the transistors'
        own q, and the records print the transistors' verdict beside the model's at every point.
-     - model_state_replay (at most 10 mV) at five corners, and doc/records.rst
+     - model_state_replay (at most 4 mV since case 25) at five corners, and doc/records.rst
    * - 21
      - offset.sp ran the nominal comparator only, so every corner printed an offset of 0.000 mV,
        with a ramp of 0.4 mV a clock.

@@ -424,6 +424,5 @@ Replay from a state that had not settled
    replay carried that error on. model_state_replay gave 1.2 to 3.4 mV at the five corners (sign-off
    run at 39c5141). The state bench now writes vgp and vgn, and the replay starts from the
    transistors' own y and e at the first edge and solves only for the transconductor's current.
-   With that and the sampling delay and charge path in the model, it gives 1.14 (ff) to 2.11 mV
-   (tt) (``signoff sim signoff/jonri.toml model`` at each corner, 2026-12-25, commits 76c98cb and
-   a3071f5, OTA extracted, rest schematic), under the new 4 mV.
+   With that and the sampling delay and charge path in the model, it gives 1.13 (ff) to 2.13 mV
+   (tt) in the sign-off run at 89d5872 (OTA extracted, rest schematic), under the new 4 mV.

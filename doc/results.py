@@ -80,11 +80,13 @@ MODEL_FIGURES = [
     ("tau_gm_ps", "tau_gm (ps)", "ota.sp"), ("c_gs_pf", "Cgs (pF)", "ota.sp"), ("c_gd_pf", "Cgd (pF)", "ota.sp"),
     ("c_out_pf", "Cout (pF)", "ota.sp"), ("c_load_pf", "Cload (pF)", "ota.sp"),
     ("r_in_kohm", "Rin (kOhm)", "network.sp"), ("r_dac_kohm", "Rdac with switches (kOhm)", "network.sp"),
-    ("c_f_pf", "Cf (pF)", "network.sp"), ("c_vg_pf", "Cvg (pF)", "network.sp"), ("tau_ns", "Rin Cf (ns)", "network.sp"),
+    ("c_f_pf", "Cf (pF)", "network.sp"), ("c_vg_pf", "Cvg, Cdac included (pF)", "network.sp"),
+    ("c_dac_ff", "Cdac across each DAC resistor (fF)", "network.sp"), ("tau_ns", "Rin Cf (ns)", "network.sp"),
     ("dc_gain_db", "DC gain (dB)", "transfer.sp"), ("k3_per_v2", "k3 (1/V2)", "transfer.sp"),
     ("k5_per_v4", "k5 (1/V4)", "transfer.sp"),
     ("noise_white_nv", "white noise (nV/rtHz)", "noise.sp"), ("noise_1mhz_nv", "noise at 1 MHz (nV/rtHz)", "noise.sp"),
     ("comparator_offset_mv", "comparator offset (mV)", "offset.sp"),
+    ("sampling_delay_ns", "sampling delay after the rising edge at clk (ns)", "aperture.sp"),
     ("dac_delay_rise_ns", "DAC delay, q rising (ns)", "edges.sp"),
     ("dac_delay_fall_ns", "DAC delay, q falling (ns)", "edges.sp"),
     ("gain20_transistor_db", "transistors at 20 MHz (dB)", "loop.sp"),
@@ -92,6 +94,8 @@ MODEL_FIGURES = [
     ("band_error_db", "worst error, 1 to 100 MHz (dB)", "model_agreement_band"),
     ("band_phase_error_deg", "worst phase error, 1 to 100 MHz (deg)", "printed"),
     ("replay_error_mv", "state on the transistors' bits, worst (mV)", "model_state_replay"),
+    ("decision_misses", "decisions missed on the replayed state", "model_decisions"),
+    ("decision_nearest_mv", "replayed state nearest the offset at a sampling instant (mV)", "printed"),
     ("state_pk_difference_mv", "100-clock peak, model - transistors (mV)", "printed"),
 ]
 

@@ -314,9 +314,12 @@ kit's liberty tables give the pair, with the buffer loaded by 22 fF and the dela
 buffer and 2 fF from a 50 ps input, 0.473 ns rising and 0.489 ns falling at typical (1.2 V,
 25 C), 0.737 and 0.768 ns at slow (1.08 V, 125 C) and 0.327 and 0.334 ns at fast (1.32 V,
 -40 C). The comparator's sampling instant, which the model bench bisects with a 20 mV step
-through the same path (benches/model/aperture.sp), is APERTURE. The DAC switches DACDELAY
-after the falling edge, measured with the DAC resistors and their charge path on the switch nodes
-(benches/model/edges.sp). Both come from the sign-off run named in the datasheet's model section.
+through the same path (benches/model/aperture.sp), is 0.491 ns after the clock port's edge at tt,
+0.599 ns at ss and 0.430 ns at ff. The DAC switches 0.449 to 0.472 ns (tt), 0.661 to 0.701 ns (ss)
+and 0.338 to 0.347 ns (ff) after the falling edge, with the DAC resistors and their charge path on
+the switch nodes (benches/model/edges.sp). The capacitors load the switch nodes, and at ss they
+add 0.056 ns to the 0.645 ns that the DAC took without them (sign-off run at 39c5141). Both
+figures come from the model bench in the sign-off run at 89d5872.
 
 Each 5 kOhm DAC resistor has a 100 fF cap_cmim across it (8.17 um square). When the switch
 node steps by 200 mV it moves 20 fC straight onto the virtual ground, which the resistor alone

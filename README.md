@@ -46,7 +46,7 @@ and the layout.
 
 The OTA is drawn in Magic (layout/ota.tcl) and every row below is judged with its extraction. The
 comparator, DAC and kit cells are schematic, with the kit's junction areas and estimated wire
-loads. The figures come from the whole `signoff run signoff/jonri.toml` at commit 39c5141 (`make
+loads. The figures come from the whole `signoff run signoff/jonri.toml` at commit 89d5872 (`make
 test` in a clone of main, 2026-12-25), which ended in SIGNOFF PASS, and doc/results.py printed the
 table from that run's spec/values.csv. Rows with mismatch samples show
 the worst sample at each corner. The corners are tt (1.2 V, 27 C), ss (1.14 V, -20 C, wcs
@@ -68,14 +68,15 @@ ss devices and wcs passives at 1.14 V and 85 C, where the OTA is slowest.
 | startup | <= 1000 ns | 206 | 221.5 | 186.5 | 206.5 | 205 | ota extracted, rest schematic |
 | hd2, worst of 5 samples | <= -60 dBc | -70.71 | -70.63 | -63.9 | -70.8 | -69.64 | ota extracted, rest schematic |
 | hd2_swing | >= 190 and <= 210 mV | 198.7 | 199.2 | 197.2 | 198.7 | 198.6 | ota extracted, rest schematic |
-| state_swing | <= 350 mV | 219.6 | 210 | 257.9 | 233.3 | 227.6 | ota extracted, rest schematic |
+| state_swing | <= 350 mV | 215.1 | 210.4 | 250.5 | 230.5 | 225.5 | ota extracted, rest schematic |
 | dc_function | >= -10 and <= 10 mV | 0 |  |  |  |  | ota extracted, rest schematic |
-| supply_current | <= 1.4 mA | 1.337 |  |  |  |  | ota extracted, rest schematic |
-| model_agreement | <= 0.3 dB | 0.0005 | 0.0005 | 0.0003 | 0.0004 | 0.0004 | model against transistors (ota extracted, rest schematic) |
-| slice_startup_settle | <= 60 ns | 29.59 | 33.41 | 24.22 | 29.47 | 28.91 | ota extracted, rest schematic |
+| supply_current | <= 1.4 mA | 1.347 |  |  |  |  | ota extracted, rest schematic |
+| model_agreement | <= 0.3 dB | 0.0005 | 0.0007 | 0.0003 | 0.0004 | 0.0005 | model against transistors (ota extracted, rest schematic) |
+| slice_startup_settle | <= 60 ns | 29.36 | 33.21 | 23.95 | 29.17 | 28.64 | ota extracted, rest schematic |
 | cmfb_unheld | <= 0 flag | 0 | 0 | 0 | 0 | 0 | ota extracted, rest schematic |
-| model_agreement_band | <= 0.3 dB | 0.0028 | 0.0043 | 0.0027 | 0.0029 | 0.0032 | model against transistors (ota extracted, rest schematic) |
-| model_state_replay | <= 10 mV | 2.537 | 3.398 | 1.213 | 1.712 | 3.361 | model against transistors (ota extracted, rest schematic) |
+| model_agreement_band | <= 0.05 dB | 0.0026 | 0.003 | 0.0028 | 0.0027 | 0.003 | model against transistors (ota extracted, rest schematic) |
+| model_state_replay | <= 4 mV | 2.133 | 1.775 | 1.132 | 1.505 | 2.1 | model against transistors (ota extracted, rest schematic) |
+| model_decisions | <= 0 count | 0 | 0 | 0 | 0 | 0 | model against transistors (ota extracted, rest schematic) |
 
 Every binding row is met at every corner. model_agreement and model_agreement_band compare the
 Python model with the transistors on the integrator's closed-loop gain, at 20 MHz and from 1 to
@@ -90,7 +91,7 @@ ramp, until the state stays within +-350 mV. The 46 dB stretch gain is missed at
 
 The drawn OTA alone has its own configuration, signoff/ota.toml, with zero DRC errors in the kit's
 deck, an LVS match against circuits/ota.spice and the open-loop gain with 0.5 pF per output, from
-its whole run of 2026-12-24 (extracted):
+its whole run at commit 89d5872 in the same `make test` (extracted):
 
 | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
@@ -160,14 +161,13 @@ pending list.
 | `make plots` | draws the OTA, then runs its own benches and draws the datasheet plots in doc/ (5 minutes) |
 
 CI runs .ci/run, which installs its packages and runs `make test`. On 8 cores `make test` took
-1646 s of wall time in a clean clone with an empty HOME on 2026-12-25 at commit 39c5141, most of
-it the whole sign-off run of signoff/jonri.toml (911 s for its rows, 702 s for its three planted
+1494 s of wall time in a clean clone with an empty HOME on 2026-12-25 at commit 89d5872, most of
+it the whole sign-off run of signoff/jonri.toml (750 s for its rows, 715 s for its three planted
 faults). The drawn OTA's configuration and the kit-rule script take about a minute together. The
-model bench took 273 to 403 s a corner, most of it the state testbench that it runs for
-model_state_replay, and the slice start-up bench about four minutes a corner on one core. The
-dc testbench and its fault each take about nine minutes, and the state testbench under the
-input-resistor fault about eight. The planted faults rerun only the benches of the row they must
-fail, so the model bench runs once a corner.
+model bench took 268 to 388 s a corner, most of it the state testbench that it runs for
+model_state_replay and model_decisions, and the slice start-up bench about four minutes a corner
+on one core. The planted faults rerun only the benches of the row they must fail, so the model
+bench runs once a corner.
 
 | folder | contents |
 |---|---|
