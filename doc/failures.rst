@@ -417,6 +417,15 @@ Decision-path deck stopping at 'timestep too small'
    40 mS amplifier, and runs at the three points where the amplifier stopped (plain runs of both
    decks under the model bench's headers, 2026-12-25). The deck holds the ports at vcm.
 
+Charge-path check refusing the weak switch
+   The network deck reads the charge path from the current that the references drive into the
+   virtual grounds, and the fit first required the resistance seen that way to lie within 2% of
+   the one seen from the virtual ground. At tt, bcs passives, -20 C, 1.14 V they differed by 2.4%
+   and at ss by 4.8% (3705.5 against 3795.9 Ohm, and 4839.8 against 5081.2 Ohm, model bench runs
+   of 2026-12-25), so the model step stopped. The switch carries the DAC's DC current, so its
+   small-signal resistance depends on the side that is driven, most where it is weakest. The check
+   now allows 10%, which still refuses the wrong resistor or two in series.
+
 Replay from a state that had not settled
    The replay set e and the transconductor's current from y alone, on the assumption that the OTA's
    fast modes had died out by the rising edge. At tt the loop has a 0.62 ns mode, of which 3.7% is

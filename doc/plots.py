@@ -5,6 +5,7 @@ import json
 import pathlib
 import subprocess
 import sys
+import tomllib
 
 import matplotlib
 
@@ -211,6 +212,13 @@ def cmfb_loop(run):
 
 
 # model against transistors
+def project_row(name):
+    """A [[spec]] row of signoff/jonri.toml, where the project's own rows stand."""
+    with open(runs.ROOT / "signoff" / "jonri.toml", "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
+    return rows[name]
+
+
 def model_agreement(run):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 5))
     phase = bottom.twinx()
@@ -229,7 +237,8 @@ def model_agreement(run):
         phase.semilogx(frequency, np.angle(ratio, deg=True), color=COLOURS[corner], linestyle=":")
     for axis in (top, bottom):
         axis.axvline(20e6, color="grey", linewidth=0.6, linestyle=":")
-    for limit in (-0.3, 0.3):
+    band = project_row("model_agreement_band")["max"]
+    for limit in (-band, band):
         bottom.axhline(limit, color="red", linewidth=0.6, linestyle="--")
     top.set_ylabel("|y/u| (dB)")
     top.set_title("Closed-loop gain with the DAC held, tt, OTA extracted")
@@ -238,7 +247,7 @@ def model_agreement(run):
     phase.set_ylabel("phase, model - transistors (deg), dotted")
     phase.set_ylim(-1.5, 1.5)
     bottom.set_xlabel("frequency (Hz)")
-    bottom.set_ylim(-0.4, 0.4)
+    bottom.set_ylim(-1.6 * band, 1.6 * band)
     bottom.legend(fontsize=6.5, loc="lower left")
     grid(top, bottom)
     save(figure, "model.png", run)

@@ -123,9 +123,10 @@ schematic and have locked limits for their drawn cells. Every binding row is met
 crossings of the specification's ranges (doc/crossings.rst, `make crossings` at commit 76c98cb),
 ota_ugf_hot included. At the six bcs, -20 C crossings, where Rin Cf is 5.62 ns and the state is
 highest, the state bench runs at eight input phases at both supplies and peaks at 340.5 mV at
-worst (ff, 1.26 V), and the model's worst over 360 phases is 337.9 mV (`make phases`). That took a
-later comparator sample and a charge path across each DAC resistor, and doc/failures.rst has the
-analysis and the attempts.
+worst (ff, 1.26 V), and the model's worst over 360 phases is 337.9 mV (`make phases`, transistors
+at 76c98cb, model at 53d9987). At the transistors' worst phase the model reads 2.7 to 14.5 mV below
+them. That took a later comparator sample and a charge path across each DAC resistor, and
+doc/failures.rst has the analysis and the attempts.
 
 ## Tools
 
