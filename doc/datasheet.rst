@@ -104,7 +104,8 @@ shortens the loop delay from the sample to the DAC. The kit
 flip-flop sg13g2_dfrbp_1 captures the decision on the falling edge. q high connects refn to the
 positive DAC resistor and refp to the negative one, so a positive state is pulled back. A 100 fF
 capacitor across each DAC resistor moves 20 fC onto the virtual ground as soon as the switch node
-steps, which brings the DAC's effect forward by about Rdac Cdac = 0.5 ns.
+steps, the charge that the resistor carries in Rdac Cdac = 0.5 ns, and in the loop that is worth
+about 0.3 ns less delay.
 
 For example, a 50 mV DC input at tt gives a bitstream whose mean is 0.25, since the mean times
 the 200 mV DAC level balances the input. In the sign-off run at c23be86 the dc testbench recovered
