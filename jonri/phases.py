@@ -247,7 +247,7 @@ def analyse(p, records):
     peak, phase = worst(peaks)
     largest, rms, misses, edges = replay_figures(p, records)
     return dict(worst_mv=peak * 1e3, worst_phase_deg=phase, phases=len(peaks),
-                at_runs_mv={f"{phase:g}": closed_loop(p, phase) * 1e3 for phase in records},
+                at_runs_mv={f"{run:g}": (peaks[run] if run in peaks else closed_loop(p, run)) * 1e3 for run in records},
                 replay_worst_mv=largest * 1e3, replay_rms_mv=rms * 1e3, decision_misses=misses, edges=edges,
                 parameters=dataclasses.asdict(p))
 
