@@ -28,11 +28,12 @@ test: unit kit-rules signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations run whole, and the first verdict does not stop the second
+# every configuration runs whole, and no verdict stops the next
 signoff: layout
 	status=0; \
-	signoff run $(CONFIG) || status=1; \
-	signoff run signoff/ota.toml || status=1; \
+	for config in $(CONFIG) $(foreach cell,$(DRAWN),signoff/$(cell).toml); do \
+	  signoff run $$config || status=1; \
+	done; \
 	exit $$status
 
 # sizing sweeps, outside sign-off
@@ -150,24 +151,27 @@ plots: layout
 clean:
 	rm -rf build
 
-# two kit rules on the GDS that signoff extract writes
+# two kit rules on the GDS that signoff extract writes, for every drawn cell
 # The old extraction is removed first, so that a stale GDS is never measured.
-KIT_RULES_GDS := build/signoff/ota.extract.ota/cells/ota/flat.gds
-
 kit-rules: layout
-	rm -rf build/signoff/ota.extract.ota
-	signoff extract signoff/ota.toml ota
-	$(PYTHON_EXE) -m jonri.kit_rules $(KIT_RULES_GDS)
+	for cell in $(DRAWN); do \
+	  rm -rf build/signoff/$$cell.extract.$$cell && \
+	  signoff extract signoff/$$cell.toml $$cell && \
+	  $(PYTHON_EXE) -m jonri.kit_rules build/signoff/$$cell.extract.$$cell/cells/$$cell/flat.gds || exit 1; \
+	done
 
-# the drawn OTA (Magic, batch) into build/layout, and its picture
+# the drawn cells (Magic, batch), each in its own folder, then its GDS into build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
+DRAWN := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
 
-layout:
-	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ota.tcl </dev/null > magic.log 2>&1; \
-	  status=$$?; grep -E '^ota:|rror' magic.log; test $$status -eq 0 && test -f ota_magic.gds
-	$(PYTHON_EXE) layout/extblock.py build/layout/ota_magic.gds build/layout/ota.gds
+layout: $(addprefix layout-,$(DRAWN))
+
+layout-%: layout/%.tcl
+	rm -rf build/layout/$* build/layout/$*.gds && mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null > magic.log 2>&1; \
+	  status=$$?; grep -E '^$*:|rror' magic.log; test $$status -eq 0 && test -f $*_magic.gds
+	$(PYTHON_EXE) layout/extblock.py build/layout/$*/$*_magic.gds build/layout/$*.gds
 
 layout-png: build/layout/ota.gds
 	$(PYTHON_EXE) doc/ota_layout.py build/layout/ota.gds doc/ota_layout.png

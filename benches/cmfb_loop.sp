@@ -5,17 +5,15 @@ Common-mode loop of the OTA in the integrator, cut between its cmfb and cmff por
 vsupply vdd 0 {vdd}
 vvcm vcm 0 {vdd/2}
 
-* inputs at vcm through the source resistance, DAC resistors parked at vcm
+* inputs at vcm through the source resistance, DAC switch ends parked at vcm
 vsource source 0 {vdd/2}
 rsourcep source inp 100
 rsourcen source inn 100
-xrdacp vcm vgp 0 rsil w=1u l=727u
-xrdacn vcm vgn 0 rsil w=1u l=727u
 
 * The integrator joins the cell's cmfb and cmff ports. Here the probe sits between them, which
 * cuts the common-mode loop and nothing else.
 xota vgp vgn outp outn vcm cmfb cmff vdd 0 ota
-xnetwork inp inn vgp vgn outp outn 0 integrator_rc
+xnetwork inp inn vcm vcm vgp vgn outp outn 0 integrator_rc
 
 * next stage, and the comparator held in evaluation with its latch decided, where its input
 * capacitance is largest

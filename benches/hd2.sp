@@ -13,11 +13,9 @@ vinn sourcen 0 dc {vdd/2} ac 0.5 180 sin({vdd/2} {amplitude/2} 1meg 0 0 180)
 rsourcep sourcep inp 100
 rsourcen sourcen inn 100
 
-xdut inp inn vgp vgn outp outn vcm vdd 0 integrator
+xdut inp inn vcm vcm vgp vgn outp outn vcm vdd 0 integrator
 
 * DAC parked at vcm, 20 kOhm across each feedback capacitor
-xrdacp vcm vgp 0 rsil w=1u l=727u
-xrdacn vcm vgn 0 rsil w=1u l=727u
 xrfbp vgp outn 0 rsil w=1u l=2919u
 xrfbn vgn outp 0 rsil w=1u l=2919u
 

@@ -5,17 +5,15 @@ Differential integrator loop, cut at the OTA outputs
 vsupply vdd 0 {vdd}
 vvcm vcm 0 {vdd/2}
 
-* inputs at vcm through the source resistance, DAC resistors to vcm
+* inputs at vcm through the source resistance, DAC switch ends at vcm
 vsource source 0 {vdd/2}
 rsourcep source inp 100
 rsourcen source inn 100
-xrdacp vcm vgp 0 rsil w=1u l=727u
-xrdacn vcm vgn 0 rsil w=1u l=727u
 
 * The integrator is rebuilt around the OTA so that the probe can sit at the OTA outputs. The
 * CMFB output drives the common-mode node as in the integrator: one net on both ports.
 xota vgp vgn drivep driven vcm cmff cmff vdd 0 ota
-xnetwork inp inn vgp vgn outp outn 0 integrator_rc
+xnetwork inp inn vcm vcm vgp vgn outp outn 0 integrator_rc
 
 * next stage, and the comparator held in evaluation with its latch decided, where its input
 * capacitance is largest

@@ -11,7 +11,8 @@ vinn sourcen 0 dc {vdd/2} ac 0.5 180
 rsourcep sourcep inp 100
 rsourcen sourcen inn 100
 
-xdut inp inn vgp vgn outp outn vcm vdd 0 integrator
+* DAC switch ends parked at vcm
+xdut inp inn vcm vcm vgp vgn outp outn vcm vdd 0 integrator
 
 * next stage, and the comparator held in evaluation with its latch decided, where its input
 * capacitance is largest

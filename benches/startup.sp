@@ -9,7 +9,8 @@ vsource source 0 pwl(0 0 1u {vdd/2})
 rsourcep source inp 100
 rsourcen source inn 100
 
-xdut inp inn vgp vgn outp outn vcm vdd 0 integrator
+* DAC switch ends at vcm
+xdut inp inn vcm vcm vgp vgn outp outn vcm vdd 0 integrator
 
 * 20 kOhm across each feedback capacitor, for DC feedback
 xrfbp vgp outn 0 rsil w=1u l=2919u

@@ -43,7 +43,7 @@ Vtauc tauc 0 dc {vcm} ac 1
 XCtau tauc 0 cap_cmim w=33.61u l=33.61u
 
 .control
-save v(clk) v(xdut.xdac.swp) v(xdut.xdac.swn) v(q) v(outp) v(outn) v(xdut.vgp) v(xdut.vgn) i(Vtaur1) i(Vtauc)
+save v(clk) v(xdut.swp) v(xdut.swn) v(q) v(outp) v(outn) v(xdut.vgp) v(xdut.vgn) i(Vtaur1) i(Vtauc)
 
 * replica tau, R from the operating point and C from the 10 MHz current
 op
@@ -68,9 +68,9 @@ print state_pk_mv
 
 * wrdata prints too few digits for the timestep at edges, so the record goes out on the
 * uniform tran grid.
-linearize v(clk) v(xdut.xdac.swp) v(xdut.xdac.swn) v(q) v(outp) v(outn) v(xdut.vgp) v(xdut.vgn)
+linearize v(clk) v(xdut.swp) v(xdut.swn) v(q) v(outp) v(outn) v(xdut.vgp) v(xdut.vgn)
 set wr_singlescale
 set wr_vecnames
-wrdata state.dat v(clk) v(xdut.xdac.swp) v(xdut.xdac.swn) v(q) v(outp) v(outn) v(xdut.vgp) v(xdut.vgn)
+wrdata state.dat v(clk) v(xdut.swp) v(xdut.swn) v(q) v(outp) v(outn) v(xdut.vgp) v(xdut.vgn)
 .endc
 .end

@@ -5,7 +5,7 @@
 * First integrator slice: integrator, comparator, retiming flip-flop and control DAC
 .subckt slice inp inn refp refn vcm clk rst_b q qb outp outn vdd vss
 
-Xint inp inn vgp vgn outp outn vcm vdd vss integrator
+Xint inp inn swp swn vgp vgn outp outn vcm vdd vss integrator
 
 * Sample on the rising edge, delayed. The delay cell moves the sample about 0.37 ns closer to the
 * DAC's switching, which shortens the loop delay that the state swing needs at bcs passives and -20 C.
@@ -18,7 +18,7 @@ Xcmp outp outn clkc d db vdd vss comparator
 Xclkinv clkff clk vdd vss sg13g2_inv_1 ; one clock pin
 Xff q qb clkff d rst_b vdd vss sg13g2_dfrbp_1 ; smallest kit flip-flop with reset and both outputs
 
-Xdac q qb refp refn vgp vgn vdd vss dac
+Xdac q qb refp refn swp swn vdd vss dac
 
 * wire estimates
 Cwclkd clkd vss 2f
@@ -28,6 +28,6 @@ Cwd d vss 2f
 Cwdb db vss 2f
 Cwq q vss 2f
 Cwqb qb vss 2f
-Cwvgp vgp vss 2f
-Cwvgn vgn vss 2f
+Cwswp swp vss 2f
+Cwswn swn vss 2f
 .ends slice

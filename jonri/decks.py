@@ -15,20 +15,11 @@ DECKS = ROOT / "benches" / "model"
 CIRCUITS = ROOT / "circuits"
 
 # cells that signoff supplies in $SIGNOFF_NETLIST, so their files are not read in again
-SUPPLIED = {"ota.spice", "comparator.spice", "dac.spice"}
+SUPPLIED = {"ota.spice", "comparator.spice", "dac.spice", "integrator_rc.spice"}
 
 
 class BenchError(RuntimeError):
     pass
-
-
-def integrator_text():
-    """circuits/integrator.spice without its read-in of the OTA schematic, which would hide the drawn cell."""
-    lines = (CIRCUITS / "integrator.spice").read_text().splitlines()
-    kept = [line for line in lines if not re.match(r"\s*\.include\s+ota\.spice\s*$", line, re.I)]
-    if len(kept) != len(lines) - 1:
-        raise BenchError("circuits/integrator.spice no longer reads in ota.spice exactly once")
-    return "\n".join(kept) + "\n"
 
 
 def expand(path, header, netlist):
@@ -39,9 +30,6 @@ def expand(path, header, netlist):
         if len(fields) == 2 and fields[0].lower() == ".include":
             included = (path.parent / fields[1].strip("'\"")).resolve()
             if included.name in SUPPLIED:
-                continue
-            if included.name == "integrator.spice":
-                out.append(integrator_text())
                 continue
             if included.parent == CIRCUITS:
                 out.extend(expand(included, header, netlist))

@@ -33,13 +33,13 @@ Vrst srst 0 pwl(0 0 15.5n 0 15.55n {vdd})
 Rrst srst rst_b 50
 
 * the slice
-Xint inp inn vgp vgn outp outn vcm vota 0 integrator
+Xint inp inn swp swn vgp vgn outp outn vcm vota 0 integrator
 Xclkdly clkd clk vclock 0 sg13g2_dlygate4sd3_1
 Xclkbuf clkc clkd vclock 0 sg13g2_buf_2
 Xcmp outp outn clkc d db vcmp 0 comparator
 Xclkinv clkff clk vff 0 sg13g2_inv_1
 Xff q qb clkff d rst_b vff 0 sg13g2_dfrbp_1
-Xdac q qb refp refn vgp vgn vdac 0 dac
+Xdac q qb refp refn swp swn vdac 0 dac
 Cwclkd clkd 0 2f
 Cwclkc clkc 0 2f
 Cwclkff clkff 0 2f
@@ -47,8 +47,8 @@ Cwd d 0 2f
 Cwdb db 0 2f
 Cwq q 0 2f
 Cwqb qb 0 2f
-Cwvgp vgp 0 2f
-Cwvgn vgn 0 2f
+Cwswp swp 0 2f
+Cwswn swn 0 2f
 
 * next stages
 Cloadp outp 0 0.5p

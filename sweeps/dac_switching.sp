@@ -1,5 +1,6 @@
 DAC shoot-through from refp to refn at each transition, driven by the kit flip-flop as in the slice
 .include ../circuits/dac.spice
+.include ../circuits/integrator_rc.spice
 
 .param vcm={vdd/2} tclk=5n
 .csparam half={vdd/2}
@@ -9,9 +10,11 @@ Vdd vdd 0 {vdd}
 Vrefp refp 0 {vcm+0.1}
 Vrefn refn 0 {vcm-0.1}
 
-* DAC resistors end at the OTA's virtual grounds
+* DAC resistors end at the OTA's virtual grounds, the network's other pins at vcm
 Vvgp vgp 0 {vcm}
 Vvgn vgn 0 {vcm}
+Vvcm vcmnet 0 {vcm}
+Xnetwork vcmnet vcmnet swp swn vgp vgn vcmnet vcmnet 0 integrator_rc
 
 * Clock, reset and a decision that toggles every clock. d changes 0.5 ns after the rising edge,
 * about when the comparator's SR latch would, and q then toggles at every falling edge from
@@ -26,7 +29,7 @@ Rrst srst rst_b 50
 * retiming as in the slice
 Xclkinv clkff clk vdd 0 sg13g2_inv_1
 Xff q qb clkff d rst_b vdd 0 sg13g2_dfrbp_1
-Xdac q qb refp refn vgp vgn vdd 0 dac
+Xdac q qb refp refn swp swn vdd 0 dac
 
 * wire estimates and next stage as in the slice and its testbenches
 Cwclkff clkff 0 2f

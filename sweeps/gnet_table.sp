@@ -8,7 +8,7 @@ vvcm vcm 0 {vdd/2}
 vsource source 0 {vdd/2}
 rsourcep source inp 100
 rsourcen source inn 100
-xdut inp inn vgp vgn outp outn vcm vdd 0 integrator
+xdut inp inn vcm vcm vgp vgn outp outn vcm vdd 0 integrator
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 xcomp outp outn vdd compq compqb vdd 0 comparator

@@ -376,6 +376,6 @@ def test_assembled_deck_takes_the_cells_from_signoff(tmp_path):
     assert lines[0].startswith("Closed-loop gain")
     assert lines[1] == f".include {tmp_path / 'header.spice'}"
     assert lines[2] == f".include {tmp_path / 'cells.spice'}"
-    assert ".subckt integrator_rc" in text
-    for cell in ("ota.spice", "comparator.spice", "dac.spice"):
+    assert ".subckt integrator " in text
+    for cell in ("ota.spice", "comparator.spice", "dac.spice", "integrator_rc.spice"):
         assert cell not in text

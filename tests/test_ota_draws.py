@@ -17,7 +17,9 @@ def input_offset(tmp_path, deck, seed):
         pytest.fail(f"the kit's models are missing from {corners.MODELS}")
     header = tmp_path / f"header_{seed}.spice"
     header.write_text(decks.sample_header(corners.header(corners.load_corners()["tt"], seed), seed))
-    corner = decks.Corner(header, decks.CIRCUITS / "ota.spice", tmp_path / f"{deck.stem}_{seed}", 27.0, "tt")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join(f".include {decks.CIRCUITS / name}\n" for name in ("ota.spice", "integrator_rc.spice")))
+    corner = decks.Corner(header, cells, tmp_path / f"{deck.stem}_{seed}", 27.0, "tt")
     _, log = corner.simulate(deck)
     return decks.printed(log, "ota_e_zero_mv")
 

@@ -1,6 +1,7 @@
 Falling clock edge to DAC switched, on the slice's decision path with the DAC's charge path
 .include ../../circuits/comparator.spice
 .include ../../circuits/dac.spice
+.include ../../circuits/integrator_rc.spice
 
 * The input changes sign every two clocks, so the DAC switches each way several times.
 .param tclk=5n
@@ -32,7 +33,8 @@ xclkbuf clkc clkd vdd 0 sg13g2_buf_2
 xcmp outp outn clkc d db vdd 0 comparator
 xclkinv clkff clk vdd 0 sg13g2_inv_1
 xff q qb clkff d rst_b vdd 0 sg13g2_dfrbp_1
-xdac q qb refp refn vgp vgn vdd 0 dac
+xdac q qb refp refn swp swn vdd 0 dac
+xnetwork vcm vcm swp swn vgp vgn vcm vcm 0 integrator_rc
 cwclkd clkd 0 2f
 cwclkc clkc 0 2f
 cwclkff clkff 0 2f
@@ -49,12 +51,12 @@ vvgp vgp vcm 0
 vvgn vgn vcm 0
 
 .control
-save v(clk) v(q) v(outp) v(outn) v(xdac.swp) v(xdac.swn) v(vgp) v(vgn)
+save v(clk) v(q) v(outp) v(outn) v(swp) v(swn) v(vgp) v(vgn)
 let tstop = 14*tclk
 tran 10p $&tstop
-linearize v(clk) v(q) v(outp) v(outn) v(xdac.swp) v(xdac.swn) v(vgp) v(vgn)
+linearize v(clk) v(q) v(outp) v(outn) v(swp) v(swn) v(vgp) v(vgn)
 set wr_singlescale
 set wr_vecnames
-wrdata edges.dat v(clk) v(q) v(outp) v(outn) v(xdac.swp) v(xdac.swn) v(vgp) v(vgn)
+wrdata edges.dat v(clk) v(q) v(outp) v(outn) v(swp) v(swn) v(vgp) v(vgn)
 .endc
 .end

@@ -14,12 +14,12 @@ vinn sourcen 0 dc {vdd/2} ac 0.5 180
 rsourcep sourcep inp 100
 rsourcen sourcen inn 100
 
-xdut inp inn vgp vgn outp outn vcm vdd 0 integrator
+xdut inp inn swp swn vgp vgn outp outn vcm vdd 0 integrator
 
 * DAC held at q high, so refn reaches vgp
 vq q 0 {vdd}
 vqb qb 0 0
-xdac q qb refp refn vgp vgn vdd 0 dac
+xdac q qb refp refn swp swn vdd 0 dac
 
 * next stage, and the comparator held in evaluation with its latch decided
 cloadp outp 0 0.5p

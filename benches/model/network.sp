@@ -14,12 +14,12 @@ vvgn vgn 0 dc {vdd/2} ac 0
 voutp outp 0 dc {vdd/2} ac 0
 voutn outn 0 dc {vdd/2} ac 0
 
-xnetwork up un vgp vgn outp outn 0 integrator_rc
+xnetwork up un swp swn vgp vgn outp outn 0 integrator_rc
 
 * DAC held at q high, so refn reaches vgp, as in the loop testbench
 vq q 0 {vdd}
 vqb qb 0 0
-xdac q qb refp refn vgp vgn vdd 0 dac
+xdac q qb refp refn swp swn vdd 0 dac
 
 .control
 op

@@ -12,11 +12,9 @@ vvgn vgn 0 dc {vdd/2} ac 0
 voutp outp 0 dc {vdd/2} ac 0
 voutn outn 0 dc {vdd/2} ac 0
 
-xnetwork up un vgp vgn outp outn 0 integrator_rc
+xnetwork up un vcm vcm vgp vgn outp outn 0 integrator_rc
 
 * DAC parked at vcm, 20 kOhm across each feedback capacitor, as in the hd2 testbench
-xrdacp vcm vgp 0 rsil w=1u l=727u
-xrdacn vcm vgn 0 rsil w=1u l=727u
 xrfbp vgp outn 0 rsil w=1u l=2919u
 xrfbn vgn outp 0 rsil w=1u l=2919u
 

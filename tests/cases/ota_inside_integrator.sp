@@ -12,8 +12,8 @@ bnull e 0 v = 1e7*(i(vdown) - i(vup))
 bvgp vgp 0 v = {vdd/2} + v(e)/2
 bvgn vgn 0 v = {vdd/2} - v(e)/2
 
-* The input resistors' far ends float, so the network carries no DC current.
-xdut inp inn vgp vgn outp outn vcm vdd 0 integrator
+* The input and DAC resistors' far ends float, so the network carries no DC current.
+xdut inp inn swp swn vgp vgn outp outn vcm vdd 0 integrator
 rfloatp inp 0 1t
 rfloatn inn 0 1t
 
