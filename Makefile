@@ -173,8 +173,8 @@ layout-%: layout/%.tcl
 	  status=$$?; grep -E '^$*:|rror' magic.log; test $$status -eq 0 && test -f $*_magic.gds
 	$(PYTHON_EXE) layout/extblock.py build/layout/$*/$*_magic.gds build/layout/$*.gds
 
-layout-png: build/layout/ota.gds
-	$(PYTHON_EXE) doc/ota_layout.py build/layout/ota.gds doc/ota_layout.png
-
-build/layout/ota.gds:
-	$(MAKE) layout
+# a picture of each drawn cell, doc/CELL_layout.png
+layout-png: layout
+	for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) doc/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done

@@ -46,10 +46,14 @@ xrdacn_7 rdacn_7 vgn    vss rsil w=1u l=89.78u
 xcdacp vgp swp cap_cmim w=8.17u l=8.17u       $ 100 fF
 xcdacn vgn swn cap_cmim w=8.17u l=8.17u       $ as xcdacp
 
-* Feedback capacitors, 1.7 pF each as two units. The kit's cap_cmim stops at 30 um a side, and
+* Feedback capacitors, 1.7 pF each as four units. The kit's cap_cmim stops at 30 um a side, and
 * the units of the two sides are interleaved in the layout.
-xcfp_0 vgp outn cap_cmim w=30u l=18.75u       $ 847.7 fF, 1.70 pF a side with 4 fF of extracted wiring
-xcfp_1 vgp outn cap_cmim w=30u l=18.75u
-xcfn_0 vgn outp cap_cmim w=30u l=18.75u       $ as xcfp_0
-xcfn_1 vgn outp cap_cmim w=30u l=18.75u
+xcfp_0 vgp outn cap_cmim w=30u l=9.33u        $ 423.0 fF, 1.70 pF a side with 8 fF of extracted wiring
+xcfp_1 vgp outn cap_cmim w=30u l=9.33u
+xcfp_2 vgp outn cap_cmim w=30u l=9.33u
+xcfp_3 vgp outn cap_cmim w=30u l=9.33u
+xcfn_0 vgn outp cap_cmim w=30u l=9.33u        $ as xcfp_0
+xcfn_1 vgn outp cap_cmim w=30u l=9.33u
+xcfn_2 vgn outp cap_cmim w=30u l=9.33u
+xcfn_3 vgn outp cap_cmim w=30u l=9.33u
 .ends integrator_rc

@@ -280,6 +280,121 @@ Resistors without EXTBlock
    Magic writes rppd without its EXTBlock layer (111/0). ``make layout`` adds the layer with
    layout/extblock.py, by Magic's own rule, and signoff reads build/layout/ota.gds.
 
+OTA drawing
+-----------
+
+Supply current through single cuts
+   In the first drawn cell each row's supply reached the Metal3 spines through one 0.28 um Metal1
+   bar with one via1 and one via2 at each end, and the input arrays' source straps reached their
+   rings through one via1 at each end. At ff the two input rows carried 1.38 and 1.43 mA (the
+   extracted cell in the ota_open deck with device probes), about 0.7 mA at each bar end, which is
+   2.6 mA/um of Metal1 and 0.7 mA a cut against the kit's 1 mA/um and 0.4 mA. In the redrawn cell
+   each input array's source strap is itself a 2 um Metal2 rail into the spines on both sides, the
+   load rows have 1 um Metal2 rails, and every join has two to eight via2 cuts (doc/sizing.rst,
+   Supply rails).
+
+Input straps on different sides
+   In the first drawn cell every input array had its A gate strap (inp) on the side where the gates
+   left and its B strap (inn) on the far side, so inn ran beside outn at minimum spacing for 34 um
+   while inp ran beside a rail. Its extraction gave 74.65 fF of wiring on outn against 66.33 fF on
+   outp, 78.45 fF on inn against 69.89 fF on inp, and 9.10 fF from outn to inn against 0.70 fF from
+   outp to inp (cells.spice of ``signoff sim signoff/jonri.toml ota_ac --corner tt``, uncommitted
+   tree on 79799e7). Each array is now symmetric top to bottom. A's gate and drain straps lie on
+   the top pads and above the sources and leave to the left, B's lie below and leave to the right,
+   and a supply shield runs along each side. The loads, sense and helper devices of the two
+   halves and their wiring are mirror images.
+
+Wide Metal1 at the dummy ties
+   The first DRC run of the redrawn cell failed M1.e at the dummy gates of the NMOS input array.
+   Each dummy was tied to its outer strip by a solid Metal1 block up to 1.3 um wide, which counts
+   as a wide line, 0.185 um from the guard ring where 0.22 um is needed. The tie is now a strip
+   extension and a bar at the pad's height, each under 0.3 um wide.
+
+Gate vias against the drain straps
+   The same run failed M2.b at the PMOS loads with two or three fingers, where the Metal2 pad of
+   the gate via came within 0.04 um of the drain strap. The drain vias now sit 0.35 um inside the
+   ends of their strips, and the gate via's pad reaches away from the device.
+
+Notch at the CMFB pair's dummy ties
+   The tie bar of the pair's dummies was 0.16 um tall beside a gate pad filled to 0.21 um, which
+   left a 0.08 um notch (M1.b). The bar is now as tall as the filled pad.
+
+Input straps of unequal length
+   The first extraction of the redrawn cell gave 65.67 fF of wiring on inp and 64.33 fF on inn
+   (2.03%, ``signoff extract signoff/ota.toml ota``). The A gate strap ran out to the outer A pads,
+   while the B strap began at the first B pad, one unit further in, so inp had about 7.5 um more
+   Metal2 over the two arrays. Both straps now span the same pads, and the balance bench gives
+   65.74 and 65.56 fF (0.27%).
+
+Integrator network layout
+-------------------------
+
+Time constant of 8.41 ns on the first extraction
+   The first drawn network gave Rin Cf = 8.408 ns at tt (rc_open on the extracted cell), under the
+   8.415 ns floor. The segments had been sized with the rsil width widened by 0.01 um once, but the
+   kit's r3_cmc model adds its own 0.01 um to the subcircuit's, so Rin came out at 4927 Ohm instead
+   of 4975 Ohm. Segments of 89.78 um and Cf units of 18.75 um then gave 8.498 ns (doc/sizing.rst
+   has the arithmetic).
+
+Metal2 space at the Metal3 line landings
+   The first DRC run failed M2.b at three via2 landings (vgp, vgn and swn). Their 0.5 um square
+   Metal2 pads stood 0.1 um past the 0.3 um tracks and came within 0.2 um of the next track up. The
+   via2 pads on Metal2 are now as tall as the tracks.
+
+Virtual grounds with unequal wiring
+   The first drawn network had 25.2 fF of wiring on vgp and 23.5 fF on vgn (7.3%), and 21.3 and
+   25.9 fF on outp and outn (19%), in the extraction that the balance bench reads. The vgp line ran
+   on up to cdacp at the top of the column, and the two vg lines and two out lines lay side by side
+   with different neighbours. The cell is now a mirror image about a vertical axis. The resistor
+   quads go p n n p n p p n, so vgp leaves the array at its left end and vgn at its right, and each
+   side's vg and out lines run beside the column on their own side.
+
+Dummies beside the p units only
+   With a dummy unit at each end of the A B B A column, only the p units faced a dummy, and vgp
+   took 3.1 fF more than vgn (12.5%). Each feedback capacitor is now four units of 30 x 9.33 um in
+   the order p n n p n p p n. This keeps the common centroid, and each side has five edges facing
+   the other, one facing itself and one facing a dummy. The balance bench gives 36.09 and 36.03 fF
+   (0.16%).
+
+Via cuts lost off the grid
+   Units of 9.375 um put the via centres 2.5 nm off the grid. Their 0.2 um boxes rounded to
+   0.195 um, Magic wrote no cut, and three units were open in LVS. The script now puts every via
+   centre on the grid before drawing, and the unit length is on the 10 nm grid.
+
+Switch tracks with different neighbours
+   swp and swn cross over the array on two Metal2 levels. swp had the resistor links below it and
+   took 0.37 fF more than swn (4.6%). A vss track on each side of the pair gives both the same
+   neighbours, and the difference is now 0.04 fF (0.35%).
+
+Time constant of 8.55 ns after the redraw
+   The redrawn column with units of 30 x 9.38 um had 1701 fF drawn and 8 fF of wiring, which gave
+   8.547 ns (rc_open at tt on the extracted cell). The units are now 9.33 um long, which gives
+   8.502 ns (doc/sizing.rst has the arithmetic).
+
+Comparator layout
+-----------------
+
+Tail strips against the input gate legs
+   The first drawn comparator failed M1.b in six places (``signoff run --only drc``). The strips of
+   the tail transistor ended 0.12 um below the Metal1 legs that take the lower pair row's gates
+   down to the input tracks. The tail moved 0.2 um down, which leaves 0.32 um.
+
+Clock via against the bottom rail
+   The Metal2 pad of the via stack at the foot of each clock spine came 0.13 um from the Metal2 of
+   the bottom vss rail (M2.b). The stack now sits 0.22 um higher, on a Metal1 riser from the clock
+   line.
+
+Pair sources apart from the tail
+   In the first extraction the inner source strips of the input pair formed nets of their own.
+   Each dummy finger's outer strip was tied to the tail, but not its inner strip, which is also
+   the source of the first real finger. A Metal1 bar across the gap between the two pair rows now
+   joins every source strip.
+
+Top rail tied through the substrate
+   LVS found the NMOS of the output inverters and the SR latch reaching vss only through the
+   substrate. The n taps of the well split each side's tap column in two, so the top rail had no
+   metal path to the bottom one. A Metal2 strap on each side now joins them.
+
 Testbenches
 -----------
 

@@ -368,3 +368,187 @@ The CMFB with its bias takes 0.27 mA where the plan's first budget gave it 0.06 
 50 MHz crossing, and that is where the margin went. Anything added on vdd must now give current
 back elsewhere. The dc testbench, which runs the drawn OTA, gives the figure that supply_current
 judges (see the datasheet).
+
+Supply rails
+------------
+
+The kit's tech LEF allows 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5 and 0.4 mA a cut on
+Via1 to Via3. In the drawn OTA every row's supply current reaches the vdd and vss spines on
+Metal2, and the spines are Metal3. layout/ota.tcl writes each rail's current beside its width and
+cut count, and stops with an error where the width or the cuts carry less than that current.
+Each join is sized for the whole current of its rail, because vdd and vss are labelled on the
+left spines only and one end may then carry it all. The two spines of each supply are sized for
+the supply's whole current for the same reason.
+
+The currents are the device currents summed by row at the operating point of the extracted cell
+at ff, 85 C and 1.26 V (the ota_open deck of ``signoff sim signoff/ota.toml ota_open --corner ff``
+with device probes added, uncommitted tree on a752442). For example, the in_n source strap carries
+the 0.880 mA of both NMOS inputs, so it needs 0.44 um of Metal2 and three cuts at a join. It is
+2 um wide, with 2 x 4 via2 cuts into each spine and 35 via1 cuts on its strips.
+
+.. list-table:: Supply rails of the drawn OTA, current at ff from the extracted cell
+   :header-rows: 1
+
+   * - rail
+     - current (mA)
+     - layer and width
+     - carries (mA)
+     - via2 cuts at each join
+     - carry (mA)
+   * - NMOS loads, sense and cmff diode
+     - 0.516
+     - Metal2, 1.0 um
+     - 2.0
+     - 4
+     - 1.6
+   * - in_n sources
+     - 0.880
+     - Metal2, 2.0 um
+     - 4.0
+     - 8
+     - 3.2
+   * - in_p sources
+     - 0.989
+     - Metal2, 2.0 um
+     - 4.0
+     - 8
+     - 3.2
+   * - PMOS loads, sense and cmff diode, with the CMFB mirror
+     - 0.754
+     - Metal2, 1.0 um
+     - 2.0
+     - 4
+     - 1.6
+   * - CMFB tail and bias device
+     - 0.314
+     - Metal2, 0.8 um
+     - 1.6
+     - 2
+     - 0.8
+   * - vss spines
+     - 1.709
+     - Metal3, 2.0 um
+     - 4.0
+     -
+     -
+   * - vdd spines
+     - 1.763
+     - Metal3, 2.0 um
+     - 4.0
+     -
+     -
+
+The source straps of the large devices have via1 arrays on every strip: 35 cuts for in_n, 75 for
+in_p and 28 for the CMFB mirror. The load devices reach their rail through a 0.4 um Metal2 stub
+on each source strip, and the largest stub current is 0.153 mA, in a helper NMOS.
+
+Integrator network
+------------------
+
+Each input and DAC resistor is eight rsil segments of 1 x 89.78 um in series, and each feedback
+capacitor is four cap_cmim units of 30 x 9.33 um. The kit's cap_cmim generator stops at 30 um a
+side, so the 33.61 um square of the first schematic could not be drawn as one device. Four units a
+side let the column run p n n p n p p n, which keeps a common centroid and gives both sides the
+same neighbours. At tt a segment is 7 Ohm/sq times l / 1.02 um plus a 4.5 Ohm head at each end,
+because the kit's rsil subcircuit and its r3_cmc model each widen the drawn width by 0.01 um. The
+schematic lists the segments one by one, so that a schematic run has the same sixteen heads as the
+extraction.
+
+The segment length was set on the first drawing, whose extraction added 4.0 fF (vgp to outn) and
+4.6 fF (vgn to outp) to two units of 30 x 18.75 um:
+
+- The units gave 2 x 847.7 = 1695.3 fF drawn, and 1699.6 fF with the wiring.
+- Rin = 8.5 ns / 1.6996 pF = 5001 Ohm, or 625.1 Ohm a segment, of which 616.1 Ohm is body.
+- The segment length is then 616.1 x 1.02 / 7 = 89.78 um.
+
+The mirrored drawing puts more wiring on Cf, 7.96 fF from vgp to outn and 7.82 fF from vgn to
+outp, mostly where the top plate tabs and the vg lines pass the out lines. We kept Rin and set the
+unit length from it:
+
+- Cf = 8.5 ns / 5001.1 Ohm = 1699.6 fF, which less 7.9 fF of wiring leaves 1691.7 fF drawn, or
+  422.9 fF a unit.
+- A unit of 30 um by l has 1.5 fF/um2 of area and 0.04 fF/um of edge, 45.08 x l + 2.4 fF, so
+  l = 9.33 um on the 10 nm grid.
+- Four units of 30 x 9.33 um give 4 x 423.0 = 1692.0 fF drawn.
+
+.. list-table:: Trim of the drawn network at tt (rc_open, signoff/integrator_rc.toml, extracted)
+   :header-rows: 1
+
+   * - step
+     - segment l (um)
+     - unit l (um)
+     - Rin (Ohm)
+     - Cf p / n (fF)
+     - Rin Cf p / n (ns)
+   * - first cut
+     - 88.43
+     - 18.83
+     - 4927
+     - 1706.5 / 1707.2
+     - 8.408 / 8.411
+   * - first drawing, trimmed
+     - 89.78
+     - 18.75
+     - 5001.1
+     - 1699.2 / 1699.9
+     - 8.498 / 8.502
+   * - mirrored, four units a side
+     - 89.78
+     - 9.38
+     - 5001.1
+     - 1709.0 / 1708.8
+     - 8.547 / 8.546
+   * - mirrored, trimmed
+     - 89.78
+     - 9.33
+     - 5001.1
+     - 1699.9 / 1699.8
+     - 8.502 / 8.501
+
+The DAC resistors equal the input resistors to the last digit in the extraction, since all 32
+segments are drawn alike. On the schematic the trimmed network gives 8.462 ns, because it lacks the
+wiring on Cf. At ss (wcs passives, -20 C) the extracted network gives 9.09 ns and at ff (bcs
+passives, 85 C) 7.80 ns, in a plain run of rc_open at those corners.
+
+The cell is a mirror image about a vertical axis, with the p side on the left, so each net and its
+partner have the same wiring. The balance bench reads it from the extraction, and rc_vg_balance
+holds the virtual grounds within 2%. The first drawing, with both vg lines beside the column and
+the A B B A units, is given for comparison.
+
+.. list-table:: Wiring of the paired nets (balance, signoff/integrator_rc.toml, extracted)
+   :header-rows: 1
+
+   * - nets
+     - p side (fF)
+     - n side (fF)
+     - difference
+     - first drawing
+   * - vgp, vgn
+     - 36.09
+     - 36.03
+     - 0.16%
+     - 7.3%
+   * - swp, swn
+     - 10.70
+     - 10.74
+     - 0.35%
+     - 9.0%
+   * - outn, outp
+     - 38.03
+     - 37.92
+     - 0.27%
+     - 19%
+   * - vgp to outn, vgn to outp
+     - 7.96
+     - 7.82
+     - 0.14 fF
+     - 0.69 fF
+   * - vgp to outp, vgn to outn
+     - 1.20
+     - 1.20
+     - 0.002 fF
+     - 0.28 fF
+
+Of the 36 fF on each virtual ground, 17.5 to 17.6 fF goes to vss and 8.3 fF to the other virtual
+ground, across the edges of the interleaved units. The first drawing had 12.1 and 8.5 fF to vss,
+and the schematic has 2 fF wire estimates. The cell is 45.4 x 227.4 um (10335 um2).

@@ -1,10 +1,9 @@
-"""Picture of the drawn OTA, from the GDS that `make layout` writes (run with $PYTHON_EXE)."""
+"""Picture of a drawn cell, from the GDS that `make layout` writes (run with $PYTHON_EXE)."""
 import os
 import sys
 import klayout.lay as lay
 
-gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/ota.gds"
-png = sys.argv[2] if len(sys.argv) > 2 else "doc/ota_layout.png"
+gds, png = sys.argv[1:3]
 lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 view = lay.LayoutView()
@@ -16,6 +15,7 @@ view.load_layer_props(lyp)
 view.max_hier()
 view.zoom_fit()
 box = view.active_cellview().layout().top_cell().dbbox()
-width = 800
-view.save_image(png, width, int(width * box.height() / box.width()))
+# the longer side at 800 pixels
+scale = 800 / max(box.width(), box.height())
+view.save_image(png, round(scale * box.width()), round(scale * box.height()))
 print(f"wrote {png}")

@@ -99,12 +99,22 @@ its whole run at commit 89d5872 in the same `make test` (extracted):
 
 ![OTA layout](doc/ota_layout.png)
 
-The cell is 77.6 x 93.4 um. The input inverters and the CMFB pair are each one interleaved array
-(A B B A) with a dummy finger at each end, the loads and helpers sit symmetric about the centre
-line in one orientation, and the two averaging resistors are interleaved segments of one array.
-doc/ota_layout.png is drawn by doc/ota_layout.py (`make layout-png`). Our own script,
-jonri/kit_rules.py, also measures two of the kit's rules on the cell in CI (LU.b and the spaces
-beside wide metal lines), and finds no violation.
+The cell is 52.5 x 100.7 um. The load, sense and helper devices of the two halves, their wiring and
+the averaging capacitors are mirror images about the centre line. The input inverters and the CMFB
+pair are each one interleaved array (A B B A) with a dummy finger at each end, and the two
+averaging resistors are interleaved segments of one array. Each input array is symmetric top to
+bottom: the inp device has its gate and drain straps above the sources and leaves to the left, the
+inn device the same below and to the right, and a supply shield runs along either side. Every row's
+supply current reaches the vdd and vss spines on Metal2 rails with via arrays at each join, sized
+for the current at ff (doc/sizing.rst, Supply rails). The balance bench in `signoff run
+signoff/ota.toml` (uncommitted tree on a752442, SIGNOFF PASS) gives 58.66 and 58.61 fF of wiring on
+outp and outn (0.09%), 65.74 and 65.56 fF on inp and inn (0.27%), 1.19 fF from outp to inp against
+1.22 fF from outn to inn, and 3.18 fF from inp to cmff against 3.29 fF from inn to cmff. The first
+drawn cell had 11% between the outputs and a same-phase coupling of 9.10 fF on one side against
+0.70 fF on the other (doc/failures.rst, OTA drawing). doc/ota_layout.png is drawn by
+doc/ota_layout.py (`make layout-png`). Our own script, jonri/kit_rules.py, also measures two of the
+kit's rules on the cell in CI (LU.b and the spaces beside wide metal lines), and finds no
+violation.
 
 The crossings of the specification's ranges (each process with wcs and bcs passives, at -20 and
 85 C, at 1.14 and 1.26 V) are recorded outside CI in doc/crossings.rst, which `make crossings`
