@@ -47,17 +47,4 @@ XM24 qb q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1           $ mirror of XM20
 XM25 qb q sb vss sg13_lv_nmos w=1u l=0.13u ng=1            $ mirror of XM21
 XM26 sb rn vss vss sg13_lv_nmos w=1u l=0.13u ng=1          $ mirror of XM22
 
-* wire estimates
-CW1 tail vss 2f
-CW2 xa vss 2f
-CW3 xb vss 2f
-CW4 ya vss 2f
-CW5 yb vss 2f
-CW6 yai vss 2f
-CW7 ybi vss 2f
-CW8 sn vss 2f
-CW9 rn vss 2f
-CW10 sa vss 2f
-CW11 sb vss 2f
-
 .ends comparator
