@@ -8,7 +8,8 @@ which was then simulated. Cases 10 to 12 came from reading the first transistor 
 its benches at the crossings of the specification's ranges, and case 13 from building the model.
 Cases 14 to 17 came from a reading of the benches, and cases 18 to 22 from a reading of the
 model bench. Cases 23 to 30 came from a reading of the comparator's mismatch, the model's
-comparisons and the phase records at the bcs, -20 C crossings.
+comparisons and the phase records at the bcs, -20 C crossings. Cases 31 to 37 came from a reading
+of the first drawn OTA and from drawing the comparator and the integrator's network.
 
 .. list-table::
    :header-rows: 1
@@ -293,3 +294,57 @@ comparisons and the phase records at the bcs, -20 C crossings.
        through the model from the transistors' state, and compares both DC transfers; and one
        transistor record under the ff sample with the largest comparator offset beside the model.
      - doc/records.rst, "DC record" and "Mismatch sample at ff", outside CI
+   * - 31
+     - Each row's supply reached the Metal3 spines through one 0.28 um Metal1 bar with one via1 and
+       one via2 at each end. At ff, 85 C and 1.26 V rows A and B carry 1.38 and 1.43 mA, so a bar
+       end took about 0.7 mA, or 2.6 mA/um, against the kit's 1 mA/um for Metal1 and 0.4 mA a cut.
+       The extraction has no resistance, so no simulation showed it.
+     - serious
+     - The OTA's rows feed Metal2 rails of 0.8 to 2 um and 2 um Metal3 spines through via arrays.
+       layout/ota.tcl writes each rail's current at ff beside its width and cut count and stops
+       with an error below the kit's density. The comparator's script does the same.
+     - the rail checks in every ``make layout``, doc/sizing.rst (Supply rails)
+   * - 32
+     - The first drawn OTA had each A gate strap on the gate-exit side and the B strap on the far
+       side, so inn ran beside outn for 34 um. Extracted, outn carried 74.7 fF against 66.3 fF on
+       outp, and the same-phase coupling outn-inn was 9.10 fF against 0.70 fF for outp-inp.
+     - moderate
+     - The halves are drawn as mirror images, and each input array is symmetric top to bottom with
+       a supply shield on either side.
+     - ota_output_balance and ota_input_balance (at most 2%) in signoff/ota.toml,
+       tests/test_balance.py
+   * - 33
+     - layout/ota.tcl had grown a row placer, an automatic channel choice and a column router that
+       searched up to 2000 steps, so no strap's coordinate could be read from the script. Case 32
+       got in that way.
+     - moderate
+     - Each cell is a plain drawing script. Every device, strap, rail and via array sits at a
+       coordinate written in the script as arithmetic on the generated cells' sizes.
+     - no test; the three scripts in layout/ were read for loops that try positions, and have none
+   * - 34
+     - The comparator's row fails on sign first: on a copy of the schematic at tt, 0.1 fF more on
+       xa, or 0.5 fF more on ya, made a +1 mV input decide negative.
+     - serious
+     - The input pair is a cross quad, and xa/xb and ya/yb are drawn as exact mirrors, crossings
+       included, with both nets changing layer the same way.
+     - comparator_x_balance (0.05 fF) and comparator_y_balance (0.2 fF) in signoff/comparator.toml
+   * - 35
+     - The first drawn network had 12.1 fF from vgp to vss against 8.5 fF from vgn, because the vgp
+       line ran up to its charge-path capacitor, and its feedback capacitors had no dummies.
+     - moderate
+     - The network is drawn as a mirror image, with dummy units at both ends of the feedback column
+       and a vss track beside each switch-node track.
+     - rc_vg_balance (at most 2%) in signoff/integrator_rc.toml
+   * - 36
+     - The model fault input_resistor_digit patched the input resistors. Once the network is drawn,
+       signoff simulates the extraction of the unpatched layout, so the fault no longer moves a
+       figure.
+     - moderate
+     - The fault that the slice's configuration must catch now patches the DAC's switches, which
+       stay schematic.
+     - the fault dac_switch_reference in signoff/jonri.toml
+   * - 37
+     - ``make sim`` failed on a fresh clone, because the sim target did not build the layout first.
+     - minor
+     - ``make sim`` builds every drawn cell first.
+     - ``make sim`` on a fresh clone

@@ -456,6 +456,18 @@ A doubled DAC resistor does not fail a row
    now the input resistors' length with a dropped digit (72.7 um), which the model reads as
    0.51 kOhm and which takes the state to 782 mV at tt and 801 mV at ss.
 
+The model fault left on a drawn cell
+   Once the network was drawn, input_resistor_digit patched a schematic that signoff no longer
+   simulates, so it moved no figure. Its replacement had to patch a block that stays schematic,
+   the DAC's switches and drivers. A dropped digit in XM1's width (3.2 um) gave a dc_function
+   error of 5 mV at tt, and the gq driver as a buf_1 gave state peaks of 236 and 242 mV at tt and
+   ff, so neither fails a row. XM6 at 9.6 um failed model_state_replay with 152 mV and
+   model_decisions with 29 at tt, because the model reads the DAC at q high alone, but that fault
+   reruns the model bench at five corners, about seven minutes more of CI. The planted fault is
+   now XM4 with its reference left on refn, a copy of XM2 not edited, which gives a dc_function
+   error of 92 mV at tt from a one-corner bench (signoff sim of dc and of the model bench with
+   each patch applied to a copy, the network and comparator schematic).
+
 Agreement by construction
    The model bench took A0, f_u, Rin, Cf, Cgs, Cgd and Cin from one AC sweep of
    benches/model/loop.sp, the closed-loop integrator whose 20 MHz gain it was then compared with.

@@ -183,7 +183,11 @@ def run(args):
     began = monotonic()
 
     print(f"corner = {corner.name}")
-    nominal, nominal_hysteresis = nominal_symmetry(corner)
+    # An extracted comparator has a systematic offset of its own, so only the schematic must be symmetric.
+    if args.header:
+        nominal, nominal_hysteresis = comparator_offset(corner)
+    else:
+        nominal, nominal_hysteresis = nominal_symmetry(corner)
     nominal_wall = monotonic() - began
     print(f"nominal_offset_mv = {nominal * 1e3:.4f}")
     print(f"nominal_hysteresis_mv = {nominal_hysteresis * 1e3:.4f}")
