@@ -460,19 +460,24 @@ foreach side {L R} {
 }
 bare cmf_n $yrail
 
-# NMOS load channel: cmff across, each half's output and input tracks out to its spines
-foreach {side s} {L -1 R 1} {
-  hwire metal2 [expr {$s * $X1}] [lindex $EXIT(dio_n$side,D) 0] $Y(nl_out)
-  dot 2 [expr {$s * $X1}] $Y(nl_out)
-  foreach dev {hlp crs dio} { column {*}$EXIT(${dev}_n$side,D) $Y(nl_out) }
-  hwire metal2 [expr {$s * $X2}] [lindex $EXIT(sen_n$side,G) 0] $Y(nl_in)
-  dot 2 [expr {$s * $X2}] $Y(nl_in)
-  column {*}$EXIT(sen_n$side,G) $Y(nl_in)
-  column {*}$EXIT(hlp_n$side,G) $Y(nl_cmff)
-  column {*}$EXIT(sen_n$side,D) $Y(nl_cmff)
+# a load channel: cmff across, each half's output and input tracks out to its spines
+proc load_channel {type row} {
+  global EXIT Y X1 X2
+  foreach {side s} {L -1 R 1} {
+    hwire metal2 [expr {$s * $X1}] [lindex $EXIT(dio_$type$side,D) 0] $Y(${row}_out)
+    dot 2 [expr {$s * $X1}] $Y(${row}_out)
+    foreach dev {hlp crs dio} { column {*}$EXIT(${dev}_$type$side,D) $Y(${row}_out) }
+    hwire metal2 [expr {$s * $X2}] [lindex $EXIT(sen_$type$side,G) 0] $Y(${row}_in)
+    dot 2 [expr {$s * $X2}] $Y(${row}_in)
+    column {*}$EXIT(sen_$type$side,G) $Y(${row}_in)
+    column {*}$EXIT(hlp_$type$side,G) $Y(${row}_cmff)
+    column {*}$EXIT(sen_$type$side,D) $Y(${row}_cmff)
+  }
+  hwire metal2 [lindex $EXIT(hlp_${type}L,G) 0] [lindex $EXIT(hlp_${type}R,G) 0] $Y(${row}_cmff)
+  column {*}$EXIT(cmf_$type,D) $Y(${row}_cmff)
 }
-hwire metal2 [lindex $EXIT(hlp_nL,G) 0] [lindex $EXIT(hlp_nR,G) 0] $Y(nl_cmff)
-column {*}$EXIT(cmf_n,D) $Y(nl_cmff)
+
+load_channel n nl
 column {*}$EXIT(cmf_n,G) $Y(nl_cmff)
 
 # PMOS loads, the same mirrored top to bottom
@@ -484,18 +489,7 @@ foreach side {L R} {
   single sen_p$side -1 $yrail
 }
 single cmf_p -1 $yrail 1
-foreach {side s} {L -1 R 1} {
-  hwire metal2 [expr {$s * $X1}] [lindex $EXIT(dio_p$side,D) 0] $Y(pl_out)
-  dot 2 [expr {$s * $X1}] $Y(pl_out)
-  foreach dev {hlp crs dio} { column {*}$EXIT(${dev}_p$side,D) $Y(pl_out) }
-  hwire metal2 [expr {$s * $X2}] [lindex $EXIT(sen_p$side,G) 0] $Y(pl_in)
-  dot 2 [expr {$s * $X2}] $Y(pl_in)
-  column {*}$EXIT(sen_p$side,G) $Y(pl_in)
-  column {*}$EXIT(hlp_p$side,G) $Y(pl_cmff)
-  column {*}$EXIT(sen_p$side,D) $Y(pl_cmff)
-}
-hwire metal2 [lindex $EXIT(hlp_pL,G) 0] [lindex $EXIT(hlp_pR,G) 0] $Y(pl_cmff)
-column {*}$EXIT(cmf_p,D) $Y(pl_cmff)
+load_channel p pl
 
 # cmff from the NMOS channel to the PMOS channel up the centre line, over both input arrays,
 # where it crosses the A and B straps alike
