@@ -35,6 +35,10 @@ Cloadn outn 0 0.5p
 Cloadq q 0 5f
 Cloadqb qb 0 5f
 
+* KLU, because the extracted network's many small couplings made the default solver's LU
+* factorisation take over half of the run. It is left out of the .noise benches, which it breaks.
+.option klu
+
 .control
 save v(clk) v(q) i(Vdd)
 

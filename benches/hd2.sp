@@ -35,6 +35,10 @@ xcomp outp outn vdd compq compqb vdd 0 comparator
 
 * The offset check is wider than in the AC testbenches because the 20 kOhm loop
 * amplifies the input offset about nine times.
+* KLU, because the extracted network's many small couplings made the default solver's LU
+* factorisation take over half of the run. It is left out of the .noise benches, which it breaks.
+.option klu
+
 .control
 op
 * latch decided

@@ -31,6 +31,10 @@ xcomp outp outn vdd compq compqb vdd 0 comparator
 iforcep 0 outp pwl(0 0 4u 0 4.001u 2m 4.1u 2m 4.101u 0)
 iforcen outn 0 pwl(0 0 4u 0 4.001u 2m 4.1u 2m 4.101u 0)
 
+* KLU, because the extracted network's many small couplings made the default solver's LU
+* factorisation take over half of the run. It is left out of the .noise benches, which it breaks.
+.option klu
+
 .control
 * The band is 3 mV on the differential output and on the output common mode, both taken
 * against the state at the end of the run.

@@ -42,6 +42,10 @@ XRtau taur1 taur2 0 rsil w=1u l=727u
 Vtauc tauc 0 dc {vcm} ac 1
 XCtau tauc 0 cap_cmim w=33.61u l=33.61u
 
+* KLU, because the extracted network's many small couplings made the default solver's LU
+* factorisation take over half of the run. It is left out of the .noise benches, which it breaks.
+.option klu
+
 .control
 save v(clk) v(xdut.swp) v(xdut.swn) v(q) v(outp) v(outn) v(xdut.vgp) v(xdut.vgn) i(Vtaur1) i(Vtauc)
 

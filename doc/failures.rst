@@ -398,6 +398,18 @@ Top rail tied through the substrate
 Testbenches
 -----------
 
+Slice benches more than twice as slow with the network extracted
+   With the drawn network in the slice, the state bench at tt took 700 s on one core against
+   317 s with the network's schematic (plain ngspice runs of the same deck, eight other
+   simulations running). ngspice's rusage showed the same 68,000 timepoints, and 395 s in the
+   LU factorisation against 78 s. The extraction adds 319 capacitors among the resistor segments'
+   inner nodes and the virtual grounds, half of them under 0.1 fF, and the default sparse solver's
+   ordering fills in around them. Dropping the capacitors under 0.1 fF gave 267 s and the same
+   state within 0.1 mV, so they carry no weight, but they are the extraction's. KLU factors the
+   same matrix in 12 s, and the run took 194 s with the state peak equal to 0.1 uV (222.2066 mV).
+   The transient decks that carry the network (state, dc, slice_startup, startup, hd2) now set
+   ``.option klu``. It stays out of the .noise benches, which it breaks.
+
 CMFB fault not caught at fs
    With the CMFB inputs swapped, cmfb_loop printed phase margins of -91 to -103 degrees at four
    corners, but at fs the operating point latched with cmff at 0.97 of vdd, and the bench could only
