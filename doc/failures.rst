@@ -468,6 +468,16 @@ A doubled DAC resistor does not fail a row
    now the input resistors' length with a dropped digit (72.7 um), which the model reads as
    0.51 kOhm and which takes the state to 782 mV at tt and 801 mV at ss.
 
+Model band error from the drawn network's output wiring
+   With the network drawn, model_agreement_band missed at every corner, 0.053 to 0.061 dB against
+   0.05 dB (``signoff run signoff/jonri.toml`` in a clean clone at cc920ad). The model took the
+   capacitance at the outputs from the OTA's decks alone, and the schematic network had nothing
+   there but Cf. The extraction adds the out lines' wiring and the coupling between them, about
+   40 fF a side in the differential mode, 8% of the next stage's load, which shows near 100 MHz.
+   The network deck already drove the outputs, so the fit now takes the network's own output
+   capacitance from that admittance beyond Cf and adds it to the load. The band error is 0.0063
+   and 0.0068 dB at tt and ss (signoff sim of the model bench, uncommitted tree on cc920ad).
+
 The model fault left on a drawn cell
    Once the network was drawn, input_resistor_digit patched a schematic that signoff no longer
    simulates, so it moved no figure. Its replacement had to patch a block that stays schematic,

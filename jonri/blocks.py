@@ -67,15 +67,16 @@ def two_port(frequency, y11, y12, y21, y22, y_load):
     return dict(gm=gm, g_out=g_out, tau_gm=tau_gm, c_gs=c_gs, c_gd=c_gd, c_out=c_out, c_load=c_load)
 
 
-def passives(frequency, y_vv, y_vu, y_vo, feedback_resistor=False):
-    """Rin, Rdac, Cf, the virtual ground's capacitance and any Rfb from the network's admittances.
+def passives(frequency, y_vv, y_vu, y_vo, y_oo, feedback_resistor=False):
+    """Rin, Rdac, Cf, the capacitance at both ends of Cf and any Rfb from the network's admittances.
 
-    Y_vu = -1/Rin, Y_vo = 1/Rfb + s Cf (both run to the opposite output), and
-    Y_vv = 1/Rin + 1/Rdac + 1/Rfb + s (Cvg + Cf).
+    Y_vu = -1/Rin, Y_vo = 1/Rfb + s Cf (both run to the opposite output),
+    Y_vv = 1/Rin + 1/Rdac + 1/Rfb + s (Cvg + Cf) and Y_oo = 1/Rfb + s (Cnet_out + Cf).
     """
     y_vu_low, omega = lowest(frequency, y_vu)
     y_vo_low = lowest(frequency, y_vo)[0]
     y_vv_low = lowest(frequency, y_vv)[0]
+    y_oo_low = lowest(frequency, y_oo)[0]
     r_in = -1 / float(y_vu_low.real)
     c_f = float(y_vo_low.imag / omega)
     g_feedback = float(y_vo_low.real)
@@ -95,7 +96,11 @@ def passives(frequency, y_vv, y_vu, y_vo, feedback_resistor=False):
     c_vg = float(y_vv_low.imag / omega) - c_f
     if not c_vg >= 0:
         raise measure.MeasureError(f"Cvg = {c_vg:g} F is negative")
-    values = dict(r_in=r_in, r_dac=1 / g_dac, c_f=c_f, c_vg=c_vg)
+    # The drawn network's wiring loads the outputs too (2.5% of the next stage's 0.5 pF).
+    c_out_network = float(y_oo_low.imag / omega) - c_f
+    if not c_out_network > -1e-3 * c_f:
+        raise measure.MeasureError(f"the network's output capacitance is {c_out_network:g} F")
+    values = dict(r_in=r_in, r_dac=1 / g_dac, c_f=c_f, c_vg=c_vg, c_out_network=c_out_network)
     if feedback_resistor:
         values["r_feedback"] = 1 / g_feedback
     return values
@@ -245,7 +250,7 @@ def network(corner, deck="network.sp"):
         if not np.array_equal(frequency, data["frequency"]):
             raise measure.MeasureError("the network's AC runs have different frequencies")
     values = passives(frequency, complex_columns(ground, "yvv"), complex_columns(inputs, "yvu"),
-                      complex_columns(outputs, "yvo"), feedback_resistor=not held)
+                      complex_columns(outputs, "yvo"), complex_columns(outputs, "yoo"), feedback_resistor=not held)
     if held:
         values["c_dac"] = charge_path(frequency, complex_columns(switches, "yvs"), values["r_dac"])
         if not abs(values["c_dac"]) < values["c_vg"]:
@@ -290,6 +295,7 @@ def parameters(corner):
     """The model at CORNER from its block decks, and the figures that check them."""
     values = ota(corner)
     values.update(network(corner))
+    values["c_load"] += values.pop("c_out_network")
     static, dc_gain = transfer(corner, values["gm"] / values["g_out"])
     values.update(static)
     values.update(noise(corner))

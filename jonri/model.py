@@ -26,7 +26,7 @@ class Parameters:
     r_dac: float              # DAC resistor with its transmission gate, ohm
     c_f: float                # feedback capacitor, vg to the opposite-side output, F
     c_vg: float = 0.0         # virtual ground to ground outside the OTA (resistor ends, wiring), F
-    c_load: float = 0.0       # output to ground outside the OTA (next stage 0.5 pF, comparator input), F
+    c_load: float = 0.0       # output to ground outside the OTA (next stage, comparator input, network wiring), F
     r_source: float = 100.0   # bench source resistance in series with each input resistor
     r_feedback: float = math.inf   # resistor across each feedback capacitor (the hd2 setup)
     # static terms from the OTA's DC transfer: e = offset + y/A0 + k2 y^2 + k3 y^3 + k4 y^4 + k5 y^5

@@ -16,12 +16,13 @@ def ota_response(gm=OTA["gm"], **changes):
     return FREQUENCY, y11, y12 * np.ones(FREQUENCY.size), y21, y22, y_load
 
 
-def network_response(r_in=5e3, r_dac=5.08e3, c_f=1.7e-12, c_vg=0.1e-12, r_feedback=np.inf):
+def network_response(r_in=5e3, r_dac=5.08e3, c_f=1.7e-12, c_vg=0.1e-12, c_out_network=38e-15, r_feedback=np.inf):
     s = 1j * OMEGA
     y_vv = 1 / r_in + 1 / r_dac + 1 / r_feedback + s * (c_vg + c_f)
     y_vu = -1 / r_in * np.ones(FREQUENCY.size)
     y_vo = 1 / r_feedback + s * c_f
-    return FREQUENCY, y_vv, y_vu, y_vo
+    y_oo = 1 / r_feedback + s * (c_out_network + c_f)
+    return FREQUENCY, y_vv, y_vu, y_vo, y_oo
 
 
 # the OTA's two-port
@@ -62,7 +63,7 @@ def test_two_port_needs_a_low_start():
 # the passive network
 def test_passives_return_the_network():
     found = blocks.passives(*network_response())
-    for name, value in NETWORK.items():
+    for name, value in dict(NETWORK, c_out_network=38e-15).items():
         assert found[name] == pytest.approx(value, rel=1e-9), name
     assert "r_feedback" not in found
 
@@ -74,7 +75,7 @@ def test_passives_of_the_hd2_setup():
 
 
 def test_passives_with_a_flipped_sign_fail():
-    for changes in (dict(r_in=-5e3), dict(c_f=-1.7e-12)):
+    for changes in (dict(r_in=-5e3), dict(c_f=-1.7e-12), dict(c_out_network=-38e-15)):
         with pytest.raises(measure.MeasureError):
             blocks.passives(*network_response(**changes))
 
