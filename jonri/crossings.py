@@ -162,9 +162,13 @@ def write(run, jobs, output):
     wall, finished = wall_time(run.folder)
     drawn = [cell for cell, kind in run.simulated().items() if kind == "extracted"]
 
-    # signoff calls a run schematic when any block in it is
+    # signoff calls a run schematic when any block in it is, and configured when every block is drawn
     def source(netlist):
-        return f"{', '.join(drawn)} extracted, others schematic" if drawn and netlist == "schematic" else netlist
+        if drawn and netlist == "schematic":
+            return f"{', '.join(drawn)} extracted, others schematic"
+        if drawn and netlist == "configured":
+            return f"{', '.join(drawn)} extracted"
+        return netlist
 
     sources = sorted({source(netlist) for row in rows for netlist in run.netlists.get(row["name"], ())})
     simulated = ", ".join(f"{cell} ({kind})" for cell, kind in run.simulated().items())
