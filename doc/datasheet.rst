@@ -22,9 +22,10 @@ The OTA is a pseudo-differential Nauta transconductor without tail devices. Two 
 and two cross-coupled load inverters cancel most of its output conductance, and one fixed width
 ratio leaves the net conductance small and positive at every corner. A common-mode feedforward
 stage removes the input common mode, and a differential-pair CMFB with resistive sensing holds the
-output common mode at vcm. The OTA is drawn in Magic and every figure below that involves it comes
-from its extraction. The comparator, the DAC and the kit cells are schematic, with the kit's
-junction areas and estimated wire loads.
+output common mode at vcm. The OTA, the comparator and the integrator's network (input and DAC
+resistors, feedback capacitors and the DAC's charge path) are drawn in Magic, and every sign-off
+figure below comes from their extractions. The DAC's switches and drivers and the kit cells are
+schematic, with the kit's junction areas and estimated wire loads.
 
 Ports
 -----
@@ -61,8 +62,8 @@ Ports
      - integrator state, each loaded by 0.5 pF of the next stage
 
 The subcircuit is ``slice inp inn refp refn vcm clk rst_b q qb outp outn vdd vss`` in
-circuits/slice.spice. Its blocks are one file each in circuits/, and the drawn OTA is
-layout/ota.tcl.
+circuits/slice.spice. Its blocks are one file each in circuits/, and the drawn cells are
+layout/ota.tcl, layout/comparator.tcl and layout/integrator_rc.tcl.
 
 Operating conditions
 --------------------
@@ -88,8 +89,8 @@ Operating conditions
    * - load
      - 0.5 pF on each of outp and outn, 5 fF on q and qb
    * - supply current
-     - 1.347 mA at tt, clock and references excluded (dc testbench, sign-off run at 89d5872, OTA
-       extracted, rest schematic)
+     - 1.350 mA at tt, clock and references excluded (dc testbench, sign-off run at ea1d0d2, three
+       drawn cells extracted, DAC switches and kit cells schematic)
 
 Operation
 ---------
@@ -121,24 +122,24 @@ the input from 400 clocks of q with no error at the printed digit (OTA extracted
      - 0.47 to 0.49 ns typical (1.2 V, 25 C), at most 0.77 ns slow (1.08 V, 125 C)
      - the kit's liberty tables, buffer loaded by 22 fF
    * - rising edge at clk to the comparator's sampling instant
-     - 0.491 ns at tt, 0.599 at ss, 0.430 at ff, 0.498 at sf, 0.486 at fs
-     - the model bench's aperture deck (benches/model/aperture.sp), sign-off run at 89d5872
+     - 0.506 ns at tt, 0.623 at ss, 0.441 at ff, 0.514 at sf, 0.502 at fs
+     - the model bench's aperture deck (benches/model/aperture.sp), sign-off run at ea1d0d2
    * - rising edge at clk to SR latch set, 1 mV input
-     - 0.945 to 1.834 ns
-     - comparator characterisation at the 40 crossings (doc/crossings.rst), schematic, commit 76c98cb
+     - 0.978 to 1.934 ns
+     - comparator characterisation at the 40 crossings (doc/crossings.rst), extracted, commit cc920ad
    * - decision ahead of the falling edge
-     - 0.666 ns or more (ss, 85 C, 1.14 V)
+     - 0.566 ns or more (ss, wcs passives, 85 C, 1.14 V)
      - the same runs
    * - falling edge to DAC switched
-     - 0.356 to 0.731 ns
-     - state testbench at the 40 crossings, OTA extracted, commit 76c98cb
+     - 0.355 to 0.728 ns
+     - state testbench at the 40 crossings, three drawn cells extracted, commit cc920ad
    * - falling edge to DAC switched, q rising and q falling
-     - 0.472 and 0.449 ns at tt, 0.701 and 0.661 ns at ss, 0.347 and 0.338 ns at ff
-     - the model bench's decision-path deck (benches/model/edges.sp), sign-off run at 89d5872
+     - 0.470 and 0.447 ns at tt, 0.698 and 0.659 ns at ss, 0.346 and 0.337 ns at ff
+     - the model bench's decision-path deck (benches/model/edges.sp), sign-off run at ea1d0d2
    * - rst_b released to the state held within +-350 mV, after a 1 us supply ramp, zero input
-     - 29.4 ns at tt, 33.2 at ss, 24.0 at ff, 29.2 at sf, 28.6 at fs (row slice_startup_settle, at
+     - 29.6 ns at tt, 33.3 at ss, 24.2 at ff, 29.4 at sf, 28.8 at fs (row slice_startup_settle, at
        most 60 ns, with the output common mode within 50 mV of vcm)
-     - sign-off run at 89d5872, OTA extracted, rest schematic
+     - sign-off run at ea1d0d2, three drawn cells extracted, DAC switches and kit cells schematic
 
 DAC reference current
 ~~~~~~~~~~~~~~~~~~~~~
@@ -206,14 +207,16 @@ Performance
 
 Every row of the specification is held by ``signoff run`` at the five corners, and rows with
 mismatch samples show the worst sample. The figures below come from the whole runs of
-signoff/jonri.toml and signoff/ota.toml at commit 89d5872 (``make test`` in a clone of main,
-2026-12-25), which both ended in SIGNOFF PASS, and doc/results.py printed the table from their
-spec/values.csv. "from" names what was simulated. The OTA is always its extraction, and
-model_agreement, model_agreement_band, model_state_replay and model_decisions compare the Python
-model with the transistors (see Python model). ota_ugf_hot is taken with ss
-devices and wcs passives at 1.14 V and 85 C, where the OTA is slowest. cmfb_unheld is our own row
-(the CMFB testbench must not have needed its common-mode hold), and ota_alone_gain is the drawn
-OTA alone with 0.5 pF on each output.
+signoff/jonri.toml, signoff/ota.toml, signoff/comparator.toml and signoff/integrator_rc.toml at
+commit ea1d0d2 (``make test`` in a clean clone of main, 2026-12-25), which all ended in SIGNOFF
+PASS, and doc/results.py printed the table from their spec/values.csv. "from" names what was
+simulated. The OTA, the comparator and the network are always their extractions, and the DAC's
+switches and the kit cells their schematics. model_agreement, model_agreement_band,
+model_state_replay and model_decisions compare the Python model with the transistors (see Python
+model). ota_ugf_hot is taken with ss devices and wcs passives at 1.14 V and 85 C, where the OTA is
+slowest. cmfb_unheld is our own row (the CMFB testbench must not have needed its common-mode
+hold), as are the balance rows of the drawn cells, and the rows of the three cell configurations
+judge each drawn cell alone.
 
 .. list-table::
    :header-rows: 1
@@ -230,65 +233,65 @@ OTA alone with 0.5 pF on each output.
    * - ota_gain
      - >= 40 dB
      - 46.41
-     - 44.95
-     - 42.7
+     - 44.96
+     - 42.71
      - 47.25
-     - 44.54
-     - ota extracted, rest schematic
+     - 44.55
+     - ota, comparator, integrator_rc extracted
      - signoff/jonri.toml
    * - ota_gain_stretch (stretch)
      - >= 46 dB
      - 46.41
-     - 44.95
-     - 42.7
+     - 44.96
+     - 42.71
      - 47.25
-     - 44.54
-     - ota extracted, rest schematic
+     - 44.55
+     - ota, comparator, integrator_rc extracted
      - signoff/jonri.toml
    * - ota_gnet
      - >= 0 uS
      - 18.93
-     - 18.49
-     - 31.58
+     - 18.48
+     - 31.55
      - 17.61
-     - 23.02
-     - ota extracted, rest schematic
+     - 23
+     - ota, comparator, integrator_rc extracted
      - signoff/jonri.toml
    * - ota_gnet_mismatch, worst of 10 samples
      - >= 0 uS
-     - 16.93
-     - 15.58
-     - 29.74
-     - 15.68
-     - 20.9
-     - ota extracted, rest schematic
+     - 15.73
+     - 14.38
+     - 29.26
+     - 14.48
+     - 19.75
+     - ota, comparator, integrator_rc extracted
      - signoff/jonri.toml
    * - ota_ugf
      - >= 200 MHz
-     - 372.7
-     - 291.7
-     - 426.5
-     - 383.3
-     - 364
-     - ota extracted, rest schematic
+     - 367.8
+     - 287.9
+     - 420.3
+     - 377.8
+     - 359
+     - ota, comparator, integrator_rc extracted
      - signoff/jonri.toml
    * - ota_ugf_hot
      - >= 200 MHz
      -
-     - 228.6
+     - 225.6
      -
      -
      -
-     - ota extracted, rest schematic
+     - ota, comparator, integrator_rc extracted
      - signoff/jonri.toml
    * - ota_cm_skew (stretch)
      - <= 30 mV
      -
      -
      -
-     - 1.067
-     - 7.993
-     - ota extracted, rest schematic
+     - 1.056
+     - 7.903
+     - ota, comparator, integrator_rc extracted
      - signoff/jonri.toml
    * - ota_noise
      - <= 15 nV/rtHz
@@ -297,43 +300,43 @@ OTA alone with 0.5 pF on each output.
      - 5.698
      - 5.086
      - 5.387
-     - ota extracted, rest schematic
+     - ota, comparator, integrator_rc extracted
      - signoff/jonri.toml
    * - int_pm
      - >= 55 deg
-     - 93.1
-     - 94.9
-     - 93.34
-     - 92.79
-     - 93.47
-     - ota extracted, rest schematic
+     - 93.81
+     - 95.64
+     - 94.07
+     - 93.51
+     - 94.18
+     - ota, comparator, integrator_rc extracted
      - signoff/jonri.toml
    * - cmfb_pm
      - >= 45 deg
-     - 76.13
-     - 72.28
-     - 77.65
-     - 75.34
-     - 79.19
-     - ota extracted, rest schematic
+     - 75.59
+     - 71.45
+     - 77.34
+     - 74.87
+     - 78.62
+     - ota, comparator, integrator_rc extracted
      - signoff/jonri.toml
    * - startup
      - <= 1000 ns
-     - 206
-     - 221.5
-     - 186.5
-     - 206.5
-     - 205
-     - ota extracted, rest schematic
+     - 211
+     - 225.5
+     - 189.5
+     - 211.5
+     - 209
+     - ota, comparator, integrator_rc extracted
      - signoff/jonri.toml
    * - hd2, worst of 5 samples
      - <= -60 dBc
-     - -70.71
-     - -70.63
-     - -63.9
-     - -70.8
-     - -69.64
-     - ota extracted, rest schematic
+     - -74.92
+     - -69.76
+     - -70.02
+     - -74.19
+     - -75.07
+     - ota, comparator, integrator_rc extracted
      - signoff/jonri.toml
    * - hd2_swing
      - >= 190 and <= 210 mV
@@ -342,16 +345,16 @@ OTA alone with 0.5 pF on each output.
      - 197.2
      - 198.7
      - 198.6
-     - ota extracted, rest schematic
+     - ota, comparator, integrator_rc extracted
      - signoff/jonri.toml
    * - state_swing
      - <= 350 mV
-     - 215.1
-     - 210.4
-     - 250.5
-     - 230.5
-     - 225.5
-     - ota extracted, rest schematic
+     - 222.2
+     - 209.3
+     - 239.8
+     - 222.7
+     - 219.3
+     - ota, comparator, integrator_rc extracted, rest schematic
      - signoff/jonri.toml
    * - dc_function
      - >= -10 and <= 10 mV
@@ -360,34 +363,34 @@ OTA alone with 0.5 pF on each output.
      -
      -
      -
-     - ota extracted, rest schematic
+     - ota, comparator, integrator_rc extracted, rest schematic
      - signoff/jonri.toml
    * - supply_current
      - <= 1.4 mA
-     - 1.347
+     - 1.35
      -
      -
      -
      -
-     - ota extracted, rest schematic
+     - ota, comparator, integrator_rc extracted, rest schematic
      - signoff/jonri.toml
    * - model_agreement
      - <= 0.3 dB
-     - 0.0005
-     - 0.0007
-     - 0.0003
-     - 0.0004
-     - 0.0005
-     - model against transistors (ota extracted, rest schematic)
+     - 0.0011
+     - 0.0012
+     - 0.0008
+     - 0.001
+     - 0.001
+     - model against transistors (ota, comparator, integrator_rc extracted, rest schematic)
      - signoff/jonri.toml
    * - slice_startup_settle
      - <= 60 ns
-     - 29.36
-     - 33.21
-     - 23.95
-     - 29.17
-     - 28.64
-     - ota extracted, rest schematic
+     - 29.56
+     - 33.34
+     - 24.19
+     - 29.37
+     - 28.81
+     - ota, comparator, integrator_rc extracted, rest schematic
      - signoff/jonri.toml
    * - cmfb_unheld
      - <= 0 flag
@@ -396,25 +399,25 @@ OTA alone with 0.5 pF on each output.
      - 0
      - 0
      - 0
-     - ota extracted, rest schematic
+     - ota, comparator, integrator_rc extracted
      - signoff/jonri.toml
    * - model_agreement_band
      - <= 0.05 dB
-     - 0.0026
-     - 0.003
-     - 0.0028
-     - 0.0027
-     - 0.003
-     - model against transistors (ota extracted, rest schematic)
+     - 0.0068
+     - 0.0063
+     - 0.0068
+     - 0.0066
+     - 0.0066
+     - model against transistors (ota, comparator, integrator_rc extracted, rest schematic)
      - signoff/jonri.toml
    * - model_state_replay
      - <= 4 mV
-     - 2.133
-     - 1.775
-     - 1.132
-     - 1.505
-     - 2.1
-     - model against transistors (ota extracted, rest schematic)
+     - 2.282
+     - 1.995
+     - 1.627
+     - 2.079
+     - 2.432
+     - model against transistors (ota, comparator, integrator_rc extracted, rest schematic)
      - signoff/jonri.toml
    * - model_decisions
      - <= 0 count
@@ -423,7 +426,7 @@ OTA alone with 0.5 pF on each output.
      - 0
      - 0
      - 0
-     - model against transistors (ota extracted, rest schematic)
+     - model against transistors (ota, comparator, integrator_rc extracted, rest schematic)
      - signoff/jonri.toml
    * - ota_alone_gain
      - >= 40 dB
@@ -434,12 +437,78 @@ OTA alone with 0.5 pF on each output.
      -
      - extracted
      - signoff/ota.toml
+   * - ota_output_balance
+     - <= 2 %
+     - 0.0893
+     - 0.0893
+     - 0.0893
+     -
+     -
+     - extracted
+     - signoff/ota.toml
+   * - ota_input_balance
+     - <= 2 %
+     - 0.2743
+     - 0.2743
+     - 0.2743
+     -
+     -
+     - extracted
+     - signoff/ota.toml
+   * - comparator_alone_slack
+     - >= 0 ns
+     - 1.132
+     - 0.7695
+     - 1.288
+     -
+     -
+     - extracted
+     - signoff/comparator.toml
+   * - comparator_x_balance
+     - <= 0.05 fF
+     - 0.0396
+     - 0.0396
+     - 0.0396
+     -
+     -
+     - extracted
+     - signoff/comparator.toml
+   * - comparator_y_balance
+     - <= 0.2 fF
+     - 0.0424
+     - 0.0424
+     - 0.0424
+     -
+     -
+     - extracted
+     - signoff/comparator.toml
+   * - rc_alone_tau
+     - >= 8.415 and <= 8.585 ns
+     - 8.502
+     -
+     -
+     -
+     -
+     - extracted
+     - signoff/integrator_rc.toml
+   * - rc_vg_balance
+     - <= 2 %
+     - 0.155
+     - 0.155
+     - 0.155
+     -
+     -
+     - extracted
+     - signoff/integrator_rc.toml
 
 The stretch rows gate nothing. ota_gain_stretch (46 dB) is missed at ss, ff and fs, and
 ota_cm_skew (30 mV) is met.
 
 Curves
 ------
+
+The plots come from their own runs of ``make plots`` before the comparator and the network were
+drawn and the OTA redrawn (each caption names what was extracted), and were not redrawn since.
 
 .. figure:: ota_ac.png
 
@@ -509,8 +578,9 @@ a closed loop.
    * - network.sp
      - integrator_rc and the DAC held at q high, every pin driven by a source at vcm, then the two
        references driven in opposite phase
-     - Rin, Rdac with its switches, Cf and Cvg, and Cdac from the current that the references drive
-       into the virtual grounds beyond the resistors' own
+     - Rin, Rdac with its switches, Cf and Cvg, the network's own capacitance at the outputs (added
+       to the load), and Cdac from the current that the references drive into the virtual grounds
+       beyond the resistors' own
    * - network_hd2.sp
      - the same network in the hd2 setup (DAC resistors at vcm, 20 kOhm across each Cf)
      - the same, and Rfb, for the linearity record only
@@ -542,7 +612,7 @@ describe: a transconductance that leads its input, a real part of Y21 that moves
 below 100 MHz, a negative capacitance, a conductance across Cf where the network has none, or a DC
 gain that differs from gm/g_out by more than a factor of two.
 
-.. list-table:: Parameters and agreement at the corners (model bench in the sign-off run at commit 89d5872, OTA extracted, rest schematic, printed by doc/results.py --model)
+.. list-table:: Parameters and agreement at the corners (model bench in the sign-off run at commit ea1d0d2, all three drawn cells extracted, printed by doc/results.py --model)
    :header-rows: 1
 
    * - parameter
@@ -582,74 +652,74 @@ gain that differs from gm/g_out by more than a factor of two.
      - 114.9
    * - Cgs (pF)
      - ota.sp
-     - 1.407
-     - 1.331
-     - 1.465
-     - 1.419
-     - 1.397
+     - 1.388
+     - 1.312
+     - 1.446
+     - 1.399
+     - 1.378
    * - Cgd (pF)
      - ota.sp
-     - 0.0573
-     - 0.0553
-     - 0.0609
-     - 0.0578
-     - 0.0569
+     - 0.0663
+     - 0.0643
+     - 0.0699
+     - 0.0668
+     - 0.0659
    * - Cout (pF)
      - ota.sp
-     - 0.4879
-     - 0.4867
-     - 0.487
-     - 0.4886
-     - 0.4874
+     - 0.4563
+     - 0.4551
+     - 0.4555
+     - 0.4571
+     - 0.4559
    * - Cload (pF)
      - ota.sp
-     - 0.5464
-     - 0.5437
-     - 0.5488
-     - 0.5454
-     - 0.5475
+     - 0.5912
+     - 0.5886
+     - 0.5933
+     - 0.5902
+     - 0.5922
    * - Rin (kOhm)
      - network.sp
-     - 4.998
-     - 4.87
-     - 5.077
-     - 4.998
-     - 4.998
+     - 5.001
+     - 4.866
+     - 5.09
+     - 5.001
+     - 5.001
    * - Rdac with switches (kOhm)
      - network.sp
+     - 5.086
+     - 5.077
+     - 5.135
      - 5.083
-     - 5.081
-     - 5.121
-     - 5.08
-     - 5.085
+     - 5.088
    * - Cf (pF)
      - network.sp
-     - 1.7
-     - 1.869
+     - 1.699
+     - 1.866
      - 1.531
-     - 1.7
-     - 1.7
+     - 1.699
+     - 1.699
    * - Cvg, Cdac included (pF)
      - network.sp
-     - 0.2019
-     - 0.2065
-     - 0.1936
-     - 0.202
-     - 0.2018
+     - 0.2139
+     - 0.2194
+     - 0.2053
+     - 0.214
+     - 0.2138
    * - Cdac across each DAC resistor (fF)
      - network.sp
-     - 95
-     - 98.32
-     - 87.85
-     - 95.1
-     - 94.87
+     - 75.8
+     - 78.81
+     - 68.63
+     - 75.91
+     - 75.67
    * - Rin Cf (ns)
      - network.sp
-     - 8.496
-     - 9.103
-     - 7.772
-     - 8.496
-     - 8.496
+     - 8.495
+     - 9.081
+     - 7.794
+     - 8.495
+     - 8.495
    * - DC gain (dB)
      - transfer.sp
      - 45.93
@@ -687,74 +757,74 @@ gain that differs from gm/g_out by more than a factor of two.
      - 5.387
    * - comparator offset (mV)
      - offset.sp
-     - -0
-     - 0
-     - 0
-     - -0
-     - -0
+     - 0.151
+     - 0.076
+     - 0.177
+     - 0.101
+     - 0.151
    * - sampling delay after the rising edge at clk (ns)
      - aperture.sp
-     - 0.491
-     - 0.5985
-     - 0.43
-     - 0.4984
-     - 0.4862
+     - 0.5064
+     - 0.6232
+     - 0.441
+     - 0.5136
+     - 0.5017
    * - DAC delay, q rising (ns)
      - edges.sp
-     - 0.472
-     - 0.701
-     - 0.347
-     - 0.458
-     - 0.488
+     - 0.47
+     - 0.698
+     - 0.346
+     - 0.457
+     - 0.486
    * - DAC delay, q falling (ns)
      - edges.sp
-     - 0.449
-     - 0.661
-     - 0.338
-     - 0.443
-     - 0.46
+     - 0.447
+     - 0.659
+     - 0.337
+     - 0.441
+     - 0.458
    * - transistors at 20 MHz (dB)
      - loop.sp
-     - -2.213
-     - -2.996
-     - -1.469
-     - -2.182
-     - -2.25
+     - -2.26
+     - -3.022
+     - -1.542
+     - -2.229
+     - -2.296
    * - model at 20 MHz (dB)
      - model
-     - -2.212
-     - -2.995
-     - -1.468
-     - -2.182
-     - -2.249
+     - -2.259
+     - -3.021
+     - -1.541
+     - -2.228
+     - -2.296
    * - error at 20 MHz (dB)
      - model_agreement
-     - 0.0005
-     - 0.0007
-     - 0.0003
-     - 0.0004
-     - 0.0005
+     - 0.0011
+     - 0.0012
+     - 0.0008
+     - 0.001
+     - 0.001
    * - worst error, 1 to 100 MHz (dB)
      - model_agreement_band
-     - 0.0026
-     - 0.003
-     - 0.0028
-     - 0.0027
-     - 0.003
+     - 0.0068
+     - 0.0063
+     - 0.0068
+     - 0.0066
+     - 0.0066
    * - worst phase error, 1 to 100 MHz (deg)
      - printed
-     - 0.242
-     - 0.331
-     - 0.206
-     - 0.243
-     - 0.247
+     - 3.236
+     - 3.05
+     - 3.333
+     - 3.237
+     - 3.234
    * - state on the transistors' bits, worst (mV)
      - model_state_replay
-     - 2.133
-     - 1.775
-     - 1.132
-     - 1.505
-     - 2.1
+     - 2.282
+     - 1.995
+     - 1.627
+     - 2.079
+     - 2.432
    * - decisions missed on the replayed state
      - model_decisions
      - 0
@@ -764,18 +834,18 @@ gain that differs from gm/g_out by more than a factor of two.
      - 0
    * - replayed state nearest the offset at a sampling instant (mV)
      - printed
-     - 0.607
-     - 0.729
-     - 0.279
-     - 2.669
-     - 0.849
+     - 1.08
+     - 1.308
+     - 0.871
+     - 0.911
+     - 2.09
    * - 100-clock peak, model - transistors (mV)
      - printed
-     - 0.49
-     - -2.85
-     - -6.64
-     - -9.92
-     - -12.36
+     - -9.76
+     - -1.73
+     - 2.52
+     - -5.36
+     - 0.63
 
 The agreement is close because each part of the loop is described where it matters: the input
 resistor and the DAC resistor carry the low frequencies, Cf and Rin set the integrator's slope, and
@@ -792,7 +862,8 @@ Long records
 
 ``make records`` runs the model's long records outside CI and doc/records.rst keeps them with the
 transistor runs they are compared with (its run of 2026-12-25 08:22 UTC at commit 53d9987, 3491 s
-of wall time, OTA extracted, rest schematic).
+of wall time, the OTA's first drawing extracted, rest schematic). They were not rerun with the
+redrawn OTA and the drawn comparator and network.
 
 **State swing.** The model runs the slice for 100,000 clocks with the 2 MHz, 100 mV input at the
 five corners and the 40 crossings, with its noise off and on, and the state testbench runs beside
@@ -832,7 +903,8 @@ Mismatch
 
 Sign-off holds the net output conductance under 10 fixed-seed mismatch samples and HD2 under 5 at
 every corner. ``make mismatch`` takes more samples outside CI and doc/mismatch.rst records them
-(its run of 2026-12-25 at commit e0b5dcc, OTA extracted, the rest schematic). Every sample meets its row.
+(its run of 2026-12-25 at commit e0b5dcc, with the OTA's first drawing extracted and the rest
+schematic, not rerun with the redrawn OTA). Every sample meets its row.
 
 .. list-table::
    :header-rows: 1
@@ -888,94 +960,218 @@ offset acting on the OTA's odd-order terms and through the output common mode, w
 move with the difference. The model carries both as the second-order term of that sample's DC
 transfer.
 
+The comparator's offset under mismatch is recorded on its schematic in doc/mismatch.rst (16
+samples at each locked corner). The extracted comparator at tt has a systematic offset of
++0.151 mV, and over the same 16 seeds a mean of 0.62 mV, a sigma of 3.05 mV and a worst sample of
+6.10 mV (seed 10), against a sigma of 3.16 mV on the schematic (``python3 -m jonri.offsets run``
+with the header and cells of a signoff sim at commit 10d4286, all three cells extracted). The
+extracted netlist numbers its devices differently, so a seed draws differently than on the
+schematic.
+
 Crossings of the ranges
 -----------------------
 
 The locked corners take each process at one supply and temperature. ``make crossings`` runs every
 block's shortest bench at the 40 crossings of the ranges (each process with wcs and with bcs
-passives, at -20 and 85 C and at 1.14 and 1.26 V) with the OTA extracted, and doc/crossings.rst
-records them (its run of 2026-12-24 09:10 UTC). Every binding row holds at every crossing except
-state_swing with bcs passives at -20 C and 1.26 V, where Rin Cf falls to 5.62 ns.
+passives, at -20 and 85 C and at 1.14 and 1.26 V) with the three drawn cells extracted, and
+doc/crossings.rst records them (its run at commit cc920ad, 49 minutes with six simulations at a
+time). Every binding row holds at every crossing. The closest are listed below.
 
-.. list-table:: Misses at the crossings (transistors, OTA extracted)
+.. list-table:: Closest crossings (transistors, the three drawn cells extracted)
    :header-rows: 1
 
-   * - crossing
-     - state_swing
+   * - row
+     - worst
+     - at
      - limit
-   * - tt, bcs passives, -20 C, 1.26 V
-     - 353.4 mV
+   * - state_swing
+     - 331.5 mV
+     - fs, bcs passives, -20 C, 1.26 V
      - <= 350 mV
-   * - ff, bcs passives, -20 C, 1.26 V
-     - 353.4 mV
-     - <= 350 mV
-   * - sf, bcs passives, -20 C, 1.26 V
-     - 353.0 mV
-     - <= 350 mV
+   * - ota_ugf, ota_ugf_hot
+     - 225.6 MHz
+     - ss, wcs passives, 85 C, 1.14 V
+     - >= 200 MHz
+   * - ota_gain
+     - 42.55 dB
+     - ff, bcs passives, 85 C, 1.14 V
+     - >= 40 dB
+   * - cmfb_pm
+     - 66 deg
+     - ss, bcs passives, -20 C, 1.14 V
+     - >= 45 deg
+   * - hd2, worst of 5 samples
+     - -69.76 dBc
+     - ss, wcs passives, -20 C, 1.14 V
+     - <= -60 dBc
 
-The crossing table runs the state testbench at zero input phase. The peak over 100 clocks depends
-on the phase of the input against the clock, and over eight phases (``make phases``, doc/crossings.rst,
-OTA extracted) the transistors peak at 357.7 mV (tt, 45 degrees), 355.0 mV (ff, 90 degrees) and
-356.2 mV (sf, 45 degrees) at that crossing, with 11 of the 24 runs above 350 mV. The model, with
-its DAC delays fitted to those runs, finds at most 357.6, 362.2 and 358.9 mV over 72 phases. The
-specification fixes Rin, Cf, the DAC levels and the falling-edge retiming, so the levers left are
-the rest of the loop delay and the OTA's speed, which is held from below by ota_ugf_hot. Sampling
-0.3 ns later with 100 fF across each DAC resistor keeps all 24 runs at or below 340.6 mV, but no
-other row has been run with that change, so it is not in the circuit and doc/failures.rst keeps
-the three attempts.
+The state bench at the crossings runs at zero input phase. The peak over 100 clocks depends on the
+phase of the input against the clock, most at the bcs, -20 C crossings where Rin Cf is 5.62 ns, and
+Open items says how far the phase record goes. The comparator decides 1 mV in 0.978 to 1.934 ns
+over the crossings, and its least slack to the falling edge is 0.566 ns (ss, wcs passives, 85 C,
+1.14 V).
 
 Layout
 ------
 
+The OTA, the comparator and the integrator's network are drawn, each by a short script in
+layout/ that runs in batch Magic, places the kit's device generators and draws every strap, rail
+and via array at coordinates written in the script. ``make layout`` writes build/layout/CELL.gds
+for each. The DAC's switches and drivers and the kit cells stay schematic, with the kit's junction
+areas and estimated wire loads (circuits/dac.spice and circuits/slice.spice).
+
+.. list-table:: Drawn cells
+   :header-rows: 1
+
+   * - cell
+     - script
+     - size (um)
+     - configuration
+   * - OTA
+     - layout/ota.tcl
+     - 52.5 x 100.7
+     - signoff/ota.toml
+   * - comparator
+     - layout/comparator.tcl
+     - 12.9 x 20.75
+     - signoff/comparator.toml
+   * - integrator network (input and DAC resistors, Cf, charge path)
+     - layout/integrator_rc.tcl
+     - 45.4 x 227.4
+     - signoff/integrator_rc.toml
+
+Each configuration gives its cell zero DRC errors in the kit's deck, an LVS match against its
+schematic, and the extraction that every run of the slice simulates. Its rows are in Performance.
+
 .. figure:: ota_layout.png
 
-   The drawn OTA, 77.6 x 93.4 um (``make layout-png``).
+   The drawn OTA (``make layout-png``).
 
-The OTA is drawn by layout/ota.tcl in batch Magic from the kit's device generators, and
-``make layout`` writes build/layout/ota.gds. The input inverters and the CMFB pair are each one
-interleaved array (A B B A) with a dummy finger at each end. The loads and helpers sit symmetric
-about the centre line in one orientation, and the two averaging resistors are interleaved segments
-of one array. signoff/ota.toml gives the cell zero DRC errors in the kit's deck and an LVS match
-against circuits/ota.spice, and its planted slip (a cross-coupled gate on its own drain) fails LVS.
+In the OTA the load, sense and helper devices of the two halves and their wiring are mirror images
+about the centre line. The input inverters and the CMFB pair and mirror are each one interleaved
+array (A B B A) with a dummy finger at each end. Each input array is also symmetric top to bottom.
+The inp device has its gate and drain straps above the sources and leaves to the left, the inn
+device the same below and to the right, and a supply shield runs along either side, so inp and
+inn have the same neighbours and outp and outn run about 16 um apart. The CMFB tail, its bias
+device and the bias resistor are single devices on the centre line and are not mirrored. The two
+averaging resistors are interleaved segments of one array (A B B A), so outp's end lands on segment
+38 and outn's on segment 0, which is close to but not exactly a mirror.
+
+Every row's supply reaches the vdd and vss spines (Metal3, 2 um) on Metal2 rails of 0.8 to 2 um,
+with via arrays at every join, each sized for the row's current at ff, 85 C and 1.26 V from the
+extracted cell (doc/sizing.rst, Supply rails). layout/ota.tcl and layout/comparator.tcl write each
+rail's current beside its width and cut count and stop with an error below the kit's density
+(1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 0.4 mA a cut).
+
+.. figure:: comparator_layout.png
+
+   The drawn comparator (``make layout-png``).
+
+The comparator's input pair is a cross quad (A B over B A) with a dummy finger at each end of
+each row. Every other shape is drawn at x and at -x, so the latch, the precharge devices, the
+output inverters and the SR latch are exact mirror images, including the crossings of the
+cross-coupled wires, where both nets change layer the same way. This matters more here than
+anywhere else. On a copy of the schematic at tt, 0.1 fF more on xa, or 0.5 fF more on ya, made a
++1 mV input decide negative. The clock runs on the outer spines and never crosses inp or inn, and
+p taps surround the cell.
+
+.. figure:: integrator_rc_layout.png
+
+   The drawn integrator network (``make layout-png``).
+
+The four rsil resistors (inp and swp to vgp, inn and swn to vgn) are one array of 34 segments,
+eight a resistor and a dummy tied to vss at each end. The segments run in quads rin rdac rdac rin,
+and the quads go p n n p n p p n, so all four resistors share one centroid, and the DAC level
+tracks the input resistors. Each feedback capacitor is four cap_cmim units of 30 x 9.33 um in the
+order p n n p n p p n, with a dummy unit at each end of the column. The charge-path capacitors sit
+between the array and the column. The cell is a mirror image about a vertical axis, with each
+side's vg and out lines on its own side, and a vss track on either side of the two switch-node
+tracks.
+
+.. list-table:: Wiring of the matched nets in the extractions (balance bench in the sign-off runs of the three cells at ea1d0d2, extracted)
+   :header-rows: 1
+
+   * - cell
+     - nets
+     - wiring (fF)
+     - difference
+     - row
+   * - OTA
+     - outp, outn
+     - 58.66, 58.61
+     - 0.09%
+     - ota_output_balance, at most 2%
+   * - OTA
+     - inp, inn
+     - 65.74, 65.56
+     - 0.27%
+     - ota_input_balance, at most 2%
+   * - OTA
+     - outp to inp, outn to inn (same phase)
+     - 1.19, 1.22
+     -
+     - printed
+   * - comparator
+     - xa, xb
+     - 4.070, 4.031
+     - 0.040 fF
+     - comparator_x_balance, at most 0.05 fF
+   * - comparator
+     - ya, yb
+     - 4.833, 4.791
+     - 0.042 fF
+     - comparator_y_balance, at most 0.2 fF
+   * - network
+     - vgp, vgn
+     - 36.09, 36.03
+     - 0.16%
+     - rc_vg_balance, at most 2%
+   * - network
+     - outp, outn
+     - 37.92, 38.03
+     - 0.27%
+     - printed
 
 Two of the kit's rules are also measured by our own script, jonri/kit_rules.py, on the GDS that
-``signoff extract`` writes. It runs in CI.
+``signoff extract`` writes for each cell. It runs in CI and found no violation in any cell
+(``make kit-rules`` in the same ``make test``).
 
-.. list-table:: Kit rules on the drawn OTA (``make kit-rules``)
+.. list-table:: Kit rules on the drawn cells (``make kit-rules``)
    :header-rows: 1
 
    * - rule
-     - checked
-     - violations
-     - nearest
+     - OTA
+     - comparator
+     - network
    * - LU.b, N+ outside an n-well within 20 um of a substrate tie
-     - 13 N+ areas, 12 ties
-     - 0
-     - farthest N+ point 5.31 um from a tie
+     - 13 N+ areas, farthest point 4.76 um from a tie
+     - 11 N+ areas, farthest point 5.82 um from a tie
+     - no N+ area
    * - Metal1, 0.22 um beside a line wider than 0.3 um over a run above 1 um
-     - 329 polygons, 8 wide parts
-     - 0
-     -
+     - 0 violations
+     - 0 violations
+     - 0 violations
    * - Metal2 to Metal5, 0.24 um beside a line wider than 0.39 um over a run above 1 um
-     - 202 polygons, 12 wide parts
-     - 0
-     - 0.300 um (Metal3)
+     - 0 violations
+     - 0 violations
+     - 0 violations
    * - Metal1 to Metal5, 0.6 um where width and run pass 10 um
-     - 531 polygons, no wide part
-     - 0
-     -
+     - 0 violations
+     - 0 violations
+     - 0 violations
    * - TopMetal2, 5 um beside a line wider than 5 um over a run above 50 um
      - not used
-     - 0
-     -
+     - not used
+     - not used
 
 Verification
 ------------
 
-``make test`` is what CI runs (.ci/run on a clean machine). It runs the unit tests, draws the OTA,
-measures the two kit rules, and runs ``signoff run`` on signoff/jonri.toml and signoff/ota.toml.
-Each planted fault is a patch that signoff applies to a copy of the project, and each must turn a
-passing item into a failing one.
+``make test`` is what CI runs (.ci/run on a clean machine). It runs the unit tests, draws the three
+cells, measures the two kit rules on each, and runs ``signoff run`` on signoff/jonri.toml,
+signoff/comparator.toml, signoff/integrator_rc.toml and signoff/ota.toml, each whole. Each planted
+fault is a patch that signoff applies to a copy of the project, and each must turn a passing item
+into a failing one.
 
 .. list-table::
    :header-rows: 1
@@ -989,34 +1185,26 @@ passing item into a failing one.
    * - swap_q_qb
      - flip-flop Q and Q_N swapped at the DAC, so the control loop is positive
      - dc_function
-   * - input_resistor_digit
-     - input resistors drawn at 72.7 um instead of 727 um, which the model bench reads as Rin of
-       0.51 kOhm
-     - state_swing
+   * - dac_switch_reference
+     - the PMOS switch from refp to swn copied from its neighbour with its reference left on refn,
+       so while q is high swn is pulled to both references
+     - dc_function
    * - cross_gate_own_drain
-     - a cross-coupled load gate wired to its own drain in the layout
+     - a cross-coupled load gate wired to its own drain in the OTA's layout
      - lvs
 
 Open items
 ----------
 
-signoff/pending holds what is not met. It is printed by every sign-off run.
+signoff/pending is empty. It holds what is not met, and every sign-off run prints it.
 
-.. list-table::
-   :header-rows: 1
+Every binding row is met at all 40 crossings of the specification's ranges with the three drawn
+cells extracted (doc/crossings.rst, ``make crossings`` at commit cc920ad). The state is highest at
+the bcs, -20 C crossings, 331.5 mV at worst at zero input phase.
 
-   * - item
-     - figure
-     - reason
-   * - comparator_layout
-     - none yet
-     - The comparator is still schematic in every run. Its drawing, signoff/comparator.toml and the
-       locked comparator_alone_slack row come with it.
-   * - integrator_rc_layout
-     - none yet
-     - The input resistors and feedback capacitors are still schematic in every run. Their drawing,
-       signoff/integrator_rc.toml and the locked rc_alone_tau row come with it.
-
-The state at the bcs, -20 C crossings meets 350 mV at every input phase run at both supplies, and
-the model's worst over 360 phases is under it (doc/crossings.rst, "Input phase at the bcs cold
-crossings").
+The phase record at the bcs, -20 C crossings (doc/crossings.rst, "Input phase at the bcs cold
+crossings") is that of the OTA's first drawing, with the comparator and the network schematic.
+There the state met 350 mV at every input phase run at both supplies, and the model's worst over
+360 phases was under it. With all three cells extracted, the state at the transistors' worst phase
+of that record (ff, 1.26 V, 135 degrees) is 334.2 mV, against 340.5 mV in the record (signoff sim
+of sweeps/phases.toml at commit 10d4286). The rest of the phase record was not rerun.

@@ -347,4 +347,4 @@ of the first drawn OTA and from drawing the comparator and the integrator's netw
      - ``make sim`` failed on a fresh clone, because the sim target did not build the layout first.
      - minor
      - ``make sim`` builds every drawn cell first.
-     - ``make sim`` on a fresh clone
+     - ``make sim`` in a fresh clone at 7de05d1, 198 s

@@ -25,9 +25,11 @@ def load_config(name):
     corners = [corner["name"] for corner in limits["corner"]]
     # signoff calls a run schematic when any block in it is, so name the drawn ones
     drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
-    source = {"layout": "extracted", "schematic": "schematic"}
+    # "configured": every block of the bench as configured, which here means drawn and extracted
+    source = {"layout": "extracted", "schematic": "schematic", "configured": "as configured"}
     if drawn:
         source["schematic"] = f"{', '.join(drawn)} extracted, rest schematic"
+        source["configured"] = f"{', '.join(drawn)} extracted"
     return corners, limits.get("spec", []) + config.get("spec", []), source
 
 

@@ -305,10 +305,14 @@ plain runs of benches/comparator.sp with the clock path (uncommitted tree at 136
      -
 
 Wider latch PMOS load ya and yb and cost slack, so they stay at 2 um. The locked
-comparator_alone_slack row, which will judge the drawn comparator on this bench, asks for 0 ns or
-more at tt, ss and ff. The schematic gives 1.206 ns at tt (plain run at 9ed77fd), 1.172 ns at ss
-(-20 C, 1.14 V) and 1.349 ns at ff (85 C, 1.26 V), and 0.666 ns at the worst of the 40 crossings
-(ss, 85 C, 1.14 V), from ``make crossings`` at 76c98cb. With 2/0.4 um the
+comparator_alone_slack row judges the drawn comparator on this bench and asks for 0 ns or more at
+tt, ss and ff. The schematic with its wire estimates gave 1.206 ns at tt (plain run at 9ed77fd),
+1.172 ns at ss (-20 C, 1.14 V) and 1.349 ns at ff (85 C, 1.26 V), and 0.666 ns at the worst of the
+40 crossings (ss, 85 C, 1.14 V), from ``make crossings`` at 76c98cb. The extracted comparator
+gives 1.132, 0.770 and 1.288 ns (``signoff run signoff/comparator.toml`` in the clean-clone
+``make test`` at cc920ad). Most of the loss at ss is on the +1 mV channel, which the extracted
+cell's systematic offset of +0.15 mV at tt opposes (``python3 -m jonri.offsets run`` with the
+header and cells of a signoff sim at 10d4286, the offset deck's nominal run). With 2/0.4 um the
 comparator decides a 1 mV input 1.294 ns (tt), 1.328 ns (ss) and 1.151 ns (ff) after the clock
 port's edge, and draws 31.8, 21.5 and 40.7 uA.
 
