@@ -96,7 +96,7 @@ def passives(frequency, y_vv, y_vu, y_vo, y_oo, feedback_resistor=False):
     c_vg = float(y_vv_low.imag / omega) - c_f
     if not c_vg >= 0:
         raise measure.MeasureError(f"Cvg = {c_vg:g} F is negative")
-    # The drawn network's wiring loads the outputs too (2.5% of the next stage's 0.5 pF).
+    # The drawn network's wiring loads the outputs too (about 45 fF, 9% of the next stage's 0.5 pF).
     c_out_network = float(y_oo_low.imag / omega) - c_f
     if not c_out_network > -1e-3 * c_f:
         raise measure.MeasureError(f"the network's output capacitance is {c_out_network:g} F")
@@ -259,6 +259,14 @@ def network(corner, deck="network.sp"):
     return values
 
 
+def loaded_ota(corner, deck="network.sp"):
+    """The OTA's two-port and the network of DECK, the network's own output capacitance in the load."""
+    values = ota(corner)
+    values.update(network(corner, deck))
+    values["c_load"] += values.pop("c_out_network")
+    return values
+
+
 def transfer(corner, a0):
     folder, _ = corner.simulate(DECKS / "transfer.sp")
     up = measure.read_wrdata(folder / "transfer_up.dat")
@@ -293,9 +301,7 @@ def aperture(corner):
 
 def parameters(corner):
     """The model at CORNER from its block decks, and the figures that check them."""
-    values = ota(corner)
-    values.update(network(corner))
-    values["c_load"] += values.pop("c_out_network")
+    values = loaded_ota(corner)
     static, dc_gain = transfer(corner, values["gm"] / values["g_out"])
     values.update(static)
     values.update(noise(corner))

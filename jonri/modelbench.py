@@ -175,9 +175,7 @@ def hd2_transistors(corner):
 
 def linearity_parameters(corner):
     """The model in the hd2 setup: the OTA alone, the setup's own network, and the OTA's static terms."""
-    values = blocks.ota(corner)
-    values.update(blocks.network(corner, "network_hd2.sp"))
-    values["c_load"] += values.pop("c_out_network")
+    values = blocks.loaded_ota(corner, "network_hd2.sp")
     static, dc_gain = blocks.transfer(corner, values["gm"] / values["g_out"])
     values.update(static)
     return model.Parameters(corner=corner.name, temp_c=corner.temp_c, **values), dc_gain
