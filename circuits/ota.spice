@@ -11,21 +11,23 @@ xmp_inp outn inp vdd vdd sg13_lv_pmos w=110.4u l=1u ng=12      $ Wp/Wn = 4, 110 
 xmn_inn outp inn vss vss sg13_lv_nmos w=27.6u l=2u ng=4        $ as xmn_inp
 xmp_inn outp inn vdd vdd sg13_lv_pmos w=110.4u l=1u ng=12      $ as xmp_inp
 
-* diode loads, 0.11 of an input inverter
-* The loads run shorter than the input devices because their gates sit on the outputs. The n
-* device is longer than the cross n, so its gm falls against the input gm from ss to ff, which
-* raises the cross excess where g_ds rises.
-xmn_diodep outp outp vss vss sg13_lv_nmos w=2.88u l=2u ng=1     $ L = 2 um, width for 0.11 of the input current, 5.8 um2
-xmp_diodep outp outp vdd vdd sg13_lv_pmos w=9.72u l=0.8u ng=2   $ 0.11 of xmp_inp at L = 0.8 um
-xmn_dioden outn outn vss vss sg13_lv_nmos w=2.88u l=2u ng=1     $ as xmn_diodep
-xmp_dioden outn outn vdd vdd sg13_lv_pmos w=9.72u l=0.8u ng=2   $ as xmp_diodep
+* diode loads, 0.0275 of an input inverter
+* The loads are small because the cross pair loses part of its negative conductance as the outputs
+* swing, in proportion to its size, and at ff that compression set HD2 under mismatch. They run
+* shorter than the input devices because their gates sit on the outputs. The n device is longer
+* than the cross n, so its gm falls against the input gm from ss to ff, which raises the cross
+* excess where g_ds rises.
+xmn_diodep outp outp vss vss sg13_lv_nmos w=0.72u l=2u ng=1     $ L = 2 um, width for 0.0275 of the input current
+xmp_diodep outp outp vdd vdd sg13_lv_pmos w=2.43u l=0.8u ng=2   $ 0.0275 of xmp_inp at L = 0.8 um
+xmn_dioden outn outn vss vss sg13_lv_nmos w=0.72u l=2u ng=1     $ as xmn_diodep
+xmp_dioden outn outn vdd vdd sg13_lv_pmos w=2.43u l=0.8u ng=2   $ as xmp_diodep
 
-* cross loads, 0.135 of an input inverter
+* cross loads, 0.05 of an input inverter
 * The excess over the diode pair must stay below the output conductance, or the outputs latch.
-xmn_crossp outp outn vss vss sg13_lv_nmos w=2.8u l=1.5u ng=1    $ 0.135 of xmn_inp at L = 1.5 um, 4.2 um2
-xmp_crossp outp outn vdd vdd sg13_lv_pmos w=11.92u l=0.8u ng=2  $ 0.135 of xmp_inp at L = 0.8 um
-xmn_crossn outn outp vss vss sg13_lv_nmos w=2.8u l=1.5u ng=1    $ as xmn_crossp
-xmp_crossn outn outp vdd vdd sg13_lv_pmos w=11.92u l=0.8u ng=2  $ as xmp_crossp
+xmn_crossp outp outn vss vss sg13_lv_nmos w=1.04u l=1.5u ng=1   $ 0.05 of xmn_inp at L = 1.5 um
+xmp_crossp outp outn vdd vdd sg13_lv_pmos w=4.41u l=0.8u ng=2   $ 0.05 of xmp_inp at L = 0.8 um
+xmn_crossn outn outp vss vss sg13_lv_nmos w=1.04u l=1.5u ng=1   $ as xmn_crossp
+xmp_crossn outn outp vdd vdd sg13_lv_pmos w=4.41u l=0.8u ng=2   $ as xmp_crossp
 
 * CMFF sense, 0.0134 per input
 xmn_sensep cmff inp vss vss sg13_lv_nmos w=0.37u l=2u ng=1      $ 0.0134 of xmn_inp

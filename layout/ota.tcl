@@ -7,10 +7,10 @@
 array set SIZE {
   in_n   {nmos 27.6  2   4}
   in_p   {pmos 110.4 1   12}
-  dio_n  {nmos 2.88  2   1}
-  dio_p  {pmos 9.72  0.8 2}
-  crs_n  {nmos 2.8   1.5 1}
-  crs_p  {pmos 11.92 0.8 2}
+  dio_n  {nmos 0.72  2   1}
+  dio_p  {pmos 2.43  0.8 2}
+  crs_n  {nmos 1.04  1.5 1}
+  crs_p  {pmos 4.41  0.8 2}
   sen_n  {nmos 0.37  2   1}
   sen_p  {pmos 1.48  1   1}
   cmf_n  {nmos 0.21  2   1}
@@ -502,8 +502,8 @@ dot 2 0 $Y(pl_cmff)
 # side. A's straps run out to the left spines and B's to the right ones, and each drain strap
 # reaches over the array to the cross-coupled gate of the other half.
 # Rails: each source strap is 2.0 um of Metal2 with 2 x 4 cuts into the supply spine on each
-# side, for 0.880 mA (in_n, vss) and 0.989 mA (in_p, vdd) at ff.
-foreach {array xs ma} [list in_n $X3 0.880 in_p $X4 0.989] {
+# side, for 0.878 mA (in_n, vss) and 0.992 mA (in_p, vdd) at ff.
+foreach {array xs ma} [list in_n $X3 0.878 in_p $X4 0.992] {
   set yc [lindex $ORIGIN($array) 1]
   set da [expr {[lindex $INFO($array) 1] / 2. - 1.15}]
   fingers $array
@@ -709,19 +709,19 @@ foreach x {-10 0 10} {
 
 # supply rails and spines, each with its current at ff, 85 C, 1.26 V (mA, operating point of
 # the extracted cell) beside its width and cuts
-# NMOS loads, sense and cmff diode: 0.516 mA
-rail "NMOS load rail" metal2 [expr {-$X3 - 1.0}] $Y(nl_rail) [expr {$X3 + 1.0}] [expr {$Y(nl_rail) + 1.0}] 0.516
-foreach s {-1 1} { joined "NMOS load rail to vss" [cuts 2 [expr {$s * $X3}] [expr {$Y(nl_rail) + 0.5}] 2 2] 0.516 }
-# PMOS loads, sense and cmff diode, 0.461 mA, and the CMFB mirror above, 0.293 mA
-rail "PMOS load rail" metal2 [expr {-$X4 - 1.0}] $Y(pl_rail) [expr {$X4 + 1.0}] [expr {$Y(pl_rail) + 1.0}] 0.754
-foreach s {-1 1} { joined "PMOS load rail to vdd" [cuts 2 [expr {$s * $X4}] [expr {$Y(pl_rail) + 0.5}] 2 2] 0.754 }
+# NMOS loads, sense and cmff diode: 0.376 mA
+rail "NMOS load rail" metal2 [expr {-$X3 - 1.0}] $Y(nl_rail) [expr {$X3 + 1.0}] [expr {$Y(nl_rail) + 1.0}] 0.376
+foreach s {-1 1} { joined "NMOS load rail to vss" [cuts 2 [expr {$s * $X3}] [expr {$Y(nl_rail) + 0.5}] 2 2] 0.376 }
+# PMOS loads, sense and cmff diode, 0.308 mA, and the CMFB mirror above, 0.293 mA
+rail "PMOS load rail" metal2 [expr {-$X4 - 1.0}] $Y(pl_rail) [expr {$X4 + 1.0}] [expr {$Y(pl_rail) + 1.0}] 0.601
+foreach s {-1 1} { joined "PMOS load rail to vdd" [cuts 2 [expr {$s * $X4}] [expr {$Y(pl_rail) + 0.5}] 2 2] 0.601 }
 # CMFB tail and bias device: 0.314 mA
 rail "CMFB rail" metal2 [expr {-$X3 - 1.0}] [expr {$Y(er_rail) - 0.4}] [expr {$X3 + 1.0}] [expr {$Y(er_rail) + 0.4}] 0.314
 foreach s {-1 1} { joined "CMFB rail to vss" [cuts 2 [expr {$s * $X3}] $Y(er_rail) 2 1] 0.314 }
-# spines: all of vss, 1.709 mA, and all of vdd, 1.763 mA, in case one side takes the whole current
+# spines: all of vss, 1.568 mA, and all of vdd, 1.613 mA, in case one side takes the whole current
 foreach s {-1 1} {
-  rail "vss spine" metal3 [expr {$s * $X3 - $SUPPLY_W / 2.}] $Y(nl_rail) [expr {$s * $X3 + $SUPPLY_W / 2.}] [expr {$Y(er_rail) + 0.4}] 1.709
-  rail "vdd spine" metal3 [expr {$s * $X4 - $SUPPLY_W / 2.}] [expr {$Y(pa_low) - 0.5}] [expr {$s * $X4 + $SUPPLY_W / 2.}] [expr {$Y(nbias) + 0.5}] 1.763
+  rail "vss spine" metal3 [expr {$s * $X3 - $SUPPLY_W / 2.}] $Y(nl_rail) [expr {$s * $X3 + $SUPPLY_W / 2.}] [expr {$Y(er_rail) + 0.4}] 1.568
+  rail "vdd spine" metal3 [expr {$s * $X4 - $SUPPLY_W / 2.}] [expr {$Y(pa_low) - 0.5}] [expr {$s * $X4 + $SUPPLY_W / 2.}] [expr {$Y(nbias) + 0.5}] 1.613
 }
 
 # signal spines: outputs from the NMOS channel to the averaging resistors, inputs between the channels

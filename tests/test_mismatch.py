@@ -171,3 +171,13 @@ def test_missing_run_fails(tmp_path):
     make_run(tmp_path)
     record, = mismatch.collect(tmp_path, [("ota_ac", ["tt"], 3), ("hd2", ["ss"], 2)])[1:]
     assert record.failures and record.failed("ss") == 2
+
+
+def test_own_sampled_rows(tmp_path):
+    config = tmp_path / "own.toml"
+    config.write_text('[[spec]]\nname = "a"\nfigure = "hd2.hd2_dbc"\nmax = -60\nsamples = 60\ncorners = ["ff"]\n'
+                      '[[spec]]\nname = "b"\nfigure = "hd2.vout_pk_mv"\nmin = 190\n'
+                      '[[spec]]\nname = "c"\nfigure = "state.state_pk_mv"\nmax = 350\nsamples = 3\n')
+    assert [row["name"] for row in mismatch.own_sampled({"hd2"}, config)] == ["a"]
+    assert [row["name"] for row in mismatch.own_sampled({"hd2", "state"}, config)] == ["a", "c"]
+    assert mismatch.own_sampled({"ota_ac"}, config) == []
