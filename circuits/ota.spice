@@ -12,11 +12,10 @@ xmn_inn outp inn vss vss sg13_lv_nmos w=27.6u l=2u ng=4        $ as xmn_inp
 xmp_inn outp inn vdd vdd sg13_lv_pmos w=110.4u l=1u ng=12      $ as xmp_inp
 
 * diode loads, 0.0275 of an input inverter
-* The loads are small because the cross pair loses part of its negative conductance as the outputs
-* swing, in proportion to its size, and at ff that compression set HD2 under mismatch. They run
-* shorter than the input devices because their gates sit on the outputs. The n device is longer
-* than the cross n, so its gm falls against the input gm from ss to ff, which raises the cross
-* excess where g_ds rises.
+* The loads are small because the cross pair's compression over the output swing grows with its
+* size, and at ff that set HD2 under mismatch. They run shorter than the inputs to keep gate off
+* the outputs, and the n device is longer than the cross n, so its gm falls against the input gm
+* from ss to ff, which raises the cross excess where g_ds rises.
 xmn_diodep outp outp vss vss sg13_lv_nmos w=0.72u l=2u ng=1     $ L = 2 um, width for 0.0275 of the input current
 xmp_diodep outp outp vdd vdd sg13_lv_pmos w=2.43u l=0.8u ng=2   $ 0.0275 of xmp_inp at L = 0.8 um
 xmn_dioden outn outn vss vss sg13_lv_nmos w=0.72u l=2u ng=1     $ as xmn_diodep

@@ -5,7 +5,6 @@ import json
 import pathlib
 import subprocess
 import sys
-import tomllib
 
 import matplotlib
 
@@ -67,6 +66,16 @@ class Run:
     def text(self):
         return " ".join(self.command)
 
+    def netlists(self):
+        """What signoff simulated, in words for a title: the extracted cells, then the rest."""
+        words = {"ota": "OTA", "comparator": "comparator", "integrator_rc": "network"}
+        drawn = [words.get(cell, cell) for cell in sorted(self.kinds, key=lambda cell: cell != "ota")
+                 if self.kinds[cell] == "extracted"]
+        text = (", ".join(drawn[:-1]) + " and " + drawn[-1] if len(drawn) > 1 else "".join(drawn)) + " extracted"
+        if any(kind != "extracted" for kind in self.kinds.values()):
+            text += ", rest schematic"
+        return text if drawn else "schematic"
+
 
 def stamp():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
@@ -127,8 +136,7 @@ def state(run):
     for level in (-limit, limit):
         top.axhline(level, color="red", linewidth=0.6, linestyle="--")
     top.set_ylabel("state (mV)")
-    top.set_title("Slice state over 100 clocks, 2 MHz input of 100 mV peak,\ntt, OTA extracted, rest schematic",
-                  fontsize=10)
+    top.set_title(f"Slice state over 100 clocks, 2 MHz input of 100 mV peak,\ntt, {run.netlists()}", fontsize=10)
     bottom.plot(time, q, linewidth=0.8)
     bottom.set_ylabel("q (V)")
     bottom.set_xlabel("time (ns)")
@@ -165,7 +173,7 @@ def hd2(run):
     axis.set_ylim(max(dbc[shown].min(), -180) - 5, 5)
     axis.legend(fontsize=7)
     axis.set_title(f"Integrator output spectrum, 1 MHz at 200 mV peak, last {periods} periods,\n"
-                   "tt, OTA extracted, rest schematic", fontsize=10)
+                   f"tt, {run.netlists()}", fontsize=10)
     grid(axis)
     save(figure, "hd2.png", run)
 
@@ -183,7 +191,7 @@ def noise(run):
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input-referred noise (nV/rtHz)")
     axis.legend(fontsize=7)
-    axis.set_title("OTA input-referred noise density, differential, tt, OTA extracted", fontsize=10)
+    axis.set_title(f"OTA input-referred noise density, differential,\ntt, {run.netlists()}", fontsize=10)
     grid(axis)
     save(figure, "ota_noise.png", run)
 
@@ -206,7 +214,7 @@ def cmfb_loop(run):
         axis.axvline(ugf, color="grey", linewidth=0.6, linestyle=":")
     bottom.annotate(f"{margin:.1f} deg margin at {ugf / 1e6:.1f} MHz", (ugf, 180 - margin),
                     textcoords="offset points", xytext=(-150, 10), fontsize=7)
-    top.set_title("Common-mode loop gain T, cut between cmfb and cmff,\ntt, OTA extracted, rest schematic", fontsize=10)
+    top.set_title(f"Common-mode loop gain T, cut between cmfb and cmff,\ntt, {run.netlists()}", fontsize=10)
     grid(top, bottom)
     save(figure, "cmfb_loop.png", run)
 
@@ -214,9 +222,7 @@ def cmfb_loop(run):
 # model against transistors
 def project_row(name):
     """A [[spec]] row of signoff/jonri.toml, where the project's own rows stand."""
-    with open(runs.ROOT / "signoff" / "jonri.toml", "rb") as handle:
-        rows = {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
-    return rows[name]
+    return next(row for row in runs.own_rows() if row["name"] == name)
 
 
 def model_agreement(run):
@@ -241,7 +247,7 @@ def model_agreement(run):
     for limit in (-band, band):
         bottom.axhline(limit, color="red", linewidth=0.6, linestyle="--")
     top.set_ylabel("|y/u| (dB)")
-    top.set_title("Closed-loop gain with the DAC held, tt, OTA extracted")
+    top.set_title(f"Closed-loop gain with the DAC held, tt,\n{run.netlists()}", fontsize=10)
     top.legend(fontsize=7)
     bottom.set_ylabel("magnitude, model - transistors (dB)")
     phase.set_ylabel("phase, model - transistors (deg), dotted")

@@ -5,11 +5,10 @@ import math
 import pathlib
 import re
 import sys
-import tomllib
 
-from jonri.runs import (ROOT, RunError, bench_of, commit, limit_text, load_rows, log_lines, margin, number,
-                        paragraph, parse_where, printed, read_values, run_errors, run_folder, sim_status, simulated,
-                        table, wall_time)
+from jonri.runs import (CONFIG, ROOT, RunError, bench_of, commit, limit_text, load_rows, log_lines, margin, number,
+                        own_rows, paragraph, parse_where, printed, read_values, run_errors, run_folder, sim_status,
+                        simulated, table, wall_time)
 
 RUN = ROOT / "build" / "mismatch"
 DOC = ROOT / "doc" / "mismatch.rst"
@@ -192,11 +191,9 @@ class Record:
         return stats, index, value, failed, verdict
 
 
-def own_sampled(benches, path=ROOT / "signoff" / "jonri.toml"):
-    """The configuration's own rows with mismatch samples on BENCHES, beside the locked ones."""
-    with open(path, "rb") as handle:
-        rows = tomllib.load(handle).get("spec", [])
-    return [row for row in rows if row.get("samples") and bench_of(row) in benches]
+def own_sampled(benches, path=CONFIG):
+    """The configuration's own rows with mismatch samples on BENCHES."""
+    return [row for row in own_rows(path) if row.get("samples") and bench_of(row) in benches]
 
 
 def collect(folder, plan=PLAN):

@@ -12,6 +12,7 @@ from jonri import corners
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "jonri.limits.toml"
+CONFIG = ROOT / "signoff" / "jonri.toml"
 
 
 class RunError(ValueError):
@@ -22,6 +23,12 @@ class RunError(ValueError):
 def load_rows(path=LIMITS):
     with open(path, "rb") as handle:
         return tomllib.load(handle)["spec"]
+
+
+def own_rows(path=CONFIG):
+    """The configuration's own rows, which stand beside the locked ones."""
+    with open(path, "rb") as handle:
+        return tomllib.load(handle).get("spec", [])
 
 
 def bench_of(row):
