@@ -66,15 +66,27 @@ class Run:
     def text(self):
         return " ".join(self.command)
 
-    def netlists(self):
-        """What signoff simulated, in words for a title: the extracted cells, then the rest."""
-        words = {"ota": "OTA", "comparator": "comparator", "integrator_rc": "network"}
-        drawn = [words.get(cell, cell) for cell in sorted(self.kinds, key=lambda cell: cell != "ota")
-                 if self.kinds[cell] == "extracted"]
-        text = (", ".join(drawn[:-1]) + " and " + drawn[-1] if len(drawn) > 1 else "".join(drawn)) + " extracted"
-        if any(kind != "extracted" for kind in self.kinds.values()):
-            text += ", rest schematic"
-        return text if drawn else "schematic"
+    def netlists(self, bench, corner="tt"):
+        """What signoff simulated for one bench, in words for a title: the extracted cells, then the
+        rest. Each cell's section of the run's cells.spice opens with its name, and a drawn cell's
+        with 'extracted by'."""
+        lines = (self.folder_of(bench, corner) / "cells.spice").read_text().splitlines()
+        kinds = {}
+        for line, following in zip(lines, lines[1:]):
+            name = line[2:].split(",")[0].strip()
+            if line.startswith("* ") and following.lower().startswith(f".subckt {name.lower()} "):
+                kinds[name] = "extracted" if "extracted by" in line else "schematic"
+        return describe(kinds)
+
+
+def describe(kinds):
+    words = {"ota": "OTA", "comparator": "comparator", "integrator_rc": "network"}
+    drawn = [words.get(cell, cell) for cell in [*words, *sorted(set(kinds) - set(words))]
+             if kinds.get(cell) == "extracted"]
+    if not drawn:
+        return "schematic"
+    text = (", ".join(drawn[:-1]) + " and " + drawn[-1] if len(drawn) > 1 else drawn[0]) + " extracted"
+    return text + (", rest schematic" if any(kind != "extracted" for kind in kinds.values()) else "")
 
 
 def stamp():
@@ -116,8 +128,8 @@ def ota_ac(extracted, schematic):
     top.legend(fontsize=7, ncol=2)
     bottom.set_ylabel("phase (deg)")
     bottom.set_xlabel("frequency (Hz)")
-    top.set_title("OTA in the integrator, A = v(out)/v(vg), five corners,\nOTA extracted (solid) and schematic (dashed)",
-                  fontsize=10)
+    top.set_title("OTA in the integrator, A = v(out)/v(vg), five corners,\n"
+                  f"{extracted.netlists('ota_ac')} (solid) and schematic (dashed)", fontsize=10)
     grid(top, bottom)
     save(figure, "ota_ac.png", extracted, schematic)
 
@@ -136,7 +148,7 @@ def state(run):
     for level in (-limit, limit):
         top.axhline(level, color="red", linewidth=0.6, linestyle="--")
     top.set_ylabel("state (mV)")
-    top.set_title(f"Slice state over 100 clocks, 2 MHz input of 100 mV peak,\ntt, {run.netlists()}", fontsize=10)
+    top.set_title(f"Slice state over 100 clocks, 2 MHz input of 100 mV peak,\ntt, {run.netlists('state')}", fontsize=10)
     bottom.plot(time, q, linewidth=0.8)
     bottom.set_ylabel("q (V)")
     bottom.set_xlabel("time (ns)")
@@ -173,7 +185,7 @@ def hd2(run):
     axis.set_ylim(max(dbc[shown].min(), -180) - 5, 5)
     axis.legend(fontsize=7)
     axis.set_title(f"Integrator output spectrum, 1 MHz at 200 mV peak, last {periods} periods,\n"
-                   f"tt, {run.netlists()}", fontsize=10)
+                   f"tt, {run.netlists('hd2')}", fontsize=10)
     grid(axis)
     save(figure, "hd2.png", run)
 
@@ -191,7 +203,7 @@ def noise(run):
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input-referred noise (nV/rtHz)")
     axis.legend(fontsize=7)
-    axis.set_title(f"OTA input-referred noise density, differential,\ntt, {run.netlists()}", fontsize=10)
+    axis.set_title(f"OTA input-referred noise density, differential,\ntt, {run.netlists('ota_noise')}", fontsize=10)
     grid(axis)
     save(figure, "ota_noise.png", run)
 
@@ -214,7 +226,7 @@ def cmfb_loop(run):
         axis.axvline(ugf, color="grey", linewidth=0.6, linestyle=":")
     bottom.annotate(f"{margin:.1f} deg margin at {ugf / 1e6:.1f} MHz", (ugf, 180 - margin),
                     textcoords="offset points", xytext=(-150, 10), fontsize=7)
-    top.set_title(f"Common-mode loop gain T, cut between cmfb and cmff,\ntt, {run.netlists()}", fontsize=10)
+    top.set_title(f"Common-mode loop gain T, cut between cmfb and cmff,\ntt, {run.netlists('cmfb_loop')}", fontsize=10)
     grid(top, bottom)
     save(figure, "cmfb_loop.png", run)
 
@@ -247,7 +259,7 @@ def model_agreement(run):
     for limit in (-band, band):
         bottom.axhline(limit, color="red", linewidth=0.6, linestyle="--")
     top.set_ylabel("|y/u| (dB)")
-    top.set_title(f"Closed-loop gain with the DAC held, tt,\n{run.netlists()}", fontsize=10)
+    top.set_title(f"Closed-loop gain with the DAC held, tt,\n{run.netlists('model')}", fontsize=10)
     top.legend(fontsize=7)
     bottom.set_ylabel("magnitude, model - transistors (dB)")
     phase.set_ylabel("phase, model - transistors (deg), dotted")
