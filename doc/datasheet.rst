@@ -89,7 +89,7 @@ Operating conditions
    * - load
      - 0.5 pF on each of outp and outn, 5 fF on q and qb
    * - supply current
-     - 1.350 mA at tt, clock and references excluded (dc testbench, sign-off run at ea1d0d2, three
+     - 1.247 mA at tt, clock and references excluded (dc testbench, sign-off run at 78350d3, three
        drawn cells extracted, DAC switches and kit cells schematic)
 
 Operation
@@ -109,8 +109,9 @@ steps, the charge that the resistor carries in Rdac Cdac = 0.5 ns, and in the lo
 about 0.3 ns less delay.
 
 For example, a 50 mV DC input at tt gives a bitstream whose mean is 0.25, since the mean times
-the 200 mV DAC level balances the input. In the sign-off run at c23be86 the dc testbench recovered
-the input from 400 clocks of q with no error at the printed digit (OTA extracted, rest schematic).
+the 200 mV DAC level balances the input. In the sign-off run at 78350d3 the dc testbench recovered
+the input from 400 clocks of q 1 mV low, two of the 0.5 mV steps that 400 clocks resolve (three
+drawn cells extracted, rest schematic).
 
 .. list-table:: Timing
    :header-rows: 1
@@ -123,7 +124,7 @@ the input from 400 clocks of q with no error at the printed digit (OTA extracted
      - the kit's liberty tables, buffer loaded by 22 fF
    * - rising edge at clk to the comparator's sampling instant
      - 0.506 ns at tt, 0.623 at ss, 0.441 at ff, 0.514 at sf, 0.502 at fs
-     - the model bench's aperture deck (benches/model/aperture.sp), sign-off run at ea1d0d2
+     - the model bench's aperture deck (benches/model/aperture.sp), sign-off run at 78350d3
    * - rising edge at clk to SR latch set, 1 mV input
      - 0.978 to 1.934 ns
      - comparator characterisation at the 40 crossings (doc/crossings.rst), extracted, commit cc920ad
@@ -135,11 +136,11 @@ the input from 400 clocks of q with no error at the printed digit (OTA extracted
      - state testbench at the 40 crossings, three drawn cells extracted, commit cc920ad
    * - falling edge to DAC switched, q rising and q falling
      - 0.470 and 0.447 ns at tt, 0.698 and 0.659 ns at ss, 0.346 and 0.337 ns at ff
-     - the model bench's decision-path deck (benches/model/edges.sp), sign-off run at ea1d0d2
+     - the model bench's decision-path deck (benches/model/edges.sp), sign-off run at 78350d3
    * - rst_b released to the state held within +-350 mV, after a 1 us supply ramp, zero input
-     - 29.6 ns at tt, 33.3 at ss, 24.2 at ff, 29.4 at sf, 28.8 at fs (row slice_startup_settle, at
+     - 33.8 ns at tt, 38.5 at ss, 27.8 at ff, 33.8 at sf, 32.6 at fs (row slice_startup_settle, at
        most 60 ns, with the output common mode within 50 mV of vcm)
-     - sign-off run at ea1d0d2, three drawn cells extracted, DAC switches and kit cells schematic
+     - sign-off run at 78350d3, three drawn cells extracted, DAC switches and kit cells schematic
 
 DAC reference current
 ~~~~~~~~~~~~~~~~~~~~~
@@ -208,15 +209,17 @@ Performance
 Every row of the specification is held by ``signoff run`` at the five corners, and rows with
 mismatch samples show the worst sample. The figures below come from the whole runs of
 signoff/jonri.toml, signoff/ota.toml, signoff/comparator.toml and signoff/integrator_rc.toml at
-commit ea1d0d2 (``make test`` in a clean clone of main, 2026-12-25), which all ended in SIGNOFF
+commit 78350d3 (``make test`` in a clean clone of main, 2026-12-26), which all ended in SIGNOFF
 PASS, and doc/results.py printed the table from their spec/values.csv. "from" names what was
 simulated. The OTA, the comparator and the network are always their extractions, and the DAC's
 switches and the kit cells their schematics. model_agreement, model_agreement_band,
 model_state_replay and model_decisions compare the Python model with the transistors (see Python
 model). ota_ugf_hot is taken with ss devices and wcs passives at 1.14 V and 85 C, where the OTA is
 slowest. cmfb_unheld is our own row (the CMFB testbench must not have needed its common-mode
-hold), as are the balance rows of the drawn cells, and the rows of the three cell configurations
-judge each drawn cell alone.
+hold), as are hd2_ff_mismatch (HD2 over 60 samples at ff) and the balance rows of the drawn cells,
+and the rows of the three cell configurations judge each drawn cell alone. At ff the worst of the
+hd2 row's five samples is sample 2, which also has the largest output offset of the 120 samples in
+doc/mismatch.rst (see Mismatch).
 
 .. list-table::
    :header-rows: 1
@@ -232,53 +235,53 @@ judge each drawn cell alone.
      - run
    * - ota_gain
      - >= 40 dB
-     - 46.41
-     - 44.96
-     - 42.71
-     - 47.25
-     - 44.55
+     - 46.51
+     - 45.88
+     - 43.07
+     - 47.67
+     - 44.61
      - ota, comparator, integrator_rc extracted
      - signoff/jonri.toml
    * - ota_gain_stretch (stretch)
      - >= 46 dB
-     - 46.41
-     - 44.96
-     - 42.71
-     - 47.25
-     - 44.55
+     - 46.51
+     - 45.88
+     - 43.07
+     - 47.67
+     - 44.61
      - ota, comparator, integrator_rc extracted
      - signoff/jonri.toml
    * - ota_gnet
      - >= 0 uS
-     - 18.93
-     - 18.48
-     - 31.55
-     - 17.61
-     - 23
+     - 18.72
+     - 16.6
+     - 30.28
+     - 16.79
+     - 22.83
      - ota, comparator, integrator_rc extracted
      - signoff/jonri.toml
    * - ota_gnet_mismatch, worst of 10 samples
      - >= 0 uS
-     - 15.73
-     - 14.38
-     - 29.26
-     - 14.48
-     - 19.75
+     - 17.86
+     - 15.42
+     - 29.97
+     - 16.06
+     - 21.85
      - ota, comparator, integrator_rc extracted
      - signoff/jonri.toml
    * - ota_ugf
      - >= 200 MHz
-     - 367.8
-     - 287.9
-     - 420.3
-     - 377.8
-     - 359
+     - 443.7
+     - 340.1
+     - 517.9
+     - 458.1
+     - 431.8
      - ota, comparator, integrator_rc extracted
      - signoff/jonri.toml
    * - ota_ugf_hot
      - >= 200 MHz
      -
-     - 225.6
+     - 265.4
      -
      -
      -
@@ -289,76 +292,76 @@ judge each drawn cell alone.
      -
      -
      -
-     - 1.056
-     - 7.903
+     - 0.7234
+     - 6.872
      - ota, comparator, integrator_rc extracted
      - signoff/jonri.toml
    * - ota_noise
      - <= 15 nV/rtHz
-     - 5.2
-     - 5.09
-     - 5.698
-     - 5.086
-     - 5.387
+     - 4.888
+     - 4.796
+     - 5.332
+     - 4.773
+     - 5.067
      - ota, comparator, integrator_rc extracted
      - signoff/jonri.toml
    * - int_pm
      - >= 55 deg
-     - 93.81
-     - 95.64
-     - 94.07
-     - 93.51
-     - 94.18
+     - 92.34
+     - 94.09
+     - 92.49
+     - 92.02
+     - 92.7
      - ota, comparator, integrator_rc extracted
      - signoff/jonri.toml
    * - cmfb_pm
      - >= 45 deg
-     - 75.59
-     - 71.45
-     - 77.34
-     - 74.87
-     - 78.62
+     - 67.69
+     - 63.69
+     - 69.31
+     - 67.27
+     - 69.45
      - ota, comparator, integrator_rc extracted
      - signoff/jonri.toml
    * - startup
      - <= 1000 ns
-     - 211
-     - 225.5
-     - 189.5
-     - 211.5
-     - 209
+     - 214
+     - 229.5
+     - 192.5
+     - 214.5
+     - 212
      - ota, comparator, integrator_rc extracted
      - signoff/jonri.toml
    * - hd2, worst of 5 samples
      - <= -60 dBc
-     - -74.92
-     - -69.76
-     - -70.02
-     - -74.19
-     - -75.07
+     - -72.66
+     - -73.3
+     - -61.33
+     - -72.43
+     - -70.53
      - ota, comparator, integrator_rc extracted
      - signoff/jonri.toml
    * - hd2_swing
      - >= 190 and <= 210 mV
-     - 198.7
      - 199.2
-     - 197.2
-     - 198.7
-     - 198.6
+     - 199.6
+     - 198.1
+     - 199.2
+     - 199.1
      - ota, comparator, integrator_rc extracted
      - signoff/jonri.toml
    * - state_swing
      - <= 350 mV
-     - 222.2
-     - 209.3
-     - 239.8
-     - 222.7
-     - 219.3
+     - 231.8
+     - 213.4
+     - 238.1
+     - 234.7
+     - 216.1
      - ota, comparator, integrator_rc extracted, rest schematic
      - signoff/jonri.toml
    * - dc_function
      - >= -10 and <= 10 mV
-     - 0
+     - -1
      -
      -
      -
@@ -367,7 +370,7 @@ judge each drawn cell alone.
      - signoff/jonri.toml
    * - supply_current
      - <= 1.4 mA
-     - 1.35
+     - 1.247
      -
      -
      -
@@ -378,18 +381,18 @@ judge each drawn cell alone.
      - <= 0.3 dB
      - 0.0011
      - 0.0012
-     - 0.0008
+     - 0.0009
      - 0.001
      - 0.001
      - model against transistors (ota, comparator, integrator_rc extracted, rest schematic)
      - signoff/jonri.toml
    * - slice_startup_settle
      - <= 60 ns
-     - 29.56
-     - 33.34
-     - 24.19
-     - 29.37
-     - 28.81
+     - 33.78
+     - 38.52
+     - 27.83
+     - 33.81
+     - 32.57
      - ota, comparator, integrator_rc extracted, rest schematic
      - signoff/jonri.toml
    * - cmfb_unheld
@@ -401,22 +404,31 @@ judge each drawn cell alone.
      - 0
      - ota, comparator, integrator_rc extracted
      - signoff/jonri.toml
+   * - hd2_ff_mismatch, worst of 60 samples
+     - <= -60 dBc
+     -
+     -
+     - -61.33
+     -
+     -
+     - ota, comparator, integrator_rc extracted
+     - signoff/jonri.toml
    * - model_agreement_band
      - <= 0.05 dB
-     - 0.0068
-     - 0.0063
-     - 0.0068
-     - 0.0066
-     - 0.0066
+     - 0.0084
+     - 0.0077
+     - 0.0086
+     - 0.0083
+     - 0.0077
      - model against transistors (ota, comparator, integrator_rc extracted, rest schematic)
      - signoff/jonri.toml
    * - model_state_replay
      - <= 4 mV
-     - 2.282
-     - 1.995
-     - 1.627
-     - 2.079
-     - 2.432
+     - 2.274
+     - 1.788
+     - 1.445
+     - 1.772
+     - 2.065
      - model against transistors (ota, comparator, integrator_rc extracted, rest schematic)
      - signoff/jonri.toml
    * - model_decisions
@@ -430,27 +442,27 @@ judge each drawn cell alone.
      - signoff/jonri.toml
    * - ota_alone_gain
      - >= 40 dB
-     - 46.4
-     - 45.05
-     - 42.95
+     - 46.48
+     - 45.92
+     - 43.27
      -
      -
      - extracted
      - signoff/ota.toml
    * - ota_output_balance
      - <= 2 %
-     - 0.0893
-     - 0.0893
-     - 0.0893
+     - 0.1017
+     - 0.1017
+     - 0.1017
      -
      -
      - extracted
      - signoff/ota.toml
    * - ota_input_balance
      - <= 2 %
-     - 0.2743
-     - 0.2743
-     - 0.2743
+     - 0.2742
+     - 0.2742
+     - 0.2742
      -
      -
      - extracted
@@ -507,8 +519,8 @@ ota_cm_skew (30 mV) is met.
 Curves
 ------
 
-The plots come from their own runs of ``make plots`` before the comparator and the network were
-drawn and the OTA redrawn (each caption names what was extracted), and were not redrawn since.
+The plots come from their own runs of ``make plots`` at commit b5358e7, with the OTA, the
+comparator and the network extracted unless a caption says schematic. Each plot names its run.
 
 .. figure:: ota_ac.png
 
@@ -517,20 +529,19 @@ drawn and the OTA redrawn (each caption names what was extracted), and were not 
 
 .. figure:: state.png
 
-   The slice's state and q over 100 clocks with the 2 MHz, 100 mV input, at tt with the OTA
-   extracted (``make plots``).
+   The slice's state and q over 100 clocks with the 2 MHz, 100 mV input, at tt (``make plots``).
 
 .. figure:: hd2.png
 
-   Output spectrum in the hd2 setup at 200 mV differential peak, tt, OTA extracted (``make plots``).
+   Output spectrum in the hd2 setup at 200 mV differential peak, tt (``make plots``).
 
 .. figure:: ota_noise.png
 
-   Input-referred noise density of the OTA with its loads, tt, OTA extracted (``make plots``).
+   Input-referred noise density of the OTA with its loads, tt (``make plots``).
 
 .. figure:: cmfb_loop.png
 
-   Common-mode loop gain and phase lag, tt, OTA extracted (``make plots``).
+   Common-mode loop gain and phase lag, tt (``make plots``).
 
 .. figure:: model.png
 
@@ -612,7 +623,7 @@ describe: a transconductance that leads its input, a real part of Y21 that moves
 below 100 MHz, a negative capacitance, a conductance across Cf where the network has none, or a DC
 gain that differs from gm/g_out by more than a factor of two.
 
-.. list-table:: Parameters and agreement at the corners (model bench in the sign-off run at commit ea1d0d2, all three drawn cells extracted, printed by doc/results.py --model)
+.. list-table:: Parameters and agreement at the corners (model bench in the sign-off run at commit 78350d3, all three drawn cells extracted, printed by doc/results.py --model)
    :header-rows: 1
 
    * - parameter
@@ -624,32 +635,32 @@ gain that differs from gm/g_out by more than a factor of two.
      - fs
    * - gm (mS)
      - ota.sp
-     - 3.963
-     - 3.271
-     - 4.307
-     - 4.058
-     - 3.884
+     - 3.961
+     - 3.268
+     - 4.31
+     - 4.059
+     - 3.88
    * - g_out (uS)
      - ota.sp
-     - 18.93
-     - 18.5
-     - 31.6
-     - 17.61
-     - 23.05
+     - 18.71
+     - 16.62
+     - 30.32
+     - 16.79
+     - 22.87
    * - A0 = gm/g_out (dB)
      - ota.sp
-     - 46.41
-     - 44.95
-     - 42.69
-     - 47.25
-     - 44.53
+     - 46.51
+     - 45.88
+     - 43.05
+     - 47.67
+     - 44.59
    * - tau_gm (ps)
      - ota.sp
      - 113.8
      - 127.8
-     - 110.1
+     - 110
      - 112.2
-     - 114.9
+     - 115
    * - Cgs (pF)
      - ota.sp
      - 1.388
@@ -666,11 +677,11 @@ gain that differs from gm/g_out by more than a factor of two.
      - 0.0659
    * - Cout (pF)
      - ota.sp
-     - 0.4563
-     - 0.4551
-     - 0.4555
-     - 0.4571
-     - 0.4559
+     - 0.2867
+     - 0.2938
+     - 0.2791
+     - 0.2864
+     - 0.2872
    * - Cload (pF)
      - ota.sp
      - 0.5912
@@ -722,39 +733,39 @@ gain that differs from gm/g_out by more than a factor of two.
      - 8.495
    * - DC gain (dB)
      - transfer.sp
-     - 45.93
-     - 44.28
-     - 42.34
-     - 46.9
-     - 43.51
+     - 46.24
+     - 45.35
+     - 42.79
+     - 47.52
+     - 43.84
    * - k3 (1/V2)
      - transfer.sp
-     - 0.01019
-     - 0.009362
-     - 0.03538
-     - 0.01126
-     - 0.01198
+     - 0.008274
+     - 0.00573
+     - 0.02358
+     - 0.008639
+     - 0.009938
    * - k5 (1/V4)
      - transfer.sp
-     - 0.1637
-     - 0.07121
-     - 0.3151
-     - 0.1541
-     - 0.1961
+     - 0.0681
+     - 0.02321
+     - 0.1741
+     - 0.06266
+     - 0.09057
    * - white noise (nV/rtHz)
      - noise.sp
-     - 3.911
-     - 3.923
-     - 4.129
-     - 3.837
-     - 3.971
+     - 3.703
+     - 3.72
+     - 3.904
+     - 3.631
+     - 3.763
    * - noise at 1 MHz (nV/rtHz)
      - noise.sp
-     - 5.2
-     - 5.09
-     - 5.698
-     - 5.086
-     - 5.387
+     - 4.888
+     - 4.796
+     - 5.332
+     - 4.773
+     - 5.067
    * - comparator offset (mV)
      - offset.sp
      - 0.151
@@ -785,46 +796,46 @@ gain that differs from gm/g_out by more than a factor of two.
      - 0.458
    * - transistors at 20 MHz (dB)
      - loop.sp
-     - -2.26
-     - -3.022
-     - -1.542
-     - -2.229
-     - -2.296
+     - -2.182
+     - -2.935
+     - -1.458
+     - -2.15
+     - -2.219
    * - model at 20 MHz (dB)
      - model
-     - -2.259
-     - -3.021
-     - -1.541
-     - -2.228
-     - -2.296
+     - -2.181
+     - -2.934
+     - -1.457
+     - -2.149
+     - -2.218
    * - error at 20 MHz (dB)
      - model_agreement
      - 0.0011
      - 0.0012
-     - 0.0008
+     - 0.0009
      - 0.001
      - 0.001
    * - worst error, 1 to 100 MHz (dB)
      - model_agreement_band
-     - 0.0068
-     - 0.0063
-     - 0.0068
-     - 0.0066
-     - 0.0066
+     - 0.0084
+     - 0.0077
+     - 0.0086
+     - 0.0083
+     - 0.0077
    * - worst phase error, 1 to 100 MHz (deg)
      - printed
-     - 3.236
-     - 3.05
-     - 3.333
-     - 3.237
-     - 3.234
+     - 3.24
+     - 3.049
+     - 3.341
+     - 3.243
+     - 3.23
    * - state on the transistors' bits, worst (mV)
      - model_state_replay
-     - 2.282
-     - 1.995
-     - 1.627
-     - 2.079
-     - 2.432
+     - 2.274
+     - 1.788
+     - 1.445
+     - 1.772
+     - 2.065
    * - decisions missed on the replayed state
      - model_decisions
      - 0
@@ -834,24 +845,24 @@ gain that differs from gm/g_out by more than a factor of two.
      - 0
    * - replayed state nearest the offset at a sampling instant (mV)
      - printed
-     - 1.08
-     - 1.308
-     - 0.871
-     - 0.911
-     - 2.09
+     - 0.116
+     - 0.264
+     - 0.236
+     - 0.005
+     - 0.021
    * - 100-clock peak, model - transistors (mV)
      - printed
-     - -9.76
-     - -1.73
-     - 2.52
-     - -5.36
-     - 0.63
+     - -16.24
+     - -1.46
+     - 3.34
+     - -14.73
+     - 6.77
 
 The agreement is close because each part of the loop is described where it matters: the input
 resistor and the DAC resistor carry the low frequencies, Cf and Rin set the integrator's slope, and
 above 50 MHz the OTA's finite gm, its delay and the feedforward through Cgd and Cf take over. The
 transconductance delay of 110 to 128 ps (tau_gm) is what the old single pole lacked. The model's
-state on the transistors' own bits, started from their y and e, stays within 2.2 mV over the 100
+state on the transistors' own bits, started from their y and e, stays within 2.3 mV over the 100
 clocks of the state testbench, and none of its own decisions on that state differs from theirs
 where the state is more than 4 mV from the offset. Its closed-loop 100-clock peak can still differ by tens of millivolts, because one
 decision near zero that goes the other way moves the rest of the trajectory, so that figure is
@@ -863,7 +874,7 @@ Long records
 ``make records`` runs the model's long records outside CI and doc/records.rst keeps them with the
 transistor runs they are compared with (its run of 2026-12-25 08:22 UTC at commit 53d9987, 3491 s
 of wall time, the OTA's first drawing extracted, rest schematic). They were not rerun with the
-redrawn OTA and the drawn comparator and network.
+redrawn OTA, the drawn comparator and network, or the smaller load inverters.
 
 **State swing.** The model runs the slice for 100,000 clocks with the 2 MHz, 100 mV input at the
 five corners and the 40 crossings, with its noise off and on, and the state testbench runs beside
@@ -902,9 +913,9 @@ Mismatch
 --------
 
 Sign-off holds the net output conductance under 10 fixed-seed mismatch samples and HD2 under 5 at
-every corner. ``make mismatch`` takes more samples outside CI and doc/mismatch.rst records them
-(its run of 2026-12-25 at commit e0b5dcc, with the OTA's first drawing extracted and the rest
-schematic, not rerun with the redrawn OTA). Every sample meets its row.
+every corner, and HD2 under 60 at ff (hd2_ff_mismatch). ``make mismatch`` takes more samples
+outside CI and doc/mismatch.rst records them (its run of 2026-12-25 at commit 78350d3, all three
+drawn cells extracted). Every sample meets its row.
 
 .. list-table::
    :header-rows: 1
@@ -916,49 +927,51 @@ schematic, not rerun with the redrawn OTA). Every sample meets its row.
      - limit
    * - g_net at tt
      - 50
-     - 19.12 and 1.63 uS
-     - 15.36 uS
+     - 18.73 and 0.85 uS
+     - 17.08 uS
      - >= 0 uS
    * - g_net at ss
      - 50
-     - 18.73 and 1.86 uS
-     - 14.23 uS
+     - 16.65 and 1.02 uS
+     - 14.66 uS
      - >= 0 uS
    * - g_net at ff
      - 50
-     - 31.79 and 1.43 uS
-     - 28.52 uS
+     - 30.19 and 0.69 uS
+     - 28.50 uS
      - >= 0 uS
    * - g_net at sf
      - 50
-     - 17.83 and 1.62 uS
-     - 14.26 uS
+     - 16.76 and 0.83 uS
+     - 15.03 uS
      - >= 0 uS
    * - g_net at fs
      - 50
-     - 23.18 and 1.66 uS
-     - 19.21 uS
+     - 22.90 and 0.91 uS
+     - 21.00 uS
      - >= 0 uS
    * - DC gain, worst corner (ff)
      - 50
-     - 42.65 and 0.39 dB
-     - 41.88 dB
+     - 43.09 and 0.20 dB
+     - 42.60 dB
      - >= 40 dB
    * - HD2 at ss
-     - 25
-     - -75.7 and 6.9 dBc
-     - -64.27 dBc (sample 18)
+     - 120
+     - -83.2 and 7.3 dBc
+     - -69.92 dBc (sample 71)
      - <= -60 dBc
    * - HD2 at ff
-     - 25
-     - -75.3 and 8.6 dBc
-     - -63.90 dBc (sample 4)
+     - 120
+     - -77.9 and 10.1 dBc
+     - -61.33 dBc (sample 2)
      - <= -60 dBc
 
-Without mismatch HD2 is near -93 dBc. A sample's HD2 comes from its mismatch, through the output
-offset acting on the OTA's odd-order terms and through the output common mode, which the CMFB lets
-move with the difference. The model carries both as the second-order term of that sample's DC
-transfer.
+Without mismatch HD2 is below -98 dBc. A sample's HD2 comes from its mismatch, mostly through the
+output offset, which the hd2 loop makes about nine times the OTA's input offset and which moves the
+swing along the OTA's compressing transfer. At ff HD2 grows by about 7.9e-5 a millivolt of output
+offset, so it would reach -60 dBc near 12.7 mV, about four times the 3.22 mV sigma of the 120
+samples. The worst sample, ff sample 2, has 11.4 mV (doc/sizing.rst, Linearity and noise). The
+model carries the effect as the second-order term of each sample's DC transfer.
 
 The comparator's offset under mismatch is recorded on its schematic in doc/mismatch.rst (16
 samples at each locked corner). The extracted comparator at tt has a systematic offset of
@@ -1088,7 +1101,7 @@ between the array and the column. The cell is a mirror image about a vertical ax
 side's vg and out lines on its own side, and a vss track on either side of the two switch-node
 tracks.
 
-.. list-table:: Wiring of the matched nets in the extractions (balance bench in the sign-off runs of the three cells at ea1d0d2, extracted)
+.. list-table:: Wiring of the matched nets in the extractions (balance bench in the sign-off runs of the three cells at 78350d3, extracted)
    :header-rows: 1
 
    * - cell
@@ -1098,8 +1111,8 @@ tracks.
      - row
    * - OTA
      - outp, outn
-     - 58.66, 58.61
-     - 0.09%
+     - 52.73, 52.68
+     - 0.10%
      - ota_output_balance, at most 2%
    * - OTA
      - inp, inn

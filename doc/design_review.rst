@@ -9,7 +9,8 @@ its benches at the crossings of the specification's ranges, and case 13 from bui
 Cases 14 to 17 came from a reading of the benches, and cases 18 to 22 from a reading of the
 model bench. Cases 23 to 30 came from a reading of the comparator's mismatch, the model's
 comparisons and the phase records at the bcs, -20 C crossings. Cases 31 to 37 came from a reading
-of the first drawn OTA and from drawing the comparator and the integrator's network.
+of the first drawn OTA and from drawing the comparator and the integrator's network, and case
+38 from running HD2 over more mismatch samples at ff.
 
 .. list-table::
    :header-rows: 1
@@ -348,3 +349,9 @@ of the first drawn OTA and from drawing the comparator and the integrator's netw
      - minor
      - ``make sim`` builds every drawn cell first.
      - ``make sim`` in a fresh clone at 7de05d1, 198 s
+   * - 38
+     - HD2 reached -57.5 dBc in 60 ff samples, since the offset moves the swing along the cross
+       pair's compression. Five samples missed that tail.
+     - serious
+     - Loads shrunk to 0.0275 and 0.05 of an input inverter.
+     - hd2_ff_mismatch, 60 samples at ff

@@ -243,6 +243,81 @@ State swing of 353 mV at bcs passives and -20 C
    0.4 ns of slack, and the least slack over the 40 crossings is 0.666 ns (ss, wcs, 85 C, 1.14 V,
    ``make crossings`` at 76c98cb).
 
+HD2 of -57.5 dBc at ff under mismatch
+   The hd2 row draws five samples at each corner, and at ff the worst of them gave -70.02 dBc. Over
+   60 samples at ff, sample 35 gave -57.48 dBc and sample 7 gave -59.78 dBc (``signoff sim
+   signoff/jonri.toml hd2 --corner ff`` at bea6d85, whose row hd2_ff_mismatch asks for 60, all three
+   cells extracted). The 20 kOhm loop has a noise gain of about nine, so a sample's input offset
+   puts the output 7 to 9 mV off centre, and the 200 mV swing then sits off centre on a transfer
+   that compresses. Over the 60 samples HD2 grew with the output offset at about 1.3e-4 (-78 dB) a
+   millivolt. We forced the outputs of the schematic core apart at ff in a DC sweep of our own, with
+   the inputs and cmff held at their operating point. The net output conductance per side then rose
+   from 26.9 uS at balance to 35.2 uS averaged over 200 mV differential. Of the 8.3 uS, 5.8 uS came
+   from the cross pair, which loses negative conductance as the device whose gate is high and drain
+   low nears triode, 2.2 uS from the input inverters and 1.4 uS from the helper pair, and the diode
+   pair gave back 1.2 uS.
+
+   The attempts below were compared in a DC sweep of the hd2 loop with the schematic OTA at ff and
+   1 mV in series with one OTA input, which puts about 7.7 mV on the output. Those runs were decks
+   of our own, outside the project, on 2026-12-25. The last column is the extracted slice over the
+   60 samples of hd2_ff_mismatch.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - attempt
+        - HD2 with 1 mV at the OTA input (dBc)
+        - worst of 60 samples, extracted (dBc)
+      * - as drawn
+        - -60.2
+        - -57.48
+      * - one load device's length moved from 0.5 to 2 um at the same W/L
+        - -59.9 to -61.0
+        -
+      * - input NMOS at L = 3 um, or input PMOS at 1.5 um, at the same W/L
+        - -60.4, -60.1
+        -
+      * - helper pair at half its width, sense inverters at twice
+        - -59.5
+        -
+      * - diode and cross loads at 0.5 and 0.58 of their width
+        - -62.6
+        -
+      * - at 0.25 and 0.37
+        - -64.0
+        - -64.03
+      * - at 0.1 and 0.24
+        - -65.0
+        -
+      * - at 0.25 and 0.37, input NMOS 41.4/3 um
+        - -64.2
+        - -64.18
+      * - at 0.25 and 0.37, cross pair trimmed to 0.05 of an input inverter (kept)
+        - -63.9
+        - -61.33
+
+   The length of a load device does not move the compression, and neither does a smaller helper,
+   whose gate cmff then rises and keeps its current. The cross pair's loss of negative conductance
+   scales with its size, so the loads were made smaller at the same excess. Below 0.25 and 0.37
+   the gain is small, while the loads also set the output's common-mode conductance, and at 0.25
+   and 0.37 the CMFB loop gain already rose from 23 to 32 dB and its margin at ss fell from 68 to
+   60 degrees (cmfb_loop, schematic). The longer input NMOS cut the offset of a schematic run by
+   15%, but it put 0.57 pF more on each virtual ground and 47 ps more into tau_gm, the model's band
+   error rose from 0.001 to 0.014 dB, and the 60 extracted samples gave no better figure than the
+   loads alone, so it was not kept. The kept cross pair is 0.05 of an input inverter and the diode
+   pair 0.0275, which holds g_net where it was (18.8 uS at tt on the schematic). Its HD2 is 7.7e-5
+   a millivolt of output offset (-82 dB) against 8.4e-5 for the untrimmed one. Its worst sample
+   has 11.4 mV of output offset, more than any of the other runs, because each layout's
+   extraction numbers the devices in its own order and the kit's draws follow that order.
+
+   The smaller loads take 0.17 pF off each output, so the OTA is faster, and the state at the bcs,
+   -20 C crossings rises a little. At ff, 1.26 V the state bench peaked at 340.4 mV over eight
+   phases against 334.2 mV before, and the model's worst over 360 phases is 339.4 mV against
+   336.3 mV (``make phases`` at 78350d3, and the same runs on the tree before at ceb6710, all three
+   cells extracted). Adding the model's rise from its worst at the eight phases to its worst over
+   360 onto the transistors' worst gives at most 344.2 mV (tt, 1.26 V), where the record of the
+   OTA's first drawing gave 342.4 mV, so about 6 mV of margin is left between the phases run.
+
 DAC and retiming
 ----------------
 

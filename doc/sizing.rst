@@ -74,26 +74,32 @@ The OTA was resized at that point, with these steps (doc/failures.rst has each a
 
 - Input inverters 1.2 times wider: 27.6/2 um (NMOS, 4 fingers) and 110.4/1 um (PMOS, 12
   fingers), 2.58 mS at ss and 85 C. The even finger counts let the layout interleave the two sides.
-- Load inverters shorter at the same W/L: diode NMOS 2.88/2 um, cross NMOS 2.8/1.5 um and both
-  load PMOS at L = 0.8 um. This removes about a third of the load gate area on each output.
+- Load inverters shorter at the same W/L: the diode NMOS at L = 2 um, the cross NMOS at 1.5 um and
+  both load PMOS at 0.8 um. This removed about a third of the load gate area on each output.
 - Helper pair at 0.28 of an input inverter instead of 0.32, which takes its drains off the outputs
   and lowers g_ds,total, and 96 fF averaging capacitors instead of 120 fF.
 
-The UGF with slow devices at 85 C and 1.14 V is then 243.6 MHz on the schematic (plain run of
-ota_ac, 2026-12-24) against the 230 MHz we aim for before extraction. The extracted OTA gives
-228.3 MHz there (ota_ugf_hot, sign-off run of 2026-12-24), so the layout took 6%. Each input device still has
-55 um2 (NMOS) and 110 um2 (PMOS) of gate, far above the 10 um2 of the noise budget. The resize
-costs 0.22 mA at tt, and the slice draws 1.35 mA against the 1.4 mA row.
+Each input device still has 55 um2 (NMOS) and 110 um2 (PMOS) of gate, far above the 10 um2 of the
+noise budget. The loads were later cut to about a quarter of their width for HD2 (see Linearity
+and noise), which took another 0.17 pF off each output (Cout of the model bench, 0.46 to 0.29 pF at
+tt). With slow devices at 85 C and 1.14 V the UGF is now 295.4 MHz on the schematic (plain run of
+ota_ac at 78350d3) and 265.4 MHz extracted (ota_ugf_hot, sign-off run at 78350d3). Both are read as
+v(out)/v(vg) in place, which counts the current that Cf feeds forward, and the smaller the output
+capacitance, the more it reads above the OTA's own crossing. With the loop broken at the OTA inputs
+and the network's virtual-ground side on a copy of the OTA's input, the extracted OTA crosses unity
+at 241.5 MHz there, against 220.1 MHz before the loads were cut (a deck of our own at 78350d3, not
+part of the project).
 
 Output conductance
 ------------------
 
-The diode loads are 0.11 and the cross loads 0.135 of an input inverter in width. They run shorter
-than the input devices (diode NMOS 2 um, cross NMOS 1.5 um, both PMOS 0.8 um), which keeps their
-gates off the outputs, and every load device still has 4.2 um2 of gate or more. The diode NMOS is
-longer than the cross NMOS, so its gm falls against the input gm from ss to ff. That raises the
-cross excess at ff, where g_ds,total is highest, and narrows the corner spread of g_net. The CMFB
-averaging resistors add a fixed 5 uS per side, which the excess also cancels.
+The diode loads are 0.0275 and the cross loads 0.05 of an input inverter in width. They are kept
+this small for linearity (see Linearity and noise), and the excess of 0.0225 is what cancels the
+output conductance. They run shorter than the input devices (diode NMOS 2 um, cross NMOS 1.5 um,
+both PMOS 0.8 um), which keeps their gates off the outputs. The diode NMOS is longer than the cross
+NMOS, so its gm falls against the input gm from ss to ff. That raises the cross excess at ff, where
+g_ds,total is highest, and narrows the corner spread of g_net. The CMFB averaging resistors add a
+fixed 5 uS per side, which the excess also cancels.
 
 The table is read at the ota_ac operating point at each corner. g_net and the gain are the bench's
 own figures in a plain run (``signoff sim signoff/jonri.toml ota_ac --schematic``), and the device
@@ -112,44 +118,44 @@ probes). The resistor column is the remainder.
      - DC gain (dB)
    * - tt
      - 3.96
-     - 2.80
-     - 2.44
+     - 2.49
+     - 2.14
      - 0.13
-     - 0.48
-     - 46.4
+     - 0.47
+     - 46.5
    * - ss
      - 3.27
-     - 2.69
-     - 2.26
+     - 2.39
+     - 2.02
      - 0.14
-     - 0.57
-     - 44.9
+     - 0.51
+     - 45.8
    * - ff
      - 4.31
-     - 3.14
-     - 2.54
+     - 2.78
+     - 2.21
      - 0.13
-     - 0.73
-     - 42.7
+     - 0.70
+     - 43.1
    * - sf
      - 4.06
-     - 2.73
      - 2.42
+     - 2.13
      - 0.13
-     - 0.44
-     - 47.2
+     - 0.42
+     - 47.6
    * - fs
      - 3.88
-     - 2.94
-     - 2.47
+     - 2.61
+     - 2.15
      - 0.13
-     - 0.60
-     - 44.5
+     - 0.59
+     - 44.6
 
-g_net stays between 0.44% and 0.73% of gm. At sf it lies just under the 0.45% we aimed for, and the
-mismatch runs show that this costs nothing: over 10 samples per corner the lowest g_net is 15.6 uS
-(ss) with a sample sigma of 1.1 to 1.5 uS (sign-off run, extracted), so g_net stays positive by
-more than 10 sigma. The stretch gain of 46 dB is met at tt and sf only.
+g_net stays between 0.42% and 0.70% of gm. At sf it lies just under the 0.45% we aimed for, and the
+mismatch runs show that this costs nothing: over 50 samples per corner the lowest g_net is 14.66 uS
+(ss) with a sample sigma of 0.69 to 1.02 uS (``make mismatch`` at 78350d3, extracted), so g_net
+stays positive by more than 14 sigma. The stretch gain of 46 dB is met at tt and sf only.
 
 Common mode
 -----------
@@ -157,17 +163,18 @@ Common mode
 The CMFF sense inverters are 0.0134 of an input inverter per input and the cmff diode is 0.0075,
 so node cmff moves about 3.6 times the input common-mode error. The helper pair at 0.28 turns that
 back into the full input current, because 2 x 0.0134 x 0.28/0.0075 = 1. The cmff diode is kept
-this small because its conductance divides the CMFB loop gain. Node cmff sits between 0.35 and
-0.56 of vdd across the corners.
+this small because its conductance divides the CMFB loop gain. Node cmff sits between 0.36 and
+0.55 of vdd across the corners (make gnet-table at 78350d3).
 
 The CMFB senses the output common mode through two 200 kOhm rppd resistors with 96 fF of cap_cmim
 across each. A first cut summed the currents of two weak-inversion transistors, one per output,
 and that sensor follows the larger output rather than the mean. At 200 mV differential peak it
 produced a common-mode step at 2 MHz, which mismatch converted into HD2 of -45 dBc at ss. The pair
 is 40/0.5 um per side, with a 32/1 um PMOS mirror. An 18 uA bias set by rppd is mirrored 1:14 into
-a 248 uA tail (tt), sized for a 50 MHz crossing at ff on the schematic (50.8 MHz).
+a 248 uA tail (tt), sized for a 50 MHz crossing at ff on the schematic with the loads at their
+former size (50.8 MHz).
 
-.. list-table:: CMFB loop (cmfb_loop) and output CM error (ota_ac), sign-off run of 2026-12-24, OTA extracted
+.. list-table:: CMFB loop (cmfb_loop) and output CM error (ota_ac), sign-off run at 78350d3, three cells extracted
    :header-rows: 1
 
    * - corner
@@ -176,51 +183,67 @@ a 248 uA tail (tt), sized for a 50 MHz crossing at ff on the schematic (50.8 MHz
      - phase margin (deg)
      - output CM error (mV)
    * - tt
-     - 23.1
-     - 54.4
-     - 76.1
-     - 3.4
+     - 31.4
+     - 66.4
+     - 67.7
+     - 3.0
    * - ss
-     - 25.0
-     - 60.7
-     - 72.3
-     - 5.7
+     - 33.5
+     - 72.4
+     - 63.7
+     - 4.9
    * - ff
-     - 21.4
-     - 45.3
-     - 77.6
-     - 4.1
+     - 29.5
+     - 56.2
+     - 69.3
+     - 3.3
    * - sf
-     - 23.1
-     - 49.9
-     - 75.3
-     - 1.1
+     - 31.5
+     - 61.2
+     - 67.3
+     - 0.7
    * - fs
-     - 22.1
-     - 57.7
-     - 79.2
-     - 8.0
+     - 30.7
+     - 70.7
+     - 69.5
+     - 6.9
 
-The drawn OTA crosses lower than its schematic, at 45.3 MHz at ff and 49.9 MHz at sf, because the
-cmff net runs the height of the cell to both helper pairs. The margin is 72 degrees or more at
-every corner. The second pole of the loop is the PMOS mirror, and a 64/2 um mirror had given 44
+The load inverters set most of the outputs' common-mode conductance, so cutting them to a quarter
+raised the loop gain by about 8 dB and moved the crossing from 45 to 60 MHz up to 56 to 72 MHz.
+The margin fell by 8 to 10 degrees and is 63.7 degrees or more at every corner. The second pole of the loop is the PMOS mirror, and a 64/2 um mirror had given 44
 degrees with ss devices and bcs passives. The CM error is mostly the pair's systematic offset.
 
 Linearity and noise
 -------------------
 
-HD2 at 200 mV differential peak, 1 MHz, with 5 mismatch samples per corner, is at worst -63.9 dBc
-at ff and -69.6 to -70.8 dBc at the other corners (hd2, sign-off run of 2026-12-24, OTA
-extracted). The remaining HD2 comes from the output offset of each sample acting on the OTA's
-third-order nonlinearity.
+HD2 at 200 mV differential peak and 1 MHz comes from each sample's mismatch. The hd2 loop has a
+noise gain of about nine (20 kOhm against Rin in parallel with Rdac), so the OTA's input offset
+appears nine times larger at the output, and the swing then sits off centre on the OTA's transfer.
+That transfer compresses, mostly because the cross pair loses part of its negative conductance as
+the outputs swing, when the device whose gate is high and drain low nears triode. The offset turns
+this third-order compression into second order. The effect is largest at ff, where the overdrive is
+highest, and it scales with the size of the cross pair, while the length of a load device hardly
+moves it. The loads are therefore kept small, and only their excess over each other is set by
+g_net. In a DC sweep of the schematic core at ff with the outputs forced 200 mV apart, the net
+output conductance per side averages 30.8 uS against 25.4 uS at balance, where the loads at their
+former size (0.11 and 0.135) gave 35.2 against 26.9 uS (doc/failures.rst has the attempts).
 
-The input-referred noise at 1 MHz is 5.1 to 5.7 nV/rtHz over the corners (ota_noise, same run).
+Over 120 samples at ff, HD2 grows with the output offset by about 7.9e-5 (-82 dB) a millivolt and
+would reach -60 dBc near 12.7 mV, about four times the 3.22 mV sigma of the output offset. The
+worst of those samples gives -61.33 dBc (sample 2, 11.4 mV of offset), and the worst at ss
+-69.92 dBc (``make mismatch`` at 78350d3, extracted, doc/mismatch.rst). Sign-off holds 60 of the
+ff samples to -60 dBc in the row hd2_ff_mismatch, and five samples a corner in the hd2 row.
 
-The OTA draws 1.27 mA at tt (plain run with device probes, schematic). That splits into 0.71 mA
-for the input inverters, 0.15 mA for the loads, 0.15 mA for the CMFF and 0.27 mA for the CMFB with
-its bias. The CMFF is under its 0.20 mA budget (JONRI architecture, Budgets) since the helper went
-to 0.28, and the CMFB is well over its 0.06 mA, to reach a 50 MHz loop crossing. The slice draws
-1.34 mA at tt against the 1.4 mA row (dc, sign-off run of 2026-12-24).
+The input-referred noise at 1 MHz is 4.8 to 5.3 nV/rtHz over the corners (ota_noise, sign-off run
+at 78350d3).
+
+The OTA draws 1.16 mA at tt in place (idd_ota_ma of ota_ac, sign-off run at 78350d3). Alone in
+the ota_open setup its NMOS devices carry 0.72 mA in the input inverters, 0.05 mA in the loads,
+0.15 mA in the CMFF sense, diode and helper pair and 0.26 mA in the CMFB with its bias (schematic
+at 78350d3, in a deck of our own with a 0 V probe at each source). The CMFF is under
+its 0.20 mA budget (JONRI architecture, Budgets) since the helper went to 0.28, and the CMFB is
+well over its 0.06 mA, to reach a 50 MHz loop crossing. The slice draws 1.25 mA at tt against the
+1.4 mA row (dc, sign-off run at 78350d3).
 
 Transmission gates
 ------------------
@@ -337,9 +360,9 @@ measures 95.0 fF across each resistor at tt, and the model steps that charge exa
 Supply current
 --------------
 
-The slice draws 1.351 mA from vdd at tt with a 50 mV input, which leaves 49 uA under the 1.4 mA
+The slice draws 1.246 mA from vdd at tt with a 50 mV input, which leaves 154 uA under the 1.4 mA
 row. The split below comes from ``make currents`` (sweeps/currents.sp, the slice's netlist with one
-supply per block, the OTA as its schematic, commit 53d9987, 2026-12-25). The DAC
+supply per block, the OTA as its schematic, commit 78350d3, 2026-12-25). The DAC
 references and vcm are bench sources and are not counted. The OTA's share is split further by the
 plain run with device probes above.
 
@@ -350,11 +373,11 @@ plain run with device probes above.
      - tt, 1.2 V, 27 C
      - ff, 1.26 V, 85 C
    * - OTA (input and load inverters, CMFF, CMFB with its bias)
-     - 1.274
-     - 1.745
+     - 1.171
+     - 1.597
    * - comparator with its SR latch
-     - 0.024
-     - 0.032
+     - 0.021
+     - 0.029
    * - clock path (delay cell and buf_2)
      - 0.015
      - 0.017
@@ -362,15 +385,14 @@ plain run with device probes above.
      - 0.009
      - 0.011
    * - DAC gate drivers (two buf_16)
-     - 0.029
+     - 0.030
      - 0.035
    * - slice
-     - 1.351
-     - 1.839
+     - 1.246
+     - 1.689
 
-The CMFB with its bias takes 0.27 mA where the plan's first budget gave it 0.06 mA, to reach its
-50 MHz crossing, and that is where the margin went. Anything added on vdd must now give current
-back elsewhere. The dc testbench, which runs the drawn OTA, gives the figure that supply_current
+The CMFB with its bias takes 0.26 mA where the plan's first budget gave it 0.06 mA, to reach its
+50 MHz crossing. The smaller load inverters gave back 0.1 mA, so the margin is now about 0.15 mA. The dc testbench, which runs the drawn OTA, gives the figure that supply_current
 judges (see the datasheet).
 
 Supply rails
@@ -385,10 +407,11 @@ left spines only and one end may then carry it all. The two spines of each suppl
 the supply's whole current for the same reason.
 
 The currents are the device currents summed by row at the operating point of the extracted cell
-at ff, 85 C and 1.26 V (the ota_open deck of ``signoff sim signoff/ota.toml ota_open --corner ff``
-with device probes added, uncommitted tree on a752442). For example, the in_n source strap carries
-the 0.880 mA of both NMOS inputs, so it needs 0.44 um of Metal2 and three cuts at a join. It is
-2 um wide, with 2 x 4 via2 cuts into each spine and 35 via1 cuts on its strips.
+at ff, 85 C and 1.26 V. They were taken from the cell's extraction at 78350d3 (``signoff extract
+signoff/ota.toml ota``) in the ota_open setup, with a 0 V probe at each device's rail terminal, in a
+deck of our own that is not part of the project. For example, the in_n source strap carries the
+0.878 mA of both NMOS inputs, so it needs 0.44 um of Metal2 and three cuts at a join. It is 2 um
+wide, with 2 x 4 via2 cuts into each spine and 35 via1 cuts on its strips.
 
 .. list-table:: Supply rails of the drawn OTA, current at ff from the extracted cell
    :header-rows: 1
@@ -400,25 +423,25 @@ the 0.880 mA of both NMOS inputs, so it needs 0.44 um of Metal2 and three cuts a
      - via2 cuts at each join
      - carry (mA)
    * - NMOS loads, sense and cmff diode
-     - 0.516
+     - 0.376
      - Metal2, 1.0 um
      - 2.0
      - 4
      - 1.6
    * - in_n sources
-     - 0.880
+     - 0.878
      - Metal2, 2.0 um
      - 4.0
      - 8
      - 3.2
    * - in_p sources
-     - 0.989
+     - 0.992
      - Metal2, 2.0 um
      - 4.0
      - 8
      - 3.2
    * - PMOS loads, sense and cmff diode, with the CMFB mirror
-     - 0.754
+     - 0.601
      - Metal2, 1.0 um
      - 2.0
      - 4
@@ -430,13 +453,13 @@ the 0.880 mA of both NMOS inputs, so it needs 0.44 um of Metal2 and three cuts a
      - 2
      - 0.8
    * - vss spines
-     - 1.709
+     - 1.568
      - Metal3, 2.0 um
      - 4.0
      -
      -
    * - vdd spines
-     - 1.763
+     - 1.613
      - Metal3, 2.0 um
      - 4.0
      -
@@ -444,7 +467,7 @@ the 0.880 mA of both NMOS inputs, so it needs 0.44 um of Metal2 and three cuts a
 
 The source straps of the large devices have via1 arrays on every strip: 35 cuts for in_n, 75 for
 in_p and 28 for the CMFB mirror. The load devices reach their rail through a 0.4 um Metal2 stub
-on each source strip, and the largest stub current is 0.153 mA, in a helper NMOS.
+on each source strip, and the largest stub current is 0.150 mA, in a helper NMOS.
 
 Integrator network
 ------------------

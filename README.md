@@ -51,8 +51,8 @@ and the layout.
 The OTA, the comparator and the integrator's network are drawn in Magic (layout/) and every row
 below is judged with their extractions. The DAC's switches and drivers and the kit cells are
 schematic, with the kit's junction areas and estimated wire loads. The figures come from the whole
-`signoff run signoff/jonri.toml` at commit ea1d0d2 (`make test` in a clean clone of main,
-2026-12-25), which ended in SIGNOFF PASS, and doc/results.py printed the table from that run's
+`signoff run signoff/jonri.toml` at commit 78350d3 (`make test` in a clean clone of main,
+2026-12-26), which ended in SIGNOFF PASS, and doc/results.py printed the table from that run's
 spec/values.csv. Rows with mismatch samples show the worst sample at each corner. The corners are
 tt (1.2 V, 27 C), ss (1.14 V, -20 C, wcs passives), ff (1.26 V, 85 C, bcs passives), sf and fs
 (1.2 V, 27 C). ota_ugf_hot is taken with ss devices and wcs passives at 1.14 V and 85 C, where the
@@ -60,27 +60,28 @@ OTA is slowest.
 
 | row | limit | tt | ss | ff | sf | fs | from |
 |---|---|---|---|---|---|---|---|
-| ota_gain | >= 40 dB | 46.41 | 44.96 | 42.71 | 47.25 | 44.55 | ota, comparator, integrator_rc extracted |
-| ota_gain_stretch (stretch) | >= 46 dB | 46.41 | 44.96 | 42.71 | 47.25 | 44.55 | ota, comparator, integrator_rc extracted |
-| ota_gnet | >= 0 uS | 18.93 | 18.48 | 31.55 | 17.61 | 23 | ota, comparator, integrator_rc extracted |
-| ota_gnet_mismatch, worst of 10 samples | >= 0 uS | 15.73 | 14.38 | 29.26 | 14.48 | 19.75 | ota, comparator, integrator_rc extracted |
-| ota_ugf | >= 200 MHz | 367.8 | 287.9 | 420.3 | 377.8 | 359 | ota, comparator, integrator_rc extracted |
-| ota_ugf_hot | >= 200 MHz |  | 225.6 |  |  |  | ota, comparator, integrator_rc extracted |
-| ota_cm_skew (stretch) | <= 30 mV |  |  |  | 1.056 | 7.903 | ota, comparator, integrator_rc extracted |
-| ota_noise | <= 15 nV/rtHz | 5.2 | 5.09 | 5.698 | 5.086 | 5.387 | ota, comparator, integrator_rc extracted |
-| int_pm | >= 55 deg | 93.81 | 95.64 | 94.07 | 93.51 | 94.18 | ota, comparator, integrator_rc extracted |
-| cmfb_pm | >= 45 deg | 75.59 | 71.45 | 77.34 | 74.87 | 78.62 | ota, comparator, integrator_rc extracted |
-| startup | <= 1000 ns | 211 | 225.5 | 189.5 | 211.5 | 209 | ota, comparator, integrator_rc extracted |
-| hd2, worst of 5 samples | <= -60 dBc | -74.92 | -69.76 | -70.02 | -74.19 | -75.07 | ota, comparator, integrator_rc extracted |
-| hd2_swing | >= 190 and <= 210 mV | 198.7 | 199.2 | 197.2 | 198.7 | 198.6 | ota, comparator, integrator_rc extracted |
-| state_swing | <= 350 mV | 222.2 | 209.3 | 239.8 | 222.7 | 219.3 | ota, comparator, integrator_rc extracted, rest schematic |
-| dc_function | >= -10 and <= 10 mV | 0 |  |  |  |  | ota, comparator, integrator_rc extracted, rest schematic |
-| supply_current | <= 1.4 mA | 1.35 |  |  |  |  | ota, comparator, integrator_rc extracted, rest schematic |
-| model_agreement | <= 0.3 dB | 0.0011 | 0.0012 | 0.0008 | 0.001 | 0.001 | model against transistors (ota, comparator, integrator_rc extracted, rest schematic) |
-| slice_startup_settle | <= 60 ns | 29.56 | 33.34 | 24.19 | 29.37 | 28.81 | ota, comparator, integrator_rc extracted, rest schematic |
+| ota_gain | >= 40 dB | 46.51 | 45.88 | 43.07 | 47.67 | 44.61 | ota, comparator, integrator_rc extracted |
+| ota_gain_stretch (stretch) | >= 46 dB | 46.51 | 45.88 | 43.07 | 47.67 | 44.61 | ota, comparator, integrator_rc extracted |
+| ota_gnet | >= 0 uS | 18.72 | 16.6 | 30.28 | 16.79 | 22.83 | ota, comparator, integrator_rc extracted |
+| ota_gnet_mismatch, worst of 10 samples | >= 0 uS | 17.86 | 15.42 | 29.97 | 16.06 | 21.85 | ota, comparator, integrator_rc extracted |
+| ota_ugf | >= 200 MHz | 443.7 | 340.1 | 517.9 | 458.1 | 431.8 | ota, comparator, integrator_rc extracted |
+| ota_ugf_hot | >= 200 MHz |  | 265.4 |  |  |  | ota, comparator, integrator_rc extracted |
+| ota_cm_skew (stretch) | <= 30 mV |  |  |  | 0.7234 | 6.872 | ota, comparator, integrator_rc extracted |
+| ota_noise | <= 15 nV/rtHz | 4.888 | 4.796 | 5.332 | 4.773 | 5.067 | ota, comparator, integrator_rc extracted |
+| int_pm | >= 55 deg | 92.34 | 94.09 | 92.49 | 92.02 | 92.7 | ota, comparator, integrator_rc extracted |
+| cmfb_pm | >= 45 deg | 67.69 | 63.69 | 69.31 | 67.27 | 69.45 | ota, comparator, integrator_rc extracted |
+| startup | <= 1000 ns | 214 | 229.5 | 192.5 | 214.5 | 212 | ota, comparator, integrator_rc extracted |
+| hd2, worst of 5 samples | <= -60 dBc | -72.66 | -73.3 | -61.33 | -72.43 | -70.53 | ota, comparator, integrator_rc extracted |
+| hd2_swing | >= 190 and <= 210 mV | 199.2 | 199.6 | 198.1 | 199.2 | 199.1 | ota, comparator, integrator_rc extracted |
+| state_swing | <= 350 mV | 231.8 | 213.4 | 238.1 | 234.7 | 216.1 | ota, comparator, integrator_rc extracted, rest schematic |
+| dc_function | >= -10 and <= 10 mV | -1 |  |  |  |  | ota, comparator, integrator_rc extracted, rest schematic |
+| supply_current | <= 1.4 mA | 1.247 |  |  |  |  | ota, comparator, integrator_rc extracted, rest schematic |
+| model_agreement | <= 0.3 dB | 0.0011 | 0.0012 | 0.0009 | 0.001 | 0.001 | model against transistors (ota, comparator, integrator_rc extracted, rest schematic) |
+| slice_startup_settle | <= 60 ns | 33.78 | 38.52 | 27.83 | 33.81 | 32.57 | ota, comparator, integrator_rc extracted, rest schematic |
 | cmfb_unheld | <= 0 flag | 0 | 0 | 0 | 0 | 0 | ota, comparator, integrator_rc extracted |
-| model_agreement_band | <= 0.05 dB | 0.0068 | 0.0063 | 0.0068 | 0.0066 | 0.0066 | model against transistors (ota, comparator, integrator_rc extracted, rest schematic) |
-| model_state_replay | <= 4 mV | 2.282 | 1.995 | 1.627 | 2.079 | 2.432 | model against transistors (ota, comparator, integrator_rc extracted, rest schematic) |
+| hd2_ff_mismatch, worst of 60 samples | <= -60 dBc |  |  | -61.33 |  |  | ota, comparator, integrator_rc extracted |
+| model_agreement_band | <= 0.05 dB | 0.0084 | 0.0077 | 0.0086 | 0.0083 | 0.0077 | model against transistors (ota, comparator, integrator_rc extracted, rest schematic) |
+| model_state_replay | <= 4 mV | 2.274 | 1.788 | 1.445 | 1.772 | 2.065 | model against transistors (ota, comparator, integrator_rc extracted, rest schematic) |
 | model_decisions | <= 0 count | 0 | 0 | 0 | 0 | 0 | model against transistors (ota, comparator, integrator_rc extracted, rest schematic) |
 
 Every binding row is met at every corner. model_agreement and model_agreement_band compare the
@@ -92,7 +93,11 @@ decisions that the model would take on that replayed state at its own sampling i
 comparator offset, where they differ from the transistors' q with the state more than 4 mV from
 the offset. cmfb_unheld is the project's own row: the CMFB bench must not have needed its
 common-mode hold. slice_startup_settle is the time from the release of rst_b, after a 1 us supply
-ramp, until the state stays within +-350 mV. The 46 dB stretch gain is missed at ss, ff and fs.
+ramp, until the state stays within +-350 mV. hd2_ff_mismatch is our own row too. It holds HD2 over
+60 samples at ff, where the OTA's transfer compresses most, because five samples do not reach the
+tail of the spread there. Its worst sample, ff sample 2, has the largest output offset of the 120
+in doc/mismatch.rst (11.4 mV), and the same sample is the worst of the hd2 row's five at ff. The
+46 dB stretch gain is missed at ss, ff and fs.
 
 Each drawn cell also has a configuration of its own, with zero DRC errors in the kit's deck, an
 LVS match against its schematic and its rows on the extracted cell alone, from the whole runs in
@@ -101,9 +106,9 @@ read from the extraction, so they are the same at every corner.
 
 | row | limit | tt | ss | ff | sf | fs | from |
 |---|---|---|---|---|---|---|---|
-| ota_alone_gain | >= 40 dB | 46.4 | 45.05 | 42.95 |  |  | extracted |
-| ota_output_balance | <= 2 % | 0.0893 | 0.0893 | 0.0893 |  |  | extracted |
-| ota_input_balance | <= 2 % | 0.2743 | 0.2743 | 0.2743 |  |  | extracted |
+| ota_alone_gain | >= 40 dB | 46.48 | 45.92 | 43.27 |  |  | extracted |
+| ota_output_balance | <= 2 % | 0.1017 | 0.1017 | 0.1017 |  |  | extracted |
+| ota_input_balance | <= 2 % | 0.2742 | 0.2742 | 0.2742 |  |  | extracted |
 | comparator_alone_slack | >= 0 ns | 1.132 | 0.7695 | 1.288 |  |  | extracted |
 | comparator_x_balance | <= 0.05 fF | 0.0396 | 0.0396 | 0.0396 |  |  | extracted |
 | comparator_y_balance | <= 0.2 fF | 0.0424 | 0.0424 | 0.0424 |  |  | extracted |
@@ -127,7 +132,7 @@ rails). The comparator (12.9 x 20.75 um) has a cross-quad input pair and is othe
 (45.4 x 227.4 um) is one array of 34 rsil segments, the four resistors interleaved about one
 centroid with a dummy segment at each end, under a column of eight Cf units (p n n p n p p n) with a
 dummy at each end, drawn as a mirror image. The extracted Rin Cf is 8.502 ns at tt, and vgp and vgn
-carry 36.09 and 36.03 fF of wiring. The OTA's outputs carry 58.66 and 58.61 fF and its inputs 65.74
+carry 36.09 and 36.03 fF of wiring. The OTA's outputs carry 52.73 and 52.68 fF and its inputs 65.74
 and 65.56 fF, where the first drawing had 11% between the outputs (doc/failures.rst, OTA drawing).
 doc/datasheet.rst (Layout) has the rest. The pictures are drawn by doc/layout_png.py (`make
 layout-png`). Our own script, jonri/kit_rules.py, also measures two of the kit's rules on each cell
@@ -136,13 +141,14 @@ in CI (LU.b and the spaces beside wide metal lines), and finds no violation.
 The crossings of the specification's ranges (each process with wcs and bcs passives, at -20 and
 85 C, at 1.14 and 1.26 V) are recorded outside CI in doc/crossings.rst, which `make crossings`
 writes. Longer mismatch records of the OTA's net conductance and gain (50 samples at each locked
-corner) and of HD2 (25 samples at ss and ff) are in doc/mismatch.rst, which `make mismatch` writes.
-The Python model's long records (state swing over 100,000 clocks at the corners and crossings, with
-its noise off and on, and HD2 and HD3 against amplitude for the mismatch samples) are in
-doc/records.rst, which `make records` writes, each beside the transistor run it is compared with.
-The datasheet's plots are drawn by doc/plots.py (`make plots`) from its own signoff sim runs, and
-each names its run. The mismatch records, the model's long records and the plots predate the
-redrawn OTA and the drawn comparator and network, and were not rerun.
+corner) and of HD2 (120 samples at ss and ff) are in doc/mismatch.rst, which `make mismatch` writes,
+here from its run at commit 78350d3 with the three cells extracted. The Python model's long records
+(state swing over 100,000 clocks at the corners and crossings, with its noise off and on, and HD2
+and HD3 against amplitude for the mismatch samples) are in doc/records.rst, which `make records`
+writes, each beside the transistor run it is compared with. They predate the redrawn OTA, the drawn
+comparator and network and the smaller load inverters, and were not rerun. The datasheet's plots
+are drawn by doc/plots.py (`make plots`) from its own signoff sim runs at commit b5358e7, and each
+names its run.
 
 ## Open items
 
@@ -182,7 +188,7 @@ pending list.
 | `make currents` | the slice's supply current by block at tt and ff (sweeps/currents.sp, the OTA as its schematic), outside sign-off and part of `make sweeps` |
 | `make crossings` | runs every block's shortest bench and the comparator characterisation at the 40 crossings of the specification's ranges, outside CI, and writes doc/crossings.rst (49 minutes with `CROSSING_JOBS=6`) |
 | `make crossings-table` | writes doc/crossings.rst again from the last crossing run, without simulating |
-| `make mismatch` | draws the OTA, then runs ota_ac with 50 mismatch samples at each locked corner and hd2 with 25 at ss and ff, outside CI, and writes doc/mismatch.rst (8 minutes with 4 simulations at a time) |
+| `make mismatch` | draws the cells, then runs ota_ac with 50 mismatch samples at each locked corner and hd2 with 120 at ss and ff, outside CI, and writes doc/mismatch.rst (19 minutes with 4 simulations at a time, four others running) |
 | `make mismatch-table` | writes doc/mismatch.rst again from the last mismatch run, without simulating |
 | `make records` | draws the OTA, then runs the Python model's long records (state over 100,000 clocks at the locked corners and the 40 crossings, noise off and on, state over 10,000 clocks for 8 mismatch samples at tt, ss and ff, HD2 and HD3 against amplitude for 25 mismatch samples at ss and ff, a 400-clock DC record at tt and the state under the ff sample with the largest comparator offset) with the transistor runs they are compared with, outside CI, and writes doc/records.rst |
 | `make records-table` | writes doc/records.rst again from the last records run, without simulating |
