@@ -215,7 +215,9 @@ simulated. The OTA, the comparator and the network are always their extractions,
 switches and the kit cells their schematics. model_agreement, model_agreement_band,
 model_state_replay and model_decisions compare the Python model with the transistors (see Python
 model). ota_ugf_hot is taken with ss devices and wcs passives at 1.14 V and 85 C, where the OTA is
-slowest. cmfb_unheld is our own row (the CMFB testbench must not have needed its common-mode
+slowest. ota_ugf and ota_ugf_hot are read as v(out)/v(vg) in the closed integrator, which counts the
+current that Cf feeds forward, so they read above the unity-gain frequency of the OTA with the loop
+broken. cmfb_unheld is our own row (the CMFB testbench must not have needed its common-mode
 hold), as are hd2_ff_mismatch (HD2 over 60 samples at ff) and the balance rows of the drawn cells,
 and the rows of the three cell configurations judge each drawn cell alone. At ff the worst of the
 hd2 row's five samples is sample 2, which also has the largest output offset of the 120 samples in
@@ -1002,7 +1004,7 @@ time). Every binding row holds at every crossing. The closest are listed below.
      - fs, bcs passives, -20 C, 1.26 V
      - <= 350 mV
    * - ota_ugf, ota_ugf_hot
-     - 225.6 MHz
+     - 225.6 MHz, read as v(out)/v(vg) in the closed integrator
      - ss, wcs passives, 85 C, 1.14 V
      - >= 200 MHz
    * - ota_gain

@@ -9,8 +9,9 @@ its benches at the crossings of the specification's ranges, and case 13 from bui
 Cases 14 to 17 came from a reading of the benches, and cases 18 to 22 from a reading of the
 model bench. Cases 23 to 30 came from a reading of the comparator's mismatch, the model's
 comparisons and the phase records at the bcs, -20 C crossings. Cases 31 to 37 came from a reading
-of the first drawn OTA and from drawing the comparator and the integrator's network, and case
-38 from running HD2 over more mismatch samples at ff.
+of the first drawn OTA and from drawing the comparator and the integrator's network, case 38
+from running HD2 over more mismatch samples at ff, and case 39 from reading the OTA's gain with
+its loop broken.
 
 .. list-table::
    :header-rows: 1
@@ -355,3 +356,9 @@ of the first drawn OTA and from drawing the comparator and the integrator's netw
      - serious
      - Loads shrunk to 0.0275 and 0.05 of an input inverter.
      - hd2_ff_mismatch, 60 samples at ff
+   * - 39
+     - The documents gave the UGF read as v(out)/v(vg) in the closed integrator without saying so.
+       Cf's feedforward makes it read above the OTA's broken-loop crossing.
+     - minor
+     - The README and datasheet say how ota_ugf and ota_ugf_hot are read.
+     - README (Results), datasheet (Performance, Crossings of the ranges)

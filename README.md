@@ -56,7 +56,9 @@ schematic, with the kit's junction areas and estimated wire loads. The figures c
 spec/values.csv. Rows with mismatch samples show the worst sample at each corner. The corners are
 tt (1.2 V, 27 C), ss (1.14 V, -20 C, wcs passives), ff (1.26 V, 85 C, bcs passives), sf and fs
 (1.2 V, 27 C). ota_ugf_hot is taken with ss devices and wcs passives at 1.14 V and 85 C, where the
-OTA is slowest.
+OTA is slowest. ota_ugf and ota_ugf_hot are read as v(out)/v(vg) in the closed integrator, which
+counts the current that Cf feeds forward, so they read above the unity-gain frequency of the OTA
+with the loop broken.
 
 | row | limit | tt | ss | ff | sf | fs | from |
 |---|---|---|---|---|---|---|---|
