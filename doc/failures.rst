@@ -254,7 +254,7 @@ HD2 of -57.5 dBc at ff under mismatch
    the inputs and cmff held at their operating point. The net output conductance per side then rose
    from 26.9 uS at balance to 35.2 uS averaged over 200 mV differential. Of the 8.3 uS, 5.8 uS came
    from the cross pair, which loses negative conductance as the device whose gate is high and drain
-   low nears triode, 2.2 uS from the input inverters and 1.4 uS from the helper pair, and the diode
+   low nears triode, 2.2 uS from the input inverters and 1.5 uS from the helper pair, and the diode
    pair gave back 1.2 uS.
 
    The attempts below were compared in a DC sweep of the hd2 loop with the schematic OTA at ff and
@@ -300,7 +300,7 @@ HD2 of -57.5 dBc at ff under mismatch
    whose gate cmff then rises and keeps its current. The cross pair's loss of negative conductance
    scales with its size, so the loads were made smaller at the same excess. Below 0.25 and 0.37
    the gain is small, while the loads also set the output's common-mode conductance, and at 0.25
-   and 0.37 the CMFB loop gain already rose from 23 to 32 dB and its margin at ss fell from 68 to
+   and 0.37 the CMFB loop gain already rose from 23 to 31.5 dB and its margin at ss fell from 68 to
    60 degrees (cmfb_loop, schematic). The longer input NMOS cut the offset of a schematic run by
    15%, but it put 0.57 pF more on each virtual ground and 47 ps more into tau_gm, the model's band
    error rose from 0.001 to 0.014 dB, and the 60 extracted samples gave no better figure than the

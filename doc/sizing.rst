@@ -102,9 +102,9 @@ g_ds,total is highest, and narrows the corner spread of g_net. The CMFB averagin
 fixed 5 uS per side, which the excess also cancels.
 
 The table is read at the ota_ac operating point at each corner. g_net and the gain are the bench's
-own figures in a plain run (``signoff sim signoff/jonri.toml ota_ac --schematic``), and the device
-columns come from ``make gnet-table`` (sweeps/gnet_table.sp, the same operating point with device
-probes). The resistor column is the remainder.
+own figures in a plain run at 78350d3 (``signoff sim signoff/jonri.toml ota_ac --schematic``), and
+the device columns come from ``make gnet-table`` (sweeps/gnet_table.sp, the same operating point
+with device probes). The resistor column is the remainder.
 
 .. list-table:: Net output conductance per side, in percent of the input gm (schematic)
    :header-rows: 1
