@@ -33,9 +33,10 @@ its loop broken.
        85 C, against a 1% window. Small load inverters add enough mismatch that one sample in ten
        can go negative.
      - serious
-     - L chosen from the per-corner gm/gds sweep, loads near a tenth of the input gm with at least
-       5 um2 of gate, and a per-corner g_net table. Corner-tracking cancellation (Nauta's tuning) is
-       the fallback and needs its own review.
+     - L chosen from the per-corner gm/gds sweep and a per-corner g_net table. The loads, first
+       near a tenth of the input gm, are now 0.0275 and 0.05 of it (case 38), and g_net's sigma
+       fell to about 1 uS. Corner-tracking cancellation (Nauta's tuning) is the fallback and needs
+       its own review.
      - ota_gnet at five corners, ota_gnet_mismatch with 10 samples at each
    * - 3
      - The in-place AC bench had no DC feedback, so an offset of a millivolt or two drives the open
