@@ -200,12 +200,13 @@ pending list.
 | `make plots` | draws the OTA, then runs its own benches and draws the datasheet plots in doc/ (5 minutes) |
 
 CI runs .ci/run, which installs its packages and runs `make test`. On 8 cores `make test` took
-1391 s of wall time in a clean clone with an empty HOME on 2026-12-25 at commit ea1d0d2, most of
-it the whole sign-off run of signoff/jonri.toml (829 s for its rows, 448 s for its three
-planted faults). The three cell configurations and the kit-rule script take about two minutes
-together. The slice's transient testbenches run ngspice's KLU solver, because the default one took
-more than half of each run to factor the extracted network's matrix (doc/failures.rst). The
-planted faults rerun only the benches of the row they must fail.
+1699 s of wall time in a clean clone with an empty HOME on 2026-12-26 at commit f4e861e, with a
+crossing run of four simulations going on beside it. Most of it is the whole sign-off run of
+signoff/jonri.toml (1166 s for its rows, with the 60 hd2 samples of hd2_ff_mismatch, and 432 s for
+its three planted faults). The three cell configurations and the kit-rule script take about two
+minutes together. The slice's transient testbenches run ngspice's KLU solver, because the default
+one took more than half of each run to factor the extracted network's matrix (doc/failures.rst).
+The planted faults rerun only the benches of the row they must fail.
 
 | folder | contents |
 |---|---|
