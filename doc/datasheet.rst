@@ -989,10 +989,12 @@ Crossings of the ranges
 The locked corners take each process at one supply and temperature. ``make crossings`` runs every
 block's shortest bench at the 40 crossings of the ranges (each process with wcs and with bcs
 passives, at -20 and 85 C and at 1.14 and 1.26 V) with the three drawn cells extracted, and
-doc/crossings.rst records them (its run at commit cc920ad, 49 minutes with six simulations at a
-time). Every binding row holds at every crossing. The closest are listed below.
+doc/crossings.rst records them (its run at commit cc920ad, before the load inverters were made
+smaller; it was not run again. It took 49 minutes with six simulations at a time). Every binding
+row held at every crossing in that run. The closest are listed below.
 
-.. list-table:: Closest crossings (transistors, the three drawn cells extracted)
+.. list-table:: Closest crossings (transistors, the three drawn cells extracted): the run at
+   cc920ad, with the OTA's earlier loads, except hd2, which is the sign-off run at 78350d3
    :header-rows: 1
 
    * - row
@@ -1003,21 +1005,13 @@ time). Every binding row holds at every crossing. The closest are listed below.
      - 331.5 mV
      - fs, bcs passives, -20 C, 1.26 V
      - <= 350 mV
-   * - ota_ugf, ota_ugf_hot
-     - 225.6 MHz, read as v(out)/v(vg) in the closed integrator
-     - ss, wcs passives, 85 C, 1.14 V
-     - >= 200 MHz
    * - ota_gain
      - 42.55 dB
      - ff, bcs passives, 85 C, 1.14 V
      - >= 40 dB
-   * - cmfb_pm
-     - 66 deg
-     - ss, bcs passives, -20 C, 1.14 V
-     - >= 45 deg
-   * - hd2, worst of 5 samples
-     - -69.76 dBc
-     - ss, wcs passives, -20 C, 1.14 V
+   * - hd2_ff_mismatch, worst of 60 samples
+     - -61.33 dBc
+     - ff, bcs passives, 85 C, 1.26 V
      - <= -60 dBc
 
 The state bench at the crossings runs at zero input phase. The peak over 100 clocks depends on the
@@ -1213,13 +1207,14 @@ Open items
 
 signoff/pending is empty. It holds what is not met, and every sign-off run prints it.
 
-Every binding row is met at all 40 crossings of the specification's ranges with the three drawn
-cells extracted (doc/crossings.rst, ``make crossings`` at commit cc920ad). The state is highest at
-the bcs, -20 C crossings, 331.5 mV at worst at zero input phase.
+Every binding row was met at all 40 crossings of the specification's ranges with the three drawn
+cells extracted (doc/crossings.rst, ``make crossings`` at commit cc920ad, before the load inverters
+were made smaller; it was not run again). In that run the state was highest at the bcs, -20 C
+crossings, 331.5 mV at worst at zero input phase.
 
 The phase record at the bcs, -20 C crossings (doc/crossings.rst, "Input phase at the bcs cold
 crossings") is that of the OTA's first drawing, with the comparator and the network schematic.
 There the state met 350 mV at every input phase run at both supplies, and the model's worst over
 360 phases was under it. With all three cells extracted, the state at the transistors' worst phase
-of that record (ff, 1.26 V, 135 degrees) is 334.2 mV, against 340.5 mV in the record (signoff sim
+of that record (ff, 1.26 V, 135 degrees) was 334.2 mV, against 340.5 mV in the record (signoff sim
 of sweeps/phases.toml at commit 10d4286). The rest of the phase record was not rerun.

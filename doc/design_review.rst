@@ -10,8 +10,8 @@ Cases 14 to 17 came from a reading of the benches, and cases 18 to 22 from a rea
 model bench. Cases 23 to 30 came from a reading of the comparator's mismatch, the model's
 comparisons and the phase records at the bcs, -20 C crossings. Cases 31 to 37 came from a reading
 of the first drawn OTA and from drawing the comparator and the integrator's network, case 38
-from running HD2 over more mismatch samples at ff, and case 39 from reading the OTA's gain with
-its loop broken.
+from running HD2 over more mismatch samples at ff, case 39 from reading the OTA's gain with its
+loop broken, and case 40 from reading the crossing record against the present OTA.
 
 .. list-table::
    :header-rows: 1
@@ -362,4 +362,10 @@ its loop broken.
        Cf's feedforward makes it read above the OTA's broken-loop crossing.
      - minor
      - The README and datasheet say how ota_ugf and ota_ugf_hot are read.
-     - README (Results), datasheet (Performance, Crossings of the ranges)
+     - README (Results), datasheet (Performance)
+   * - 40
+     - The crossing record predates the smaller loads; its closest HD2 sat 9.8 dB inside the
+       limit, where ff now gives 1.3 dB.
+     - moderate
+     - Record dated; hd2 from the sign-off run; cmfb_pm and ota_ugf rows dropped.
+     - README and datasheet (Open items, Crossings of the ranges)

@@ -155,14 +155,15 @@ names its run.
 ## Open items
 
 signoff/pending is empty: every row of the specification is built and met, and the comparator and
-the integrator's network are drawn. Every binding row is met at all 40 crossings of the specification's ranges with the three cells
-extracted (doc/crossings.rst, `make crossings` at commit cc920ad), the state at worst 331.5 mV
-(fs, bcs passives, -20 C, 1.26 V) at zero input phase. The phase record at the six bcs, -20 C crossings
-(doc/crossings.rst, `make phases`) is still that of the first drawing, with the OTA extracted and
-the comparator and network schematic: the transistors peaked at 340.5 mV at worst (ff, 1.26 V,
-135 degrees), the model's worst over 360 phases was 337.9 mV, and at the transistors' worst phase
-the model read 2.7 to 14.5 mV below them. With all three cells extracted, the state bench at that
-crossing and phase peaks at 334.2 mV (signoff sim of sweeps/phases.toml, commit 10d4286, with
+the integrator's network are drawn. Every binding row was met at all 40 crossings of the
+specification's ranges with the three cells extracted (doc/crossings.rst, `make crossings` at commit
+cc920ad, before the load inverters were made smaller; it was not run again), the state at worst
+331.5 mV (fs, bcs passives, -20 C, 1.26 V) at zero input phase. The phase record at the six bcs,
+-20 C crossings (doc/crossings.rst, `make phases`) is still that of the first drawing, with the OTA
+extracted and the comparator and network schematic: the transistors peaked at 340.5 mV at worst (ff,
+1.26 V, 135 degrees), the model's worst over 360 phases was 337.9 mV, and at the transistors' worst
+phase the model read 2.7 to 14.5 mV below them. With all three cells extracted, the state bench at
+that crossing and phase peaked at 334.2 mV (signoff sim of sweeps/phases.toml, commit 10d4286, with
 the sparse solver). The whole phase record was not rerun with the three cells extracted.
 
 ## Tools
