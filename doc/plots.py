@@ -48,9 +48,9 @@ class Run:
                 raise SystemExit(f"{bench} {where} failed: {text}")
             if not mismatch:
                 self.good.add((bench, where))
-        self.kinds = runs.simulated(out / "netlists")
-        if self.kinds.get("ota") != ("schematic" if schematic else "extracted"):
-            raise SystemExit(f"{name}: signoff supplied the ota as {self.kinds.get('ota', 'nothing')}")
+        kinds = runs.simulated(out / "netlists")
+        if kinds.get("ota") != ("schematic" if schematic else "extracted"):
+            raise SystemExit(f"{name}: signoff supplied the ota as {kinds.get('ota', 'nothing')}")
 
     def folder_of(self, bench, corner):
         if (bench, corner) not in self.good:
@@ -85,8 +85,8 @@ def describe(kinds):
              if kinds.get(cell) == "extracted"]
     if not drawn:
         return "schematic"
-    text = (", ".join(drawn[:-1]) + " and " + drawn[-1] if len(drawn) > 1 else drawn[0]) + " extracted"
-    return text + (", rest schematic" if any(kind != "extracted" for kind in kinds.values()) else "")
+    rest = ", rest schematic" if any(kind != "extracted" for kind in kinds.values()) else ""
+    return runs.series(drawn) + " extracted" + rest
 
 
 def stamp():

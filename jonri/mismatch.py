@@ -7,8 +7,8 @@ import re
 import sys
 
 from jonri.runs import (CONFIG, ROOT, RunError, bench_of, commit, limit_text, load_rows, log_lines, margin, number,
-                        own_rows, paragraph, parse_where, printed, read_values, run_errors, run_folder, sim_status,
-                        simulated, table, wall_time)
+                        own_rows, paragraph, parse_where, printed, read_values, run_errors, run_folder, series,
+                        sim_status, simulated, table, wall_time)
 
 RUN = ROOT / "build" / "mismatch"
 DOC = ROOT / "doc" / "mismatch.rst"
@@ -51,11 +51,6 @@ def worst(row, samples):
         return None, None
     index = min(sorted(samples), key=lambda sample: margin(row, samples[sample]))
     return index, samples[index]
-
-
-def series(items):
-    items = [str(item) for item in items]
-    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
 
 
 def seed(folder):

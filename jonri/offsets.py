@@ -249,7 +249,7 @@ def provenance(corners_at):
     for head, names in heads.items():
         one = len(names) == 1
         made = (" was" if one else " were") + " made at commit" if not parts else " at"
-        parts.append(f"the {runs_list(names)} {'run' if one else 'runs'}{made} {head}")
+        parts.append(f"the {runs.series(names)} {'run' if one else 'runs'}{made} {head}")
     sentence = " and ".join(parts)
     sentences = [sentence[0].upper() + sentence[1:] + "."]
     uncommitted = {}
@@ -257,9 +257,9 @@ def provenance(corners_at):
         for path, how in changed.items():
             uncommitted.setdefault((path, how), []).append(corner)
     if uncommitted:
-        parts = [f"{path} was {how} at {'every corner' if len(names) == len(corners_at) else runs_list(names)}"
+        parts = [f"{path} was {how} at {'every corner' if len(names) == len(corners_at) else runs.series(names)}"
                  for (path, how), names in sorted(uncommitted.items())]
-        sentences.append("Of the files a run reads, " + runs_list(parts) + ", against those commits.")
+        sentences.append("Of the files a run reads, " + runs.series(parts) + ", against those commits.")
     return sentences
 
 
@@ -335,7 +335,7 @@ def table(args):
         "Every figure below is from the comparator schematic (circuits/comparator.spice) with the kit's",
         "sg13g2_dlygate4sd3_1 and sg13g2_buf_2 as its clock path, at the corner headers of the locked",
         "corners with signoff's solver",
-        "options. The commands were", runs_list(commands) + ",", "one corner after the other, and they",
+        "options. The commands were", runs.series(commands) + ",", "one corner after the other, and they",
         f"finished between {finished[0]} and {finished[-1]}.", *provenance(corners_at), *args.note,
         "Offsets are in mV, worst is the sample with the largest magnitude, and sigma is the sample",
         "standard deviation (n - 1).")
@@ -367,7 +367,7 @@ def table(args):
         f"The samples give {ratios[low] * pair_sigma * 1e3:.2f} mV at {low} to",
         f"{ratios[high] * pair_sigma * 1e3:.2f} mV at {high}, {ratios[low]:.2f} to {ratios[high]:.2f} times",
         f"that estimate. With {samples} samples a sigma is itself uncertain by about {100 * doubt:.0f}%,",
-        f"so {runs_list(agree) if agree else 'no corner'} {'agrees' if len(agree) == 1 else 'agree'} with the",
+        f"so {runs.series(agree) if agree else 'no corner'} {'agrees' if len(agree) == 1 else 'agree'} with the",
         "pair's threshold alone. Where the samples give more, the rest comes from what the estimate leaves",
         "out: the pair's current factor, which weighs more at a higher overdrive, its width and length,",
         "and the latch and the other devices.")
@@ -382,10 +382,6 @@ def table(args):
 def millivolts(value):
     text = f"{value * 1e3:.3f}"
     return "0.000" if text == "-0.000" else text
-
-
-def runs_list(items):
-    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
 
 
 def main(argv=None):

@@ -201,5 +201,11 @@ def table(headers, lines, widths=None):
     return out + [""]
 
 
+def series(items):
+    """Items in a sentence: a, b and c."""
+    items = [str(item) for item in items]
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
 def paragraph(*sentences):
     return textwrap.wrap(" ".join(sentences), 100) + [""]
