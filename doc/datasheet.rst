@@ -1213,8 +1213,13 @@ were made smaller; it was not run again). In that run the state was highest at t
 crossings, 331.5 mV at worst at zero input phase.
 
 The phase record at the bcs, -20 C crossings (doc/crossings.rst, "Input phase at the bcs cold
-crossings") is that of the OTA's first drawing, with the comparator and the network schematic.
-There the state met 350 mV at every input phase run at both supplies, and the model's worst over
-360 phases was under it. With all three cells extracted, the state at the transistors' worst phase
-of that record (ff, 1.26 V, 135 degrees) was 334.2 mV, against 340.5 mV in the record (signoff sim
-of sweeps/phases.toml at commit 10d4286). The rest of the phase record was not rerun.
+crossings") is that of the OTA's first drawing, with the comparator and the network schematic. There
+the state met 350 mV at every input phase run at both supplies, and the model's worst over 360
+phases was under it. With all three cells extracted, the state at the transistors' worst phase of
+that record (ff, 1.26 V, 135 degrees) was 334.2 mV, against 340.5 mV in the record (signoff sim of
+sweeps/phases.toml at commit 10d4286). ``make phases`` ran again at commit 78350d3 with all three
+cells extracted and the present loads, and its table was not written into doc/crossings.rst. In that
+run the state bench peaked at 340.4 mV at worst (ff, 1.26 V, over eight phases) and the model's
+worst over 360 phases was 339.4 mV. The transistors' worst at each crossing, plus the model's rise
+from its worst at the eight phases to its worst over 360, gives at most 344.2 mV (tt, 1.26 V), as
+doc/failures.rst (HD2 of -57.5 dBc at ff under mismatch) records.

@@ -164,7 +164,12 @@ extracted and the comparator and network schematic: the transistors peaked at 34
 1.26 V, 135 degrees), the model's worst over 360 phases was 337.9 mV, and at the transistors' worst
 phase the model read 2.7 to 14.5 mV below them. With all three cells extracted, the state bench at
 that crossing and phase peaked at 334.2 mV (signoff sim of sweeps/phases.toml, commit 10d4286, with
-the sparse solver). The whole phase record was not rerun with the three cells extracted.
+the sparse solver). `make phases` ran again at commit 78350d3 with all three cells extracted and the
+present loads, and its table was not written into doc/crossings.rst. In that run the state bench
+peaked at 340.4 mV at worst (ff, 1.26 V, over eight phases) and the model's worst over 360 phases
+was 339.4 mV. The transistors' worst at each crossing, plus the model's rise from its worst at the
+eight phases to its worst over 360, gives at most 344.2 mV (tt, 1.26 V), as doc/failures.rst (HD2
+of -57.5 dBc at ff under mismatch) records.
 
 ## Tools
 
